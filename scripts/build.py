@@ -1,0 +1,79 @@
+"""Draw every cell listed in the sign-off configuration and write its views.
+
+    klayout -zz -r scripts/build.py        (from the project's root)
+    python3 scripts/build.py [CELL ...]    (the same, with any Python that has klayout)
+
+For each cell: build/gds/CELL.gds and build/spice/CELL.spice, both from one
+placement record. Every record is built, validated and drawn before any file
+is written, so a bad record or a refused PCell writes nothing.
+"""
+
+import os
+import sys
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")) \
+    if "__file__" in globals() else os.getcwd()
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+import tomllib  # noqa: E402
+
+import klayout.db as db  # noqa: E402
+
+from ouray_tiles import draw, spice, tech  # noqa: E402
+from ouray_tiles.cells import EXAMPLES  # noqa: E402
+
+CONFIG = os.path.join("signoff", "sar_core.toml")
+
+
+def read_config(path):
+    """The listed cells and the kit of a sign-off configuration and what it includes."""
+    with open(path, "rb") as f:
+        conf = tomllib.load(f)
+    kit = conf.get("kit")
+    inc = conf.get("include")
+    for name in ([inc] if isinstance(inc, str) else inc or []):
+        with open(os.path.join(os.path.dirname(os.path.dirname(path)) or ".", name), "rb") as f:
+            kit = kit or tomllib.load(f).get("kit")
+    cells = list(conf.get("library", {}).get("cells", []))
+    cells += [c["name"] for c in conf.get("cell", []) if c["name"] not in cells]
+    if kit is None:
+        raise SystemExit(f"{path}: no kit is named")
+    return cells, kit
+
+
+def build(cells, out_dir, kit):
+    """Build, validate and draw every cell, then write GDS and SPICE for each."""
+    tech.check_kit(kit)
+    unknown = [c for c in cells if c not in EXAMPLES]
+    if unknown:
+        raise SystemExit(f"no generator for listed cell(s): {', '.join(unknown)}")
+    records = [EXAMPLES[c]() for c in cells]
+    for rec, name in zip(records, cells):
+        if rec.name != name:
+            raise SystemExit(f"the generator of {name} built a cell named {rec.name}")
+        rec.validate()
+    drawn = []
+    for rec in records:
+        layout = draw.new_layout(kit)
+        draw.draw_cell(layout, rec)
+        drawn.append((rec, layout, spice.netlist(rec)))
+    for sub in ("gds", "spice"):
+        os.makedirs(os.path.join(out_dir, sub), exist_ok=True)
+    for rec, layout, text in drawn:
+        layout.write(os.path.join(out_dir, "gds", rec.name + ".gds"), db.SaveLayoutOptions())
+        with open(os.path.join(out_dir, "spice", rec.name + ".spice"), "w") as f:
+            f.write(text)
+        print(f"built {rec.name}: build/gds/{rec.name}.gds build/spice/{rec.name}.spice")
+
+
+def main(argv):
+    os.chdir(ROOT)
+    cells, kit = read_config(CONFIG)
+    kit = os.environ.get("OURAY_KIT", kit)
+    chosen = [a for a in argv if not a.startswith("-")] or cells
+    build(chosen, os.environ.get("OURAY_BUILD", "build"), kit)
+
+
+if __name__ == "__main__" or "RBA" in globals() or "pya" in sys.modules:
+    main(sys.argv[1:] if __name__ == "__main__" else [])
