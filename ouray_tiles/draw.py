@@ -83,9 +83,17 @@ def pcell_variant(layout, kind, params, owner="?"):
     if kind in tech.MOS_MODELS:
         gates = db.Region(cell.begin_shapes_rec(_layer(layout, tech.LAYERS["GatPoly"]))) & \
             db.Region(cell.begin_shapes_rec(_layer(layout, tech.LAYERS["Activ"])))
-        if gates.merged().count() != int(pcell_params.get("ng", "1")):
+        ng = int(pcell_params.get("ng", "1"))
+        if gates.merged().count() != ng:
             raise DrawError(f"cell {owner}: the kit's {kind} PCell drew {gates.merged().count()} gates "
-                            f"for ng={pcell_params.get('ng', '1')}")
+                            f"for ng={ng}")
+        # each channel (GatPoly over Activ) must be l long and w/ng wide, as the SPICE says
+        want = (si_to_nm(pcell_params["l"]), si_to_nm(pcell_params["w"]) // ng)
+        for g in gates.merged().each():
+            got_lw = (g.bbox().width(), g.bbox().height())
+            if got_lw != want:
+                raise DrawError(f"cell {owner}: the kit's {kind} PCell drew a channel of l x w = "
+                                f"{got_lw[0]} x {got_lw[1]} nm for {want[0]} x {want[1]} nm")
         conts = db.Region(cell.begin_shapes_rec(_layer(layout, tech.LAYERS["Cont"])))
         if conts.is_empty():
             raise DrawError(f"cell {owner}: the kit's {kind} PCell drew a device with no contacts")
