@@ -1,5 +1,5 @@
-"""Shared set-up of the tests: the project's root on sys.path, and the kit's
-PDK_ROOT (the drawing tests need the kit's SG13_dev PCells)."""
+"""Shared set-up of the tests: the project's root on sys.path. The drawing
+tests need the kit's SG13_dev PCells under $PDK_ROOT, which must be set."""
 
 import os
 import sys
@@ -7,4 +7,3 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
-os.environ.setdefault("PDK_ROOT", "/opt/pdk")

@@ -38,6 +38,14 @@ def refused(cell, *words):
     return msg
 
 
+def judged(cell, ok, *words):
+    """A cell on the passing side of a limit validates; on the failing side it is refused."""
+    if ok:
+        cell.validate()
+    else:
+        refused(cell, *words)
+
+
 # ---- bad inputs of the issue ------------------------------------------------
 
 def test_terminal_on_unknown_net_fails():
@@ -77,40 +85,24 @@ def test_a_good_record_passes():
 
 @pytest.mark.parametrize("w, ok", [("0.15u", True), ("0.145u", False)])
 def test_finger_width_limit(w, ok):
-    c = cell_with(nmos(w=w))
-    if ok:
-        c.validate()
-    else:
-        refused(c, "least finger width")
+    judged(cell_with(nmos(w=w)), ok, "least finger width")
 
 
 @pytest.mark.parametrize("w, ok", [("0.3u", True), ("0.29u", False)])
 def test_finger_width_limit_with_two_fingers(w, ok):
     # the limit is on each finger: 0.3u in two is 150 nm each, 0.29u is 145 nm each
-    c = cell_with(nmos(w=w, ng="2"))
-    if ok:
-        c.validate()
-    else:
-        refused(c, "finger of 145 nm")
+    judged(cell_with(nmos(w=w, ng="2")), ok, "finger of 145 nm")
 
 
 @pytest.mark.parametrize("l, ok", [("0.13u", True), ("0.125u", False)])
 def test_gate_length_limit(l, ok):
-    c = cell_with(nmos(l=l))
-    if ok:
-        c.validate()
-    else:
-        refused(c, "least gate length")
+    judged(cell_with(nmos(l=l)), ok, "least gate length")
 
 
 @pytest.mark.parametrize("w, ok", [("0.29u", True), ("0.295u", False), ("0.3u", True), ("0.305u", True)])
 def test_fine_finger_step(w, ok):
     # under 300 nm a finger must be a multiple of 10 nm; from 300 nm the 5 nm grid serves
-    c = cell_with(nmos(w=w))
-    if ok:
-        c.validate()
-    else:
-        refused(c, "multiple of 10 nm")
+    judged(cell_with(nmos(w=w)), ok, "multiple of 10 nm")
 
 
 def test_unequal_fingers_fail():
@@ -124,11 +116,7 @@ def test_unequal_fingers_fail():
     ("1.14u", "1.14u", False, ("MIM.f",)),     # 1.2996 um2 is under 1.3 um2
 ])
 def test_mim_side_and_area_limits(w, l, ok, words):
-    c = cell_with(cmim(w=w, l=l))
-    if ok:
-        c.validate()
-    else:
-        refused(c, *words)
+    judged(cell_with(cmim(w=w, l=l)), ok, *words)
 
 
 def test_multiplier_other_than_one_fails():
