@@ -187,33 +187,36 @@ class GuardRing:
                 Box(o.x1, i.y1, i.x1, i.y2), Box(i.x2, i.y1, o.x2, i.y2)]
 
     def contacts(self):
-        """Cont boxes along the centre line of the ring, at the least pitch (Cnt.a + Cnt.b)."""
+        """Cont boxes on the centre line of the ring: one in each corner, and
+        along each side as many as the contact pitch (Cnt.a + Cnt.b) allows,
+        spread evenly, so that neighbours are at least one pitch and less than
+        tech.RING_CONT_PITCH_MAX_NM apart, centre to centre."""
         size = tech.CUTS["Cont"]["size"]
-        pitch = size + tech.CUTS["Cont"]["space"]
         enc = tech.ENCLOSURE[("Activ", "Cont")][0]
         o = self.outer()
-        out = []
-        # bottom and top rows run the full length, the sides fill between them
-        for y in (o.y1 + enc, o.y2 - enc - size):
-            for x in _line(o.x1 + enc, o.x2 - enc, size, pitch):
-                out.append(Box(x, y, x + size, y + size))
-        lo = o.y1 + enc + size + tech.CUTS["Cont"]["space"]
-        hi = o.y2 - enc - size - tech.CUTS["Cont"]["space"]
-        for x in (o.x1 + enc, o.x2 - enc - size):
-            for y in _line(lo, hi, size, pitch):
-                out.append(Box(x, y, x + size, y + size))
-        return out
+        xl, xr = o.x1 + enc, o.x2 - enc - size
+        yb, yt = o.y1 + enc, o.y2 - enc - size
+        starts = set()
+        for y in (yb, yt):
+            starts |= {(x, y) for x in _spread(xl, xr)}
+        for x in (xl, xr):
+            starts |= {(x, y) for y in _spread(yb, yt)}
+        return [Box(x, y, x + size, y + size) for x, y in sorted(starts)]
 
 
-def _line(lo, hi, size, pitch):
-    """Starts of as many cuts of size as fit between lo and hi, spread evenly
-    with no gap over pitch - size plus the grid remainder."""
-    if hi - lo < size:
-        return []
-    n = (hi - lo - size) // pitch + 1
-    span = (n - 1) * pitch + size
-    start = lo + ((hi - lo - span) // 2 // tech.GRID_NM) * tech.GRID_NM
-    return [start + k * pitch for k in range(n)]
+def _spread(a, b):
+    """Starts of cuts from a to b, both ends included, evenly spread on the
+    grid with no two closer than the contact pitch (Cnt.a + Cnt.b)."""
+    pitch = tech.CUTS["Cont"]["size"] + tech.CUTS["Cont"]["space"]
+    span = b - a
+    if span == 0:
+        return [a]
+    if span < pitch:
+        raise ValueError(f"a ring side of {span} nm between corner contacts is under the contact pitch {pitch} nm")
+    gaps = span // pitch
+    g = tech.GRID_NM
+    # floor to the grid keeps every step at least pitch, as span / gaps >= pitch
+    return [a + (k * span // gaps) // g * g for k in range(gaps)] + [b]
 
 
 @dataclass

@@ -87,6 +87,11 @@ SPACE = {"Activ": 210, "GatPoly": 180, "Metal1": 180, "Metal2": 210, "Metal3": 2
 AREA_NM2 = {"Activ": 122000, "GatPoly": 90000, "Metal1": 90000, "Metal2": 144000,
             "Metal3": 144000, "Metal4": 144000, "Metal5": 144000}                  # Act.d Gat.e M1.d M2.d..M5.d
 
+# Guard-ring contacts: the library spreads them evenly at no less than the
+# contact pitch (Cnt.a + Cnt.b = 340 nm), so neighbours on a side are less than
+# two pitches apart; the layout check holds every drawn ring to this.
+RING_CONT_PITCH_MAX_NM = 2 * (160 + 180)
+
 # Rules between layers that the cells draw to.
 GATPOLY_TO_ACTIV = 70          # Gat.d
 GATE_CONT_TO_ACTIV = 140       # Cnt.e
