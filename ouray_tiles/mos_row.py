@@ -43,6 +43,7 @@ class Unit:
     strips: list
     gate: str
     dummy: bool = False
+    diode: bool = False     # drain tied to gate (a mirror's reference): inner strips rise to the gate bar
 
 
 @dataclass
@@ -135,6 +136,16 @@ def draw_row(cell, access, kind, finger_nm, l, units, gate_nets, sd_nets, bulk, 
             cell.shape("Metal1", riser, u.gate)
             m1.append(riser)
         else:
+            if u.diode:
+                # the inner strips (under the unit's own gate bar) on the gate's
+                # net rise on Metal1 to the bar: a diode-connected device
+                inner = [st for st, net in zip(ustrips[1:-1], u.strips[1:-1]) if net == u.gate]
+                if not inner:
+                    raise ValueError(f"unit {u.name}: a diode needs an inner strip on its gate net {u.gate}")
+                for st in inner:
+                    riser = Box(st.x1, st.y2, st.x2, GATE_CONT_Y1)
+                    cell.shape("Metal1", riser, u.gate)
+                    m1.append(riser)
             gate_vias[u.gate].append((bar_m1.cx // 5) * 5)
             pad0 = Box(bar_m1.cx - VIA1 // 2 - M1_VIA_END, GATE_CONT_Y1, bar_m1.cx + VIA1 // 2 + M1_VIA_END,
                        GATE_CONT_Y1 + VIA1 + 2 * M1_VIA_SIDE)
@@ -224,3 +235,34 @@ def ringed_row(cell, access, kind, finger_nm, l, units, gate_nets, sd_nets, bulk
     ring = GuardRing("p" if kind == "nmos" else "n", ring_inner(row, kind), bulk)
     cell.rings.append(ring)
     return row, ring
+
+
+def shifted_copy(dst, src, dx, dy):
+    """Copy the devices, shapes, vias, rings and rows of record src into dst,
+    moved by (dx, dy): a row drawn at y = 0 placed elsewhere."""
+    for d in src.devices:
+        dst.devices.append(Device(d.name, d.kind, dict(d.params), dict(d.nets), d.x + dx, d.y + dy, d.orient, d.dummy))
+    for sh in src.shapes:
+        dst.shape(sh.layer, sh.box.moved(dx, dy), sh.net, sh.pin)
+    for v in src.vias:
+        dst.via(v.bottom, v.top, v.box.moved(dx, dy), v.net, **v.ends)
+    for r in src.rings:
+        dst.rings.append(GuardRing(r.kind, r.inner.moved(dx, dy), r.net))
+    dst.rows.extend(src.rows)
+
+
+def moved_row(row, dx, dy):
+    """A Row's boxes moved by (dx, dy)."""
+    return Row(activ=row.activ.moved(dx, dy), metal1=row.metal1.moved(dx, dy), poly=row.poly.moved(dx, dy),
+               gate_tracks={n: b.moved(dx, dy) for n, b in row.gate_tracks.items()},
+               sd_tracks={n: b.moved(dx, dy) for n, b in row.sd_tracks.items()},
+               devices=list(row.devices))
+
+
+def widen_track(cell, track, net, x1, x2):
+    """Lengthen a Metal2 track of the record to cover x1..x2; returns the new box."""
+    for sh in cell.shapes:
+        if sh.layer == "Metal2" and sh.net == net and sh.box == track:
+            sh.box = Box(min(track.x1, x1), track.y1, max(track.x2, x2), track.y2)
+            return sh.box
+    raise ValueError(f"cell {cell.name}: no Metal2 track of {net} at {track.as_tuple()}")

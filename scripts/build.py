@@ -64,7 +64,7 @@ def build(cells, out_dir, kit):
         layout.write(os.path.join(out_dir, "gds", rec.name + ".gds"), db.SaveLayoutOptions())
         with open(os.path.join(out_dir, "spice", rec.name + ".spice"), "w") as f:
             f.write(text)
-        print(f"built {rec.name}: build/gds/{rec.name}.gds build/spice/{rec.name}.spice")
+        print(f"built {rec.name}: {out_dir}/gds/{rec.name}.gds {out_dir}/spice/{rec.name}.spice")
 
 
 def main(argv):
