@@ -205,5 +205,16 @@ def write_gds(rec, path, kit=tech.KIT):
     return kcell
 
 
+def cell_bbox_nm(rec, kit=tech.KIT):
+    """The bounding box (nm, the record's own frame) of a record drawn as the
+    top cell of a fresh layout: KLayout's cell.bbox(), every layer included
+    (the guard rings' pSD and NWell too), the box the sign-off measures."""
+    layout = new_layout(kit)
+    bb = draw_cell(layout, rec).bbox()
+    if bb.empty():
+        raise DrawError(f"cell {rec.name}: the drawn cell is empty and has no bounding box")
+    return Box(bb.left, bb.bottom, bb.right, bb.top)
+
+
 __all__ = ["DrawError", "ensure_pcell_library", "new_layout", "pcell_variant", "mos_access",
            "draw_cell", "write_gds", "nm_to_si"]

@@ -75,5 +75,6 @@ def main(argv):
     build(chosen, os.environ.get("OURAY_BUILD", "build"), kit)
 
 
-if __name__ == "__main__" or "RBA" in globals() or "pya" in sys.modules:
-    main(sys.argv[1:] if __name__ == "__main__" else [])
+if __name__ == "__main__":
+    # klayout -zz -r runs this file as __main__ too; its sys.argv holds only the program
+    main(sys.argv[1:])
