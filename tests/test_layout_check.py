@@ -1,0 +1,294 @@
+"""The library's layout check (ouray_tiles.layout_check) on small GDS files
+drawn here with klayout.db into a tmp folder: guard rings (contact pitch at
+its limit, a gap in the Activ, the wrong ring type in both orders), device
+rows with a dummy at one end only (each end), capacitor arrays missing a
+corner or an edge dummy or with a dummy joined to an inner unit; a missing
+or garbled GDS; and the listed cells as scripts/build.py builds them."""
+
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT
+from ouray_tiles import draw, layout_check, mos_row, tech
+from ouray_tiles.mos_row import Unit, ringed_row
+from ouray_tiles.record import Cell
+
+CONT = tech.CUTS["Cont"]["size"]                       # Cnt.a, 160 nm
+ENC = tech.ENCLOSURE[("Activ", "Cont")][0]              # Cnt.c, 70 nm
+RING_W = CONT + 2 * ENC                                 # the library's ring width, 300 nm
+PITCH = CONT + tech.CUTS["Cont"]["space"]               # the contact pitch, 340 nm
+
+
+def new_cell(name="t"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, layout.create_cell(name)
+
+
+def put(layout, cell, layer, *boxes):
+    shapes = cell.shapes(layout.layer(*tech.LAYERS[layer]))
+    for b in boxes:
+        shapes.insert(b if isinstance(b, (db.Box, db.Region)) else db.Box(*b))
+
+
+def write(layout, tmp_path, name="t"):
+    path = str(tmp_path / f"{name}.gds")
+    layout.write(path)
+    return path
+
+
+def problems(path, name="t"):
+    return layout_check.check_gds(path, name).problems
+
+
+# ---- rings ---------------------------------------------------------------------
+
+def spread(a, b):
+    """Cut starts from a to b, both included, no two more than PITCH apart."""
+    n = max(1, -(-(b - a) // PITCH))
+    return [a + (k * (b - a) // n) // 5 * 5 for k in range(n)] + [b]
+
+
+def draw_ring(layout, cell, kind, inner, bottom_gap=None, activ_slot=False, well_hole=False, metal_slot=False):
+    """A ring of RING_W around inner (x1, y1, x2, y2): Activ and Metal1 sides,
+    contacts on the centre line (the bottom side's first two bottom_gap apart,
+    centre to centre), pSD (kind p) or NWell (kind n; with well_hole only over
+    the ring, leaving what it encloses outside the well). activ_slot cuts a
+    300 nm gap in the top side; metal_slot cuts one of 1000 nm in the top
+    side's Metal1 only."""
+    x1, y1, x2, y2 = inner
+    ox1, oy1, ox2, oy2 = x1 - RING_W, y1 - RING_W, x2 + RING_W, y2 + RING_W
+    ring = db.Region(db.Box(ox1, oy1, ox2, oy2)) - db.Region(db.Box(*inner))
+    slot = db.Box((x1 + x2) // 2 - 150, y2, (x1 + x2) // 2 + 150, oy2)
+    if activ_slot:
+        ring -= db.Region(slot)
+    put(layout, cell, "Activ", ring)
+    wide_slot = db.Box((x1 + x2) // 2 - 500, y2, (x1 + x2) // 2 + 500, oy2)
+    put(layout, cell, "Metal1", ring - db.Region(wide_slot) if metal_slot else ring)
+    xl, xr, yb, yt = ox1 + ENC, ox2 - ENC - CONT, oy1 + ENC, oy2 - ENC - CONT
+    bottom = spread(xl, xr) if bottom_gap is None else [xl] + spread(xl + bottom_gap, xr)
+    starts = {(x, yb) for x in bottom} | {(x, yt) for x in spread(xl, xr)}
+    starts |= {(x, y) for x in (xl, xr) for y in spread(yb, yt)}
+    for x, y in starts:
+        c = db.Box(x, y, x + CONT, y + CONT)
+        if not (activ_slot and c.overlaps(slot)):
+            put(layout, cell, "Cont", c)
+    if kind == "p":
+        put(layout, cell, "pSD", db.Region(db.Box(ox1, oy1, ox2, oy2).enlarged(30, 30))
+            - db.Region(db.Box(*inner).enlarged(-30, -30)))
+    else:
+        well = db.Region(db.Box(ox1, oy1, ox2, oy2).enlarged(240, 240))
+        put(layout, cell, "NWell", well - db.Region(db.Box(*inner)) if well_hole else well)
+
+
+def draw_mos(layout, cell, kind, x, y, nwell_island=False):
+    """A one-finger MOS of plain boxes: 1000 x 500 nm Activ at (x, y), a
+    130 nm gate across it; a PMOS has pSD over its Activ (and, with
+    nwell_island, its own NWell 310 nm round it)."""
+    put(layout, cell, "Activ", (x, y, x + 1000, y + 500))
+    put(layout, cell, "GatPoly", (x + 435, y - 200, x + 565, y + 700))
+    if kind == "pmos":
+        put(layout, cell, "pSD", (x - 180, y - 180, x + 1180, y + 680))
+        if nwell_island:
+            put(layout, cell, "NWell", (x - 310, y - 310, x + 1310, y + 810))
+
+
+def ring_case(tmp_path, bottom_gap=None, activ_slot=False, metal_slot=False):
+    """An NMOS in a p+ ring whose bottom side spans 4 pitches plus bottom_gap."""
+    layout, cell = new_cell()
+    gap = PITCH if bottom_gap is None else bottom_gap
+    # centre-line span of a side = inner width + RING_W; 4 pitches on the sides
+    inner = (0, 0, 4 * PITCH + gap - RING_W, 4 * PITCH - RING_W)
+    draw_ring(layout, cell, "p", inner, bottom_gap, activ_slot, metal_slot=metal_slot)
+    draw_mos(layout, cell, "nmos", 300, 300)
+    return write(layout, tmp_path)
+
+
+@pytest.mark.parametrize("gap_nm", [tech.RING_CONT_PITCH_MAX_NM - 5, tech.RING_CONT_PITCH_MAX_NM])
+def test_ring_contacts_at_or_under_the_pitch_limit_pass(tmp_path, gap_nm):
+    report = layout_check.check_gds(ring_case(tmp_path, bottom_gap=gap_nm), "t")
+    assert report.problems == []
+    assert report.rings == {"p": 1, "n": 0} and report.gates == 1
+
+
+def test_ring_contacts_just_over_the_pitch_limit_fail(tmp_path):
+    found = problems(ring_case(tmp_path, bottom_gap=tech.RING_CONT_PITCH_MAX_NM + 5))
+    assert len(found) == 1 and "guard ring" in found[0] and "contact" in found[0]
+
+
+def test_ring_contacts_not_under_metal1_do_not_count(tmp_path):
+    found = problems(ring_case(tmp_path, metal_slot=True))
+    assert len(found) == 1 and "guard ring" in found[0] and "contacts" in found[0], found
+
+
+def test_ring_with_a_gap_in_its_activ_fails(tmp_path):
+    found = problems(ring_case(tmp_path, activ_slot=True))
+    assert any("guard ring" in p and "NMOS gate" in p for p in found), found
+
+
+def test_nmos_in_an_n_ring_fails_as_the_wrong_type(tmp_path):
+    layout, cell = new_cell()
+    draw_ring(layout, cell, "n", (0, 0, 2400, 1700), well_hole=True)
+    draw_mos(layout, cell, "nmos", 700, 600)
+    found = problems(write(layout, tmp_path))
+    assert len(found) == 1 and "NMOS gate" in found[0] and "guard ring" in found[0] and "wrong type" in found[0]
+
+
+def test_pmos_in_a_p_ring_fails_as_the_wrong_type(tmp_path):
+    layout, cell = new_cell()
+    draw_ring(layout, cell, "p", (0, 0, 2400, 1700))
+    draw_mos(layout, cell, "pmos", 700, 600, nwell_island=True)
+    found = problems(write(layout, tmp_path))
+    assert len(found) == 1 and "PMOS gate" in found[0] and "guard ring" in found[0] and "wrong type" in found[0]
+
+
+def test_pmos_in_an_n_ring_passes(tmp_path):
+    layout, cell = new_cell()
+    draw_ring(layout, cell, "n", (0, 0, 2400, 1700))
+    draw_mos(layout, cell, "pmos", 700, 600)
+    report = layout_check.check_gds(write(layout, tmp_path), "t")
+    assert report.problems == [] and report.rings == {"p": 0, "n": 1}
+
+
+# ---- device rows -----------------------------------------------------------------
+
+def row_case(tmp_path, left=True, right=True, untie_left=False, turned=False):
+    """An NMOS row MDL MA MB MDR of kit PCells in a p+ ring (mos_row), with
+    either end dummy left out, or the left one drawn with its Metal1 tie cut;
+    turned places the row's cell in the top cell turned by 90 degrees."""
+    rec = Cell("t", ports=[])
+    units = [Unit("MDL", 1, ["s", "s"], "s", dummy=True)] if left else []
+    units += [Unit("MA", 2, ["s", "d1", "s"], "g1"), Unit("MB", 2, ["s", "d2", "s"], "g2")]
+    units += [Unit("MDR", 1, ["s", "s"], "s", dummy=True)] if right else []
+    ringed_row(rec, draw.mos_access, "nmos", 500, "0.13u", units, ["g1", "g2"], ["d1", "d2", "s"], "VSS")
+    if untie_left:
+        # the dummy's riser: Metal1 of s from its strip's top up to the gate contacts
+        risers = [s for s in rec.shapes if s.layer == "Metal1" and s.net == "s"
+                  and s.box.y2 == mos_row.GATE_CONT_Y1]
+        rec.shapes.remove(min(risers, key=lambda s: s.box.x1))
+    layout = draw.new_layout()
+    if turned:
+        rec.name = "row"
+        row = draw.draw_cell(layout, rec, top=False)
+        layout.create_cell("t").insert(db.CellInstArray(row.cell_index(), db.Trans(db.Trans.R90, 0, 0)))
+    else:
+        draw.draw_cell(layout, rec)
+    return write(layout, tmp_path)
+
+
+def test_row_with_both_end_dummies_passes(tmp_path):
+    report = layout_check.check_gds(row_case(tmp_path), "t")
+    assert report.problems == [] and report.rows == 1 and report.rings["p"] == 1
+
+
+@pytest.mark.parametrize("left, right, bare", [(True, False, "right"), (False, True, "left")])
+def test_row_with_an_end_dummy_on_one_end_only_fails(tmp_path, left, right, bare):
+    found = problems(row_case(tmp_path, left=left, right=right))
+    assert len(found) == 1 and "dummy" in found[0] and f"its {bare} end" in found[0], found
+
+
+def test_turned_row_is_read_along_its_axis(tmp_path):
+    assert problems(row_case(tmp_path, turned=True)) == []
+    found = problems(row_case(tmp_path, right=False, turned=True))
+    assert len(found) == 1 and "dummy" in found[0] and "its top end" in found[0], found
+
+
+def test_row_whose_end_dummy_is_not_tied_fails(tmp_path):
+    found = problems(row_case(tmp_path, untie_left=True))
+    assert len(found) == 1 and "dummy" in found[0] and "its left end" in found[0], found
+
+
+# ---- capacitor arrays ----------------------------------------------------------------
+
+UNIT_PITCH = 3040    # the array's unit pitch (Metal5 spacing sets it)
+
+
+def array_case(tmp_path, n=4, leave_out=(), join=None):
+    """An n x n grid of cmim PCell units; the inner units' top plates joined
+    on TopMetal1 by one strap, the outer ring's each on its own. leave_out
+    lists (col, row) positions not drawn; join = ((col, row), (col, row))
+    straps a dummy's top plate to an inner unit's."""
+    layout = draw.new_layout()
+    cell = layout.create_cell("t")
+    unit = draw.pcell_variant(layout, "cmim", {"w": "1.6u", "l": "1.6u"})
+    tm1 = unit.bbox_per_layer(layout.layer(*tech.LAYERS["TopMetal1"]))
+    for c in range(n):
+        for r in range(n):
+            if (c, r) not in leave_out:
+                cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(c * UNIT_PITCH, r * UNIT_PITCH)))
+    strap = lambda a, b: db.Box(a[0] * UNIT_PITCH + tm1.left, a[1] * UNIT_PITCH + tm1.bottom,
+                                b[0] * UNIT_PITCH + tm1.right, b[1] * UNIT_PITCH + tm1.top)
+    put(layout, cell, "TopMetal1", strap((1, 1), (n - 2, n - 2)))
+    if join:
+        a, b = sorted(join)
+        put(layout, cell, "TopMetal1", strap(a, b))
+    return write(layout, tmp_path)
+
+
+def test_full_array_with_free_dummies_passes(tmp_path):
+    report = layout_check.check_gds(array_case(tmp_path), "t")
+    assert report.problems == [] and report.arrays == [(4, 4, 12)]
+
+
+@pytest.mark.parametrize("where, what", [((0, 0), "corner"), ((3, 3), "corner"),
+                                         ((1, 0), "edge"), ((3, 2), "edge")])
+def test_array_missing_one_dummy_fails(tmp_path, where, what):
+    found = problems(array_case(tmp_path, leave_out=[where]))
+    x, y = (layout_check.um(v * UNIT_PITCH + 800) for v in where)
+    assert len(found) == 1 and f"{what} dummy" in found[0] and f"({x}, {y}) um" in found[0], found
+
+
+@pytest.mark.parametrize("dummy", [(0, 1), (2, 3)])
+def test_array_with_a_dummy_joined_to_an_inner_top_plate_fails(tmp_path, dummy):
+    inner = (1, 1) if dummy == (0, 1) else (2, 2)
+    found = problems(array_case(tmp_path, join=(dummy, inner)))
+    assert len(found) == 1 and "dummy" in found[0] and "joined" in found[0], found
+
+
+# ---- inputs that cannot be checked ----------------------------------------------------
+
+def test_missing_gds_fails(tmp_path, capsys):
+    assert layout_check.main(["--gds-dir", str(tmp_path), "nosuch"]) == 1
+    assert "FAIL" in capsys.readouterr().out
+    with pytest.raises(layout_check.LayoutCheckError, match="does not exist"):
+        layout_check.check_gds(str(tmp_path / "nosuch.gds"), "nosuch")
+
+
+def test_garbled_gds_fails(tmp_path, capsys):
+    (tmp_path / "garbled.gds").write_text("this is a text file, not a layout\n")
+    assert layout_check.main(["--gds-dir", str(tmp_path), "garbled"]) == 1
+    assert "FAIL" in capsys.readouterr().out
+    with pytest.raises(layout_check.LayoutCheckError, match="not a readable layout"):
+        layout_check.check_gds(str(tmp_path / "garbled.gds"), "garbled")
+
+
+def test_gds_without_the_named_top_cell_or_shapes_fails(tmp_path):
+    layout, cell = new_cell("other")
+    put(layout, cell, "Metal1", (0, 0, 500, 500))
+    with pytest.raises(layout_check.LayoutCheckError, match="no top cell t"):
+        layout_check.check_gds(write(layout, tmp_path, "t"), "t")
+    layout, cell = new_cell("t")
+    with pytest.raises(layout_check.LayoutCheckError, match="holds no shapes"):
+        layout_check.check_gds(write(layout, tmp_path, "t"), "t")
+
+
+# ---- the listed cells -------------------------------------------------------------------
+
+def test_listed_cells_as_built_pass(tmp_path, capsys):
+    env = dict(os.environ, OURAY_BUILD=str(tmp_path))
+    subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "build.py")], env=env, check=True,
+                   capture_output=True)
+    gds = str(tmp_path / "gds")
+    cells = layout_check.listed_cells()
+    assert {"guard_ring", "cmos_switch", "diffpair_interdigitated"} <= set(cells)
+    assert layout_check.main(["--gds-dir", gds]) == 0
+    out = capsys.readouterr().out
+    assert all(f"layout_check {c}: pass" in out for c in cells), out
+    ring = layout_check.check_gds(os.path.join(gds, "guard_ring.gds"), "guard_ring")
+    assert ring.rings == {"p": 1, "n": 1} and ring.gates == 2
+    pair = layout_check.check_gds(os.path.join(gds, "diffpair_interdigitated.gds"), "diffpair_interdigitated")
+    assert pair.rows == 1 and pair.rings["p"] == 1 and pair.gates == 10
