@@ -1,0 +1,464 @@
+"""Capacitor array: cap_cmim units (the kit's cmim PCell) on one square grid,
+one top-plate net per group of an assignment map, one common bottom-plate
+net, and a full ring of dummy units with both plates on the dummy net.
+
+The unit is the kit's cmim variant as drawn: its MIM, the Metal5 bottom plate
+it draws past the MIM (MIM.c), its Vmim and its TopMetal1 pad are read from
+the variant (unit_geometry), never assumed. The MIM layer stays unit by unit.
+
+Wiring
+- Top plates (one net per group) are joined on TopMetal1 only. Each unit's
+  TopMetal1 pad (the PCell's, 1.26 um for a 1.6 um side) is grown about its
+  centre to TM1.a (1.64 um); neighbours of one group are joined by a bridge
+  as wide as the pad, and the square between four pads of one group is
+  filled, so every group's TopMetal1 is TM1.a wide or wider everywhere.
+- Bottom plates: the PCell's Metal5 plates of the active units are joined by
+  a small Metal5 square at each crossing of four active plates, so that the
+  bottom net is a mesh with a hole between each pair of plates: a solid sheet
+  over 10 um would be a wide line under M5.f (0.6 um to the dummies). The
+  dummy plates are joined the same way along the ring's outer side.
+- Dummies: their TopMetal1 ring and Metal5 ring are both the dummy net,
+  joined by a TopVia1 (TV1.a, TV1.c, TV1.d) in each bridge between two dummy
+  MIMs, over a Metal5 patch; no TopVia1 lies over a MIM.
+
+Pitch (min_pitch_nm): the largest of
+- Metal5 plate + M5.e (0.24 um, the plates are wider than 0.39 um):
+  2.8 + 0.24 = 3.04 um for a 1.6 um side;
+- MIM + MIM.b: 1.6 + 0.6 = 2.2 um;
+- TopMetal1 pad + TM1.b: 1.64 + 1.64 = 3.28 um, since two pads of different
+  nets face each other in every map (the dummy ring is a net of its own).
+So TopMetal1, not the bottom plate, sets the pitch of a 1.6 um unit: the
+array is (3.28 / 3.04)^2 - 1 = 16 % larger in area than the Metal5 rule
+alone would make it. Each bridge puts TopMetal1 over the bottom plate
+outside the MIM (part of the fringe below).
+
+Edge and corner shares (assignment_from_sizes)
+The active array's outermost ring has 4 corner and 2 (rows + cols) - 8 edge
+positions; an edge unit carries about 1.1 % less fringe and a corner unit
+2.3 % less (design review, finding B2). Each group gets corners, then edges,
+in proportion to its unit count by largest remainder (ties to the larger
+group, then the name, so that the order of the sizes does not matter); no
+group gets more than its units. The ring is cut into one contiguous arc per
+group holding exactly its corners and edges (a search over the order of the
+arcs and where they start); groups with no share on the ring sit at the
+centre, each a connected blob; the others grow inward from their arcs, the
+group furthest from its count first, each claiming the free cell next to it
+with most neighbours of its own, so every group is one connected region that
+TopMetal1 joins. What the map cannot give: a share below one unit (a
+one-unit group in a 16-unit array is owed 0.25 corner and 0.5 edge: it gets
+0 or 1 of each as the remainders fall), and a set of arcs with exactly the
+quotas where the ring's corners sit in the wrong places for them (it then
+fails, naming the cell).
+"""
+
+import re
+
+from ouray_tiles import tech
+from ouray_tiles.record import Box, Cell, Device, RecordError, si_to_nm
+
+UNIT_SIDE = "1.6u"
+_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
+TM1_WIDTH = tech.WIDTH["TopMetal1"]        # TM1.a
+TM1_SPACE = tech.SPACE["TopMetal1"]        # TM1.b
+M5_SPACE_WIDE = 240                        # M5.e: plates wider than 0.39 um, run over 1 um
+MIM_SPACE = 600                            # MIM.b
+M5_JOIN_OVERLAP = 300                      # Metal5 join square: overlap onto each plate
+TV1 = tech.CUTS["TopVia1"]["size"]         # TV1.a
+TV1_M5_ENC = tech.ENCLOSURE[("Metal5", "TopVia1")][0]   # TV1.c
+
+
+# ---- the unit, read from the kit's variant -------------------------------
+
+_GEOMETRY = {}
+
+
+def unit_geometry(side=UNIT_SIDE):
+    """Boxes (nm, in the variant's frame) of the kit's cmim w = l = side:
+    mim, metal5, tm1 (its TopMetal1 pad), vmim (bounding box of its cuts)."""
+    key = si_to_nm(side)
+    if key not in _GEOMETRY:
+        import klayout.db as db
+        from ouray_tiles import draw
+        layout = draw.new_layout()
+        cell = draw.pcell_variant(layout, "cmim", {"w": side, "l": side}, owner="cap_array")
+        out = {}
+        for name, layer in (("mim", "MIM"), ("metal5", "Metal5"), ("tm1", "TopMetal1"), ("vmim", "Vmim")):
+            region = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[layer]))).merged()
+            if region.is_empty():
+                raise RecordError(f"cell cap_array: the kit's cmim {side} draws no {layer}")
+            b = region.bbox()
+            out[name] = Box(b.left, b.bottom, b.right, b.top)
+        _GEOMETRY[key] = out
+    return _GEOMETRY[key]
+
+
+# ---- the assignment map --------------------------------------------------
+
+def position_kinds(rows, cols):
+    """(row, col) -> 'corner', 'edge' or 'interior' of an active array."""
+    out = {}
+    for r in range(rows):
+        for c in range(cols):
+            on_r, on_c = r in (0, rows - 1), c in (0, cols - 1)
+            out[(r, c)] = "corner" if on_r and on_c else "edge" if on_r or on_c else "interior"
+    return out
+
+
+def _largest_remainder(total, sizes, caps):
+    """Split total in proportion to sizes, no group above its cap; ties go
+    to the larger group, then to the name."""
+    whole = sum(sizes.values())
+    exact = {g: total * n / whole for g, n in sizes.items()}
+    got = {g: min(int(exact[g]), caps[g]) for g in sizes}
+    left = total - sum(got.values())
+    order = sorted(sizes, key=lambda g: (-(exact[g] - int(exact[g])), -sizes[g], g))
+    while left > 0:
+        moved = False
+        for g in order:
+            if left and got[g] < caps[g]:
+                got[g] += 1
+                left -= 1
+                moved = True
+        if not moved:
+            raise ValueError("the groups cannot hold the positions")
+        order = sorted(sizes, key=lambda g: (-(exact[g] - got[g]), -sizes[g], g))
+    return got
+
+
+def edge_corner_shares(sizes, rows, cols, name="cap_array"):
+    """{group: (corners, edges, interior)} for group sizes on a rows x cols
+    active array, each group's share of the outermost ring in proportion to
+    its unit count, by largest remainder."""
+    _check_sizes(sizes, rows, cols, name)
+    kinds = position_kinds(rows, cols)
+    n_corner = sum(1 for k in kinds.values() if k == "corner")
+    n_edge = sum(1 for k in kinds.values() if k == "edge")
+    corners = _largest_remainder(n_corner, sizes, dict(sizes))
+    edges = _largest_remainder(n_edge, sizes, {g: sizes[g] - corners[g] for g in sizes})
+    return {g: (corners[g], edges[g], sizes[g] - corners[g] - edges[g]) for g in sizes}
+
+
+def _check_sizes(sizes, rows, cols, name):
+    if not isinstance(rows, int) or not isinstance(cols, int) or rows < 2 or cols < 2:
+        raise RecordError(f"cell {name}: the active array must be at least 2 x 2 units, got {rows} x {cols}")
+    if not sizes:
+        raise RecordError(f"cell {name}: no groups are given")
+    for g, n in sizes.items():
+        if not isinstance(g, str) or not _NAME.match(g):
+            raise RecordError(f"cell {name}: group name {g!r} is no plain identifier")
+        if not isinstance(n, int) or n < 1:
+            raise RecordError(f"cell {name}: group {g} has {n!r} units; it needs a whole number of at least 1")
+    if sum(sizes.values()) != rows * cols:
+        raise RecordError(f"cell {name}: the groups hold {sum(sizes.values())} units, but a {rows} x {cols} "
+                          f"array has {rows * cols} positions")
+
+
+def _ring_positions(rows, cols):
+    """The outermost ring of the active array, clockwise from the top left."""
+    ring = [(0, c) for c in range(cols)]
+    ring += [(r, cols - 1) for r in range(1, rows)]
+    ring += [(rows - 1, c) for c in range(cols - 2, -1, -1)]
+    ring += [(r, 0) for r in range(rows - 2, 0, -1)]
+    return ring
+
+
+def _arcs(ring, kinds, quotas):
+    """One contiguous arc of the ring per group with exactly its corners and
+    edges: {group: [positions]}, or None."""
+    need = {g: (c, e) for g, (c, e, _) in quotas.items() if c + e}
+    n = len(ring)
+    is_corner = [kinds[p] == "corner" for p in ring]
+    groups = sorted(need, key=lambda g: (-sum(need[g]), g))
+    for start in range(n):
+        failed = set()
+
+        def place(pos, left):
+            if not left:
+                return []
+            key = (pos, left)
+            if key in failed:
+                return None
+            for g in left:
+                c, e = need[g]
+                span = [(start + pos + k) % n for k in range(c + e)]
+                if sum(is_corner[k] for k in span) != c:
+                    continue
+                rest = place(pos + c + e, tuple(x for x in left if x != g))
+                if rest is not None:
+                    return [(g, span)] + rest
+            failed.add(key)
+            return None
+
+        found = place(0, tuple(groups))
+        if found is not None:
+            return {g: [ring[k] for k in span] for g, span in found}
+    return None
+
+
+def _neighbours(p, rows, cols):
+    r, c = p
+    for q in ((r - 1, c), (r + 1, c), (r, c - 1), (r, c + 1)):
+        if 0 <= q[0] < rows and 0 <= q[1] < cols:
+            yield q
+
+
+def assignment_from_sizes(sizes, rows, cols, name="cap_array"):
+    """An assignment map (rows x cols lists of group names, first row on top)
+    in which each group holds its share of the edge and corner positions
+    (edge_corner_shares) and is one connected region."""
+    quotas = edge_corner_shares(sizes, rows, cols, name)
+    kinds = position_kinds(rows, cols)
+    owner = {}
+    arcs = _arcs(_ring_positions(rows, cols), kinds, quotas)
+    if arcs is None:
+        raise RecordError(f"cell {name}: no cut of the outer ring into one arc per group gives each its "
+                          f"corners and edges {quotas}")
+    for g, cells in arcs.items():
+        for p in cells:
+            owner[p] = g
+    free = {p for p in kinds if p not in owner}
+    centre = ((rows - 1) / 2, (cols - 1) / 2)
+    inner = sorted((g for g in sizes if not arcs.get(g)), key=lambda g: (-sizes[g], g))
+    for g in inner:
+        # a small group beside another small one would make both one unit wide face to face
+        def crowding(p):
+            return sum(1 for q in _neighbours(p, rows, cols) if q in owner and sizes[owner[q]] < 4)
+        seed = min(free, key=lambda p: (crowding(p) if sizes[g] < 4 else 0,
+                                        (p[0] - centre[0]) ** 2 + (p[1] - centre[1]) ** 2, p))
+        _grow_from(g, [seed], sizes[g], owner, free, rows, cols, name)
+    left = {g: quotas[g][2] for g in arcs}
+    while free:
+        active = [g for g in left if left[g] > 0]
+        g = max(active, key=lambda g: (left[g] / max(1, quotas[g][2]), sizes[g], g))
+        frontier = {q for p, h in owner.items() if h == g for q in _neighbours(p, rows, cols) if q in free}
+        if not frontier:
+            raise RecordError(f"cell {name}: group {g} is closed in with {left[g]} units still to place")
+        best = max(frontier, key=lambda q: (sum(owner.get(x) == g for x in _neighbours(q, rows, cols)),
+                                             -_depth(q, rows, cols), -q[0], -q[1]))
+        owner[best] = g
+        free.discard(best)
+        left[g] -= 1
+    return [[owner[(r, c)] for c in range(cols)] for r in range(rows)]
+
+
+def _depth(p, rows, cols):
+    return min(p[0], p[1], rows - 1 - p[0], cols - 1 - p[1])
+
+
+def _grow_from(g, seeds, count, owner, free, rows, cols, name):
+    taken = []
+    queue = list(seeds)
+    while queue and len(taken) < count:
+        queue.sort(key=lambda q: (-sum(owner.get(x) == g for x in _neighbours(q, rows, cols)), q))
+        p = queue.pop(0)
+        if p not in free:
+            continue
+        owner[p] = g
+        free.discard(p)
+        taken.append(p)
+        queue += [q for q in _neighbours(p, rows, cols) if q in free and q not in queue]
+    if len(taken) < count:
+        raise RecordError(f"cell {name}: group {g} finds no room for its {count} units at the centre")
+
+
+def check_assignment(assignment, bottom="bot", dummy="VSS", name="cap_array"):
+    """(rows, cols, groups in order of first appearance) of a valid map, or a
+    RecordError naming the cell: a list of equal rows of plain identifiers,
+    neither the bottom nor the dummy net, each group one connected region."""
+    if not isinstance(assignment, (list, tuple)) or not assignment \
+            or not all(isinstance(row, (list, tuple)) for row in assignment):
+        raise RecordError(f"cell {name}: the assignment map must be a list of rows of group names")
+    rows, cols = len(assignment), len(assignment[0])
+    if any(len(row) != cols for row in assignment):
+        raise RecordError(f"cell {name}: the rows of the assignment map differ in length")
+    if rows < 2 or cols < 2:
+        raise RecordError(f"cell {name}: the active array must be at least 2 x 2 units, got {rows} x {cols}")
+    groups = []
+    for row in assignment:
+        for g in row:
+            if not isinstance(g, str) or not _NAME.match(g):
+                raise RecordError(f"cell {name}: group name {g!r} is no plain identifier")
+            if g in (bottom, dummy):
+                raise RecordError(f"cell {name}: group name {g} is the bottom or the dummy net")
+            if g not in groups:
+                groups.append(g)
+    for g in groups:
+        cells = {(r, c) for r in range(rows) for c in range(cols) if assignment[r][c] == g}
+        seen, stack = set(), [next(iter(cells))]
+        while stack:
+            p = stack.pop()
+            if p in seen:
+                continue
+            seen.add(p)
+            stack += [q for q in _neighbours(p, rows, cols) if q in cells]
+        if seen != cells:
+            raise RecordError(f"cell {name}: group {g} is not one connected region, so TopMetal1 cannot join it")
+    return rows, cols, groups
+
+
+# ---- drawing -------------------------------------------------------------
+
+def _grid_owner(assignment, ring, dummy):
+    """{(i, j): net} over the whole grid, i the column from the left and j
+    the row from the bottom, with the dummy ring around the map."""
+    rows, cols = len(assignment), len(assignment[0])
+    nx, ny = cols + 2 * ring, rows + 2 * ring
+    owner = {}
+    for j in range(ny):
+        for i in range(nx):
+            r, c = rows - 1 - (j - ring), i - ring
+            owner[(i, j)] = assignment[r][c] if 0 <= r < rows and 0 <= c < cols else dummy
+    return owner, nx, ny
+
+
+def _pad(geom):
+    """The unit's TopMetal1 pad grown about its centre to TM1.a where the
+    kit's pad is narrower (1.26 um for a 1.6 um side)."""
+    core = geom["tm1"]
+    dx = max(0, TM1_WIDTH - core.width)
+    dy = max(0, TM1_WIDTH - core.height)
+    lx, ly = dx // 2 // tech.GRID_NM * tech.GRID_NM, dy // 2 // tech.GRID_NM * tech.GRID_NM
+    return Box(core.x1 - lx, core.y1 - ly, core.x2 + dx - lx, core.y2 + dy - ly)
+
+
+def _tm1_boxes(owner, pitch, geom):
+    """[(net, Box)]: every unit's pad (_pad), a bridge as wide as the pad
+    between neighbours of one net, and the square between four pads of one
+    net, so that each net's TopMetal1 is at least TM1.a wide everywhere."""
+    pad = _pad(geom)
+
+    def at(i, j):
+        return pad.moved(i * pitch, j * pitch)
+
+    def same(a, b):
+        return b in owner and owner[a] == owner[b]
+
+    out = []
+    for (i, j), net in owner.items():
+        out.append((net, at(i, j)))
+        if same((i, j), (i + 1, j)):
+            out.append((net, Box(at(i, j).x2, at(i, j).y1, at(i + 1, j).x1, at(i, j).y2)))
+        if same((i, j), (i, j + 1)):
+            out.append((net, Box(at(i, j).x1, at(i, j).y2, at(i, j).x2, at(i, j + 1).y1)))
+        if all(same((i, j), q) for q in ((i + 1, j), (i, j + 1), (i + 1, j + 1))):
+            out.append((net, Box(at(i, j).x2, at(i, j).y2, at(i + 1, j + 1).x1, at(i + 1, j + 1).y1)))
+    return out
+
+
+def min_pitch_nm(side=UNIT_SIDE, geom=None):
+    """The smallest grid pitch (nm, on the grid): the largest of Metal5 plate
+    + M5.e, MIM + MIM.b, and TopMetal1 pad + TM1.b (two pads of different
+    nets face each other; the dummy ring makes every map have such a pair)."""
+    geom = geom or unit_geometry(side)
+    pad = _pad(geom)
+    least = max(geom["metal5"].width + M5_SPACE_WIDE, geom["mim"].width + MIM_SPACE,
+                max(pad.width, pad.height) + TM1_SPACE)
+    return -(-least // tech.GRID_NM) * tech.GRID_NM
+
+
+def _m5_joins(owner, nx, ny, geom, pitch, dummy):
+    """Metal5 squares at the crossings of plates of one kind (all active or
+    all dummy), clipped to the grid's outer Metal5 edge: [(kind, Box)]."""
+    m5 = geom["metal5"]
+    gap = pitch - m5.width
+    half = gap // 2 + M5_JOIN_OVERLAP
+    outer = Box(m5.x1, m5.y1, m5.x2 + (nx - 1) * pitch, m5.y2 + (ny - 1) * pitch)
+    out = []
+    for i in range(-1, nx):
+        for j in range(-1, ny):
+            around = [owner.get(q) for q in ((i, j), (i + 1, j), (i, j + 1), (i + 1, j + 1))]
+            present = [n for n in around if n is not None]
+            kinds = {n == dummy for n in present}
+            if len(present) < 2 or len(kinds) != 1:
+                continue
+            if not kinds.pop() and len(present) < 4:
+                continue
+            cx, cy = m5.x2 + i * pitch + gap // 2, m5.y2 + j * pitch + gap // 2
+            b = Box(max(cx - half, outer.x1), max(cy - half, outer.y1),
+                    min(cx + half, outer.x2), min(cy + half, outer.y2))
+            out.append((present[0] == dummy, b))
+    return out
+
+
+def _dummy_vias(owner, geom, pitch, dummy):
+    """TopVia1 boxes in each bridge between two dummy MIMs."""
+    mim = geom["mim"]
+    gap = pitch - mim.width
+    out = []
+    for (i, j), net in owner.items():
+        if net != dummy:
+            continue
+        cx, cy = (mim.x1 + mim.x2) // 2 + i * pitch, (mim.y1 + mim.y2) // 2 + j * pitch
+        h = TV1 // 2
+        if owner.get((i + 1, j)) == dummy:
+            x = mim.x2 + i * pitch + (gap - TV1) // 2 // tech.GRID_NM * tech.GRID_NM
+            out.append(Box(x, cy - h, x + TV1, cy - h + TV1))
+        if owner.get((i, j + 1)) == dummy:
+            y = mim.y2 + j * pitch + (gap - TV1) // 2 // tech.GRID_NM * tech.GRID_NM
+            out.append(Box(cx - h, y, cx - h + TV1, y + TV1))
+    return out
+
+
+def cap_array(name="cap_array", unit_side=UNIT_SIDE, assignment=None, ring=1, bottom="bot", dummy="VSS",
+              pitch_nm=None):
+    """The record. assignment: rows x cols of group names (first row on top);
+    ring: the dummy ring's width in units; pitch_nm: None for the smallest
+    the rules allow (min_pitch_nm), or a larger value on the grid."""
+    if assignment is None:
+        raise RecordError(f"cell {name}: no assignment map is given")
+    for net, what in ((bottom, "bottom"), (dummy, "dummy")):
+        if not isinstance(net, str) or not _NAME.match(net):
+            raise RecordError(f"cell {name}: the {what} net {net!r} is no plain identifier")
+    if bottom == dummy:
+        raise RecordError(f"cell {name}: the bottom and the dummy net must differ")
+    if not isinstance(ring, int) or ring < 1:
+        raise RecordError(f"cell {name}: the dummy ring must be a whole number of at least 1 unit, got {ring!r}")
+    rows, cols, groups = check_assignment(assignment, bottom, dummy, name)
+    try:
+        side_nm = si_to_nm(unit_side)
+    except ValueError as e:
+        raise RecordError(f"cell {name}: unit side: {e}") from None
+    if side_nm < tech.MIM_SIDE_MIN_NM:
+        raise RecordError(f"cell {name}: a unit side of {side_nm} nm is under MIM.a ({tech.MIM_SIDE_MIN_NM} nm)")
+    geom = unit_geometry(unit_side)
+    least = min_pitch_nm(unit_side, geom)
+    pitch = least if pitch_nm is None else pitch_nm
+    if pitch < least or pitch % tech.GRID_NM:
+        raise RecordError(f"cell {name}: pitch {pitch} nm is under the least {least} nm or off the grid")
+    owner, nx, ny = _grid_owner(assignment, ring, dummy)
+
+    cell = Cell(name, ports=list(groups) + [bottom, dummy])
+    side = unit_side
+    for j in range(ny):
+        for i in range(nx):
+            net = owner[(i, j)]
+            is_dummy = net == dummy
+            r, c = rows - 1 - (j - ring), i - ring
+            dev_name = f"CD{j}_{i}" if is_dummy else f"C{r}_{c}"
+            cell.devices.append(Device(dev_name, "cmim", {"w": side, "l": side},
+                                       {"top": net, "bottom": dummy if is_dummy else bottom},
+                                       x=i * pitch, y=j * pitch, dummy=is_dummy))
+    tm1 = _tm1_boxes(owner, pitch, geom)
+    for net, box in tm1:
+        cell.shape("TopMetal1", box, net)
+    joins = _m5_joins(owner, nx, ny, geom, pitch, dummy)
+    for is_dummy, box in joins:
+        cell.shape("Metal5", box, dummy if is_dummy else bottom)
+    for v in _dummy_vias(owner, geom, pitch, dummy):
+        pad = v.grown(TV1_M5_ENC + (M5_JOIN_OVERLAP - TV1_M5_ENC) // 2)
+        cell.shape("Metal5", pad, dummy)
+        cell.shape("TopVia1", v, dummy)
+    # ports: a pad of each group and of the dummies, a join square of the bottom net
+    for net in groups + [dummy]:
+        first = next(b for n, b in tm1 if n == net)
+        cell.pin("TopMetal1", first, net)
+    cell.pin("Metal5", next(b for d, b in joins if not d), bottom)
+    return cell
+
+
+def example(name="cap_array"):
+    """4 x 4 active units in 5 groups (1, 1, 2, 4, 8 units), each holding its
+    share of edge and corner positions, in a one-unit dummy ring (6 x 6)."""
+    sizes = {"c0": 1, "c1": 1, "c2": 2, "c3": 4, "c4": 8}
+    return cap_array(name, assignment=assignment_from_sizes(sizes, 4, 4, name))
