@@ -15,9 +15,23 @@ comparator, signed off over corners, mismatch and extraction.
 
 `make` draws every cell listed in `signoff/sar_core.toml` with
 `klayout -zz -r scripts/build.py` into `build/gds/CELL.gds` and
-`build/spice/CELL.spice`, then runs the whole sign-off. The library's own
-layout check joins `make` before the sign-off once it is built (it is not
-built yet). `.ci/run` installs what the project uses and runs `make test`.
+`build/spice/CELL.spice`, runs the library's layout check
+(`make check-layout`), then runs the whole sign-off. `.ci/run` installs what
+the project uses and runs `make test`.
+
+The layout check (`python3 -m ouray_tiles.layout_check`) reads the drawn GDS
+of every listed cell, not its record, and fails naming the cell and what is
+missing where: a MOS gate outside a closed guard ring of its own type or a
+ring whose contacts lie further apart than the library draws them; a device
+row without a tied-off finger at both ends; a capacitor array whose units do
+not fill a full rectangle of its grid or whose outer ring holds a unit joined
+to a top-plate net. Extraction sees none of these. The faults
+`guard_ring_removed`, `dummy_removed` and `mos_dummy_removed` of the sign-off
+are patches under `tests/faults/` that it must catch.
+
+`python3 scripts/area_report.py` prints each listed cell's footprint as the
+array compiler measures it, beside the same devices as bare kit PCells, and
+writes the table to `build/area/cells.txt`.
 
 ## Prerequisites
 
@@ -38,9 +52,13 @@ that failed is listed in `signoff/pending`, the one list of unmet items;
 
 ## Layout of the repository
 
-    ouray_tiles/          the library: tech.py, record.py, draw.py, spice.py, mos_row.py
+    ouray_tiles/          the library: tech.py, record.py, draw.py, spice.py, mos_row.py,
+                          array.py (the array compiler and its area report),
+                          layout_check.py (the check of the drawn GDS)
     ouray_tiles/cells/    one file per primitive cell, each with its example instance
     scripts/build.py      draws every listed cell and writes its GDS and SPICE
+    scripts/area_report.py  each cell's footprint beside its bare PCells
     signoff/              sar_core.toml, the locked sar_core.limits.toml, pending
-    tests/                pytest; cases/ holds inputs written here
+    tests/                pytest; cases/ holds inputs written here, faults/ the
+                          deliberate test bugs that the sign-off's faults apply
     docs/                 cells.md (areas), review.md (the review table)

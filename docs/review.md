@@ -23,10 +23,10 @@ hand-over views and datasheet.
 | L1 | weights are the charge of ideal sources holding both top plates, so the comparator's C(V) cannot pose as DAC error; hand sum to 1e-4 of the MSB weight | linearity command and its cross-check | not built yet: step 5 |
 | L2 | latch_finger lowers ng of one instance so mismatch draws stay paired; expected shift shown against the margin before layout | comparator record (latch inputs as single multi-finger instances); latch_finger fault | not built yet: step 3 |
 | L3 | comparator and 10 ns cycle sized at ss_cold; offset Monte Carlo at tt, ss_cold, ff_hot | locked corners (the sign-off's spec check prints `corners: tt, ss_cold, ss_hot, ff_hot` as passed); comparator and core benches | corners in force from step 1 (sign-off run at the commit named in docs/cells.md); benches not built yet: steps 3 and 7 |
-| L4 | MOS end dummies must be declared in the record and found in the GDS | step 1: `record.DeviceRow` declares a row's end dummies and `Cell.validate` refuses a row whose declared dummies are not its first and last devices; `diffpair_interdigitated` declares row `pair` with end dummies MDL and MDR (both in its SPICE with their real terminals). The check on the drawn GDS and the mos_dummy_removed fault are not built yet | record part done in step 1; layout check and fault not built yet: step 2 |
-| L5 | the pending list names each row, no wildcards but `sar_core:faults:*`; only rows under which something fails are kept; a met row goes in the same landing | signoff/pending is the locked list with the rows of what step 1 built dropped (`unbuilt:library:placement_record`, the three `unbuilt:cell:` rows), every `/schematic` row and `sar_core:faults:*` dropped while nothing fails under them; the sign-off's lock check passes (`0 pending rows are not on the locked list`) in the run named in docs/cells.md | in force from step 1, kept in every step |
+| L4 | MOS end dummies must be declared in the record and found in the GDS | step 1: `record.DeviceRow` declares a row's end dummies and `Cell.validate` refuses a row whose declared dummies are not its first and last devices. Step 2: `ouray_tiles/layout_check.py` (`make check-layout`, run by `make` before the sign-off) reads the drawn GDS and fails a declared row without a tied-off finger at both ends; tests in tests/test_layout_check.py: `test_row_with_both_end_dummies_passes`, `test_row_with_an_end_dummy_on_one_end_only_fails` (each end), `test_row_whose_end_dummy_is_not_tied_fails`, `test_turned_row_is_read_along_its_axis`, `test_listed_cells_as_built_pass`, `test_missing_gds_fails`, `test_garbled_gds_fails`; fault `mos_dummy_removed` (tests/faults/mos_dummy_removed.patch drops MDR of diffpair_interdigitated) caught in `signoff run`, the run named in docs/cells.md (`make check-layout` exits 2 and prints 'dummy') | covered (record, GDS check, fault) |
+| L5 | the pending list names each row, no wildcards but `sar_core:faults:*`; only rows under which something fails are kept; a met row goes in the same landing | signoff/pending is the locked list with the rows of what steps 1 and 2 built dropped (step 1: `unbuilt:library:placement_record`, the three `unbuilt:cell:` rows; step 2: `unbuilt:cell:diffpair_common_centroid`, `unbuilt:cell:current_mirror`, `unbuilt:library:array_compiler`, `unbuilt:cell:cap_array`, `unbuilt:library:layout_check`, `unbuilt:fault:guard_ring_removed`, `unbuilt:fault:dummy_removed`, `unbuilt:fault:mos_dummy_removed`), every `/schematic` row and `sar_core:faults:*` dropped while nothing fails under them; the sign-off's lock check passes (`0 pending rows are not on the locked list`) in the run named in docs/cells.md | in force from step 1, kept in every step |
 | B1 | carry error budget per corner: offset <= 0.3 mV, last-step settling <= 0.05 LSB, kickback <= 0.1 LSB, total <= 0.35 LSB; code centres from measured weights | comparator benches; kickback bench; conv bench | not built yet: steps 3, 4 and 7 |
-| B2 | unit side 1.6 um; every bit group holds its share of edge and corner positions; each group's extracted fringe against the hand value | cap_array and its compiler test; CDAC | not built yet: step 2 (cap_array), step 5 (CDAC and the fringe cross-check) |
+| B2 | unit side 1.6 um; every bit group holds its share of edge and corner positions; each group's extracted fringe against the hand value | step 2: `ouray_tiles/cells/cap_array.py` (unit side a parameter, 1.6 um by default; `edge_corner_shares` splits corners and edges by largest remainder, `assignment_from_sizes` makes a map that gives each group exactly its share as one connected region). Tests in tests/test_cap_array.py: `test_shares_of_unequal_groups_do_not_depend_on_their_order`, `test_example_shares_and_map`, `test_fringe_model_of_a_lone_unit_matches_the_hand_sum` (the second calculation against a hand sum for one unit, 161.6 aF), `test_each_groups_extracted_fringe_is_within_10_percent_of_the_model` (`signoff extract` of the example array against the second calculation from the coefficients of the kit's Magic extract rules, section topmetal1->metal5: c0 176.4 / 176.4 aF, c1 191.2 / 191.2, c2 439.5 / 439.5, c3 1095.7 / 1095.7, c4 2364.7 / 2380.7 (-0.7 %); run `python3 -m pytest -s tests/test_cap_array.py` at commit 5afe2fc). Layout check on the drawn GDS (full rectangle, dummy ring free of top-plate nets): `test_array_missing_one_dummy_fails` (corner and edge), `test_array_with_a_dummy_joined_to_an_inner_top_plate_fails`; fault `dummy_removed` caught in `signoff run` (the run named in docs/cells.md) | covered for cap_array; the CDAC's groups not built yet: step 5. Found in step 2, see below |
 | S1 | offset that changes with input common mode can remove a code that no row sees: the threshold of 767/768 is decided at 0.3 V, that of 766/767 at about 0.6 V; 8 mV at 0.6 V and 5 mV at 0.3 V leave code 767 1 - 1.28 LSB wide while every row passes | the offset bench, when built, searches each mismatch sample at both 0.3 V and 0.6 V input common mode, prints the larger magnitude as offset_mv and prints the difference of the two; the difference is to stay below 0.5 LSB | not built yet: step 3; the locked row `sar_core:spec:offset` stays on signoff/pending until then |
 | S2 | a dynamic preamplifier's .noise at a frozen bias uses the static gain (gm ro) and a settled pole, where the real stage reaches only gm t_int / C when the latch decides: with gains 20 and 5 the printed 0.20 mV is really 0.67 mV | the noise bench, when built with a dynamic preamplifier, takes the gain from a transient at the latch's decision instant, integrates the input noise over the t_int window (bandwidth 1/(2 t_int)) and divides the latch noise by that gain, at both common-mode ends; the loop uses the same method | not built yet: step 3; the locked row `sar_core:spec:noise` stays on signoff/pending until then |
 
@@ -35,3 +35,20 @@ simulated for them here, since the comparator does not exist yet. Both hold
 for the plan as written: the offset bench of section 5.1 names no input
 common mode and prints one figure, and the noise bench takes a dynamic
 preamplifier at its integration-phase bias with the gain .noise gives.
+
+Found while building cap_array (step 2), for the CDAC of step 5:
+- Pitch. The 1.6 um unit needs a 3.28 um pitch, not 3.04 um: TopMetal1 (TM1.a
+  and TM1.b, 1.64 um each) sets it, not the Metal5 plate and M5.e. The array
+  is 16 % larger in area than finding B2's pitch would make it (docs/cells.md).
+- Bridges outweigh position. A group's TopMetal1 bridges between its own units
+  lie over the bottom plate outside the MIM, so a unit's fringe to the bottom
+  net grows with its same-group neighbours. In the example array (the run
+  above) it is, per unit: c0 176.4 aF (one edge unit), c1 191.2 aF (one
+  interior unit), c2 219.8, c3 273.9, c4 295.6 aF. Beside a unit of about
+  4.10 fF (cap_cmim at cap_typ: 1.5 fF/um2 x 2.56 um2 + 40 aF/um x 6.4 um, from
+  the kit's capacitor model), c4's units are 2.9 % larger than c0's, more than
+  the edge and corner differences of finding B2 (1.1 % and 2.3 %).
+  The edge and corner shares alone do not make the groups' weights
+  proportional; the CDAC must give every unit the same TopMetal1 around it or
+  take its weights from extraction (finding L1 takes them from extraction).
+  Nothing was simulated for this beyond the extraction above.
