@@ -12,7 +12,7 @@ import sys
 import klayout.db as db
 
 from ouray_tiles import tech
-from ouray_tiles.record import Box, RecordError, place_box, via_layers, si_to_nm, nm_to_si
+from ouray_tiles.record import Box, RecordError, via_layers, si_to_nm, nm_to_si
 
 
 class DrawError(RuntimeError):

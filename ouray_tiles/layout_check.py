@@ -33,7 +33,6 @@ The check never registers the kit's PCell library: read in its own process it
 sees the shapes stored in the GDS, not PCells re-evaluated by the kit.
 """
 
-import importlib.util
 import os
 import sys
 from dataclasses import dataclass, field
@@ -41,6 +40,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from ouray_tiles import tech
+from ouray_tiles.config import read_config
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 CONFIG = os.path.join(ROOT, "signoff", "sar_core.toml")
@@ -376,11 +376,8 @@ def check_gds(path, cell):
 
 
 def listed_cells(config=CONFIG):
-    """The cells of the sign-off configuration, by scripts/build.py's own reader."""
-    spec = importlib.util.spec_from_file_location("ouray_build_script", os.path.join(ROOT, "scripts", "build.py"))
-    build = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(build)
-    cells, kit = build.read_config(config)
+    """The cells of the sign-off configuration, by the project's own reader."""
+    cells, kit = read_config(config)
     tech.check_kit(kit)
     return cells
 

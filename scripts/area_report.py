@@ -10,7 +10,6 @@ bare-device lower bound, not a DRC-clean layout: it says how much of a cell
 goes to its rings and tracks.
 """
 
-import importlib.util
 import os
 import subprocess
 import sys
@@ -19,23 +18,9 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), 
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-
-def load_build_script():
-    """scripts/build.py as a module, for its reader of the sign-off configuration.
-    Loaded before anything draws: once the kit's PCells have imported pya,
-    build.py runs its whole build when it is loaded."""
-    if "pya" in sys.modules:
-        raise SystemExit("scripts/build.py must be loaded before pya is: it builds every cell on load once pya is")
-    spec = importlib.util.spec_from_file_location("ouray_build", os.path.join(ROOT, "scripts", "build.py"))
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-BUILD = load_build_script()
-
 from ouray_tiles import array, tech  # noqa: E402
 from ouray_tiles.cells import EXAMPLES  # noqa: E402
+from ouray_tiles.config import CONFIG, read_config  # noqa: E402
 from ouray_tiles.record import Cell, Device  # noqa: E402
 
 
@@ -94,7 +79,7 @@ def table(rows, run):
 
 def main():
     os.chdir(ROOT)
-    cells, kit = BUILD.read_config(BUILD.CONFIG)
+    cells, kit = read_config(CONFIG)
     tech.check_kit(kit)
     from ouray_tiles.draw import cell_bbox_nm
 

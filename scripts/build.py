@@ -16,31 +16,11 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), 
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-import tomllib  # noqa: E402
-
 import klayout.db as db  # noqa: E402
 
 from ouray_tiles import draw, spice, tech  # noqa: E402
 from ouray_tiles.cells import EXAMPLES  # noqa: E402
-
-CONFIG = os.path.join("signoff", "sar_core.toml")
-
-
-def read_config(path):
-    """The listed cells and the kit of a sign-off configuration and what it includes."""
-    with open(path, "rb") as f:
-        conf = tomllib.load(f)
-    kit = conf.get("kit")
-    inc = conf.get("include")
-    for name in ([inc] if isinstance(inc, str) else inc or []):
-        with open(os.path.join(os.path.dirname(os.path.dirname(path)) or ".", name), "rb") as f:
-            kit = kit or tomllib.load(f).get("kit")
-    cells = list(conf.get("library", {}).get("cells", []))
-    cells += [c["name"] for c in conf.get("cell", []) if c["name"] not in cells]
-    if kit is None:
-        raise SystemExit(f"{path}: no kit is named")
-    return cells, kit
-
+from ouray_tiles.config import CONFIG, read_config  # noqa: E402
 
 def build(cells, out_dir, kit):
     """Build, validate and draw every cell, then write GDS and SPICE for each."""

@@ -5,7 +5,6 @@ The bookkeeping tests measure with a stand-in (the bounding box of a
 record's shapes) and need no KLayout; the drawn tests use the kit's PCells."""
 
 import hashlib
-import importlib.util
 import json
 import os
 import subprocess
@@ -15,21 +14,8 @@ import pytest
 
 from conftest import ROOT
 from ouray_tiles import array
+from ouray_tiles.config import CONFIG, read_config
 from ouray_tiles.record import Box, Cell, bounding
-
-
-def _load_build_script():
-    # scripts/build.py runs its whole build when loaded once pya is imported
-    # (the kit's PCells import it), so it is loaded here, at collection
-    if "pya" in sys.modules:
-        raise RuntimeError("pya is loaded before scripts/build.py: loading it now would run its build")
-    spec = importlib.util.spec_from_file_location("ouray_build", os.path.join(ROOT, "scripts", "build.py"))
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-BUILD = _load_build_script()
 
 
 def block(name, box):
@@ -194,7 +180,7 @@ def test_compiler_area_of_each_listed_cell_equals_the_signoff_figure():
     run = subprocess.run(["signoff", "run", os.path.join("signoff", "sar_core.toml"), "--only", "lvs"],
                          cwd=ROOT, env=env, capture_output=True, text=True)
     report = read_report(SIGNOFF_REPORT)
-    cells, _ = BUILD.read_config(os.path.join(ROOT, BUILD.CONFIG))
+    cells, _ = read_config(os.path.join(ROOT, CONFIG))
     assert cells, "signoff/sar_core.toml lists no cell"
     from ouray_tiles.cells import EXAMPLES
     for cell in cells:
