@@ -27,7 +27,13 @@ cell and exits non-zero when any cell fails or cannot be read.
    form an array; the units fill every position of the grid spanned by their x and y
    centres, and no unit of the outer ring (a dummy) has its top plate (MIM,
    Vmim, TopMetal1 and the metals below by their vias) on the net of an
-   inner unit's top plate.
+   inner unit's top plate. A unit of the outer ring is a dummy when its top
+   plate is tied to its own bottom plate (the Metal5 under its MIM), as the
+   library ties its dummies, or joins no other unit's top plate (a floating
+   dummy); one whose top plate is shared with other units and not tied to its
+   bottom plate is an active unit on the edge, so the ring is missing there.
+   What the GDS cannot tell: an array with no dummy ring whose every outer
+   unit is a one-unit group of its own passes.
 
 The check never registers the kit's PCell library: read in its own process it
 sees the shapes stored in the GDS, not PCells re-evaluated by the kit.
@@ -307,7 +313,8 @@ def plate_extractor(R):
     """A flat extraction of the top plates' conductors: MIM, Vmim, TopMetal1
     and the metals below it by their vias (MIM does not reach Metal5, the
     bottom plate, except through them). Returns a function from a MIM unit
-    to its net's cluster id."""
+    (and a layer, MIM by default, or Metal5 for the bottom plate under it)
+    to the net's cluster id there, None where that layer is absent."""
     l2n = db.LayoutToNetlist("plates", 0.001)
     regs = {name: R[name].dup() for name in ["MIM", "Vmim"] + [m for m, _ in PLATE_STACK]
             + [v for _, v in PLATE_STACK if v]}
@@ -321,10 +328,12 @@ def plate_extractor(R):
         l2n.connect(regs[via], regs[upper])
     l2n.extract_netlist()
 
-    def net_of(unit):
+    def net_of(unit, layer="MIM"):
         c = unit.bbox().center()
-        net = l2n.probe_net(regs["MIM"], db.DPoint(c.x / 1000, c.y / 1000))
+        net = l2n.probe_net(regs[layer], db.DPoint(c.x / 1000, c.y / 1000))
         if net is None:
+            if layer != "MIM":
+                return None
             raise LayoutCheckError(f"MIM unit at {at(unit.bbox())}: no net found at its centre")
         return net.cluster_id
     return net_of
@@ -349,6 +358,9 @@ def check_arrays(cell, R, report):
                 report.problems.append(f"{where}: no unit at grid position {point(x, y)}: {what} is missing "
                                        f"(units and dummies must fill their {len(xs)} x {len(ys)} grid)")
         nets = {p: net_of(u) for p, u in centres.items()}
+        sharing = {}
+        for p, n in nets.items():
+            sharing[n] = sharing.get(n, 0) + 1
         outer = {p for p in centres if p[0] in (xs[0], xs[-1]) or p[1] in (ys[0], ys[-1])}
         inner_nets = {}
         for p in centres:
@@ -359,6 +371,10 @@ def check_arrays(cell, R, report):
                 q = inner_nets[nets[p]]
                 report.problems.append(f"{where}: the dummy at {point(*p)} (outer ring) has its top plate joined "
                                        f"to the top plate of the inner unit at {point(*q)}")
+            elif sharing[nets[p]] > 1 and net_of(centres[p], "Metal5") != nets[p]:
+                report.problems.append(f"{where}: the unit at {point(*p)} (outer ring) is no dummy: its top plate "
+                                       f"is joined to {sharing[nets[p]] - 1} other unit(s) and not tied to its "
+                                       f"own bottom plate")
         report.arrays.append((len(xs), len(ys), len(outer)))
 
 

@@ -207,11 +207,14 @@ def test_row_whose_end_dummy_is_not_tied_fails(tmp_path):
 UNIT_PITCH = 3040    # the array's unit pitch (Metal5 spacing sets it)
 
 
-def array_case(tmp_path, n=4, leave_out=(), join=None):
+def array_case(tmp_path, n=4, leave_out=(), join=None, ring=None):
     """An n x n grid of cmim PCell units; the inner units' top plates joined
     on TopMetal1 by one strap, the outer ring's each on its own. leave_out
     lists (col, row) positions not drawn; join = ((col, row), (col, row))
-    straps a dummy's top plate to an inner unit's."""
+    straps a dummy's top plate to an inner unit's. ring "joined" straps the
+    outer ring's top plates into one net; "tied" does that and ties each
+    outer unit's top plate to its own Metal5 plate by a TopVia1 beside its
+    MIM, under a TopMetal1 tab."""
     layout = draw.new_layout()
     cell = layout.create_cell("t")
     unit = draw.pcell_variant(layout, "cmim", {"w": "1.6u", "l": "1.6u"})
@@ -226,6 +229,17 @@ def array_case(tmp_path, n=4, leave_out=(), join=None):
     if join:
         a, b = sorted(join)
         put(layout, cell, "TopMetal1", strap(a, b))
+    if ring:
+        for a, b in (((0, 0), (n - 1, 0)), ((0, n - 1), (n - 1, n - 1)), ((0, 0), (0, n - 1)),
+                     ((n - 1, 0), (n - 1, n - 1))):
+            put(layout, cell, "TopMetal1", strap(a, b))
+    if ring == "tied":
+        for c in range(n):
+            for r in range(n):
+                if c in (0, n - 1) or r in (0, n - 1):
+                    x, y = c * UNIT_PITCH, r * UNIT_PITCH
+                    put(layout, cell, "TopMetal1", (x + tm1.right - 100, y + 500, x + 2200, y + 1100))
+                    put(layout, cell, "TopVia1", (x + 1700, y + 590, x + 2120, y + 1010))
     return write(layout, tmp_path)
 
 
@@ -247,6 +261,18 @@ def test_array_with_a_dummy_joined_to_an_inner_top_plate_fails(tmp_path, dummy):
     inner = (1, 1) if dummy == (0, 1) else (2, 2)
     found = problems(array_case(tmp_path, join=(dummy, inner)))
     assert len(found) == 1 and "dummy" in found[0] and "joined" in found[0], found
+
+
+def test_array_whose_ring_is_tied_to_its_bottom_plates_passes(tmp_path):
+    report = layout_check.check_gds(array_case(tmp_path, ring="tied"), "t")
+    assert report.problems == [] and report.arrays == [(4, 4, 12)]
+
+
+def test_array_whose_outer_units_share_a_top_plate_untied_fails(tmp_path):
+    """Active units on the edge (no dummy ring): the outer ring is one
+    top-plate net, not tied to the bottom plates."""
+    found = problems(array_case(tmp_path, ring="joined"))
+    assert len(found) == 12 and all("is no dummy" in f for f in found), found
 
 
 # ---- inputs that cannot be checked ----------------------------------------------------
