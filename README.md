@@ -24,8 +24,9 @@ of every listed cell, not its record, and fails naming the cell and what is
 missing where: a MOS gate outside a closed guard ring of its own type or a
 ring whose contacts lie further apart than the library draws them; a device
 row without a tied-off finger at both ends; a capacitor array whose units do
-not fill a full rectangle of its grid or whose outer ring holds a unit joined
-to a top-plate net. Extraction sees none of these. The faults
+not fill a full rectangle of its grid, or whose outer ring holds a unit
+joined to an inner unit's top plate, or one that shares its top plate with
+other units without being tied to its own bottom plate (no dummy). Extraction sees none of these. The faults
 `guard_ring_removed`, `dummy_removed` and `mos_dummy_removed` of the sign-off
 are patches under `tests/faults/` that it must catch.
 

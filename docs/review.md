@@ -26,7 +26,7 @@ hand-over views and datasheet.
 | L4 | MOS end dummies must be declared in the record and found in the GDS | step 1: `record.DeviceRow` declares a row's end dummies and `Cell.validate` refuses a row whose declared dummies are not its first and last devices. Step 2: `ouray_tiles/layout_check.py` (`make check-layout`, run by `make` before the sign-off) reads the drawn GDS and fails a declared row without a tied-off finger at both ends; tests in tests/test_layout_check.py: `test_row_with_both_end_dummies_passes`, `test_row_with_an_end_dummy_on_one_end_only_fails` (each end), `test_row_whose_end_dummy_is_not_tied_fails`, `test_turned_row_is_read_along_its_axis`, `test_listed_cells_as_built_pass`, `test_missing_gds_fails`, `test_garbled_gds_fails`; fault `mos_dummy_removed` (tests/faults/mos_dummy_removed.patch drops MDR of diffpair_interdigitated) caught in `signoff run`, the run named in docs/cells.md (`make check-layout` exits 2 and prints 'dummy') | covered (record, GDS check, fault) |
 | L5 | the pending list names each row, no wildcards but `sar_core:faults:*`; only rows under which something fails are kept; a met row goes in the same landing | signoff/pending is the locked list with the rows of what steps 1 and 2 built dropped (step 1: `unbuilt:library:placement_record`, the three `unbuilt:cell:` rows; step 2: `unbuilt:cell:diffpair_common_centroid`, `unbuilt:cell:current_mirror`, `unbuilt:library:array_compiler`, `unbuilt:cell:cap_array`, `unbuilt:library:layout_check`, `unbuilt:fault:guard_ring_removed`, `unbuilt:fault:dummy_removed`, `unbuilt:fault:mos_dummy_removed`), every `/schematic` row and `sar_core:faults:*` dropped while nothing fails under them; the sign-off's lock check passes (`0 pending rows are not on the locked list`) in the run named in docs/cells.md | in force from step 1, kept in every step |
 | B1 | carry error budget per corner: offset <= 0.3 mV, last-step settling <= 0.05 LSB, kickback <= 0.1 LSB, total <= 0.35 LSB; code centres from measured weights | comparator benches; kickback bench; conv bench | not built yet: steps 3, 4 and 7 |
-| B2 | unit side 1.6 um; every bit group holds its share of edge and corner positions; each group's extracted fringe against the hand value | step 2: `ouray_tiles/cells/cap_array.py` (unit side a parameter, 1.6 um by default; `edge_corner_shares` splits corners and edges by largest remainder, `assignment_from_sizes` makes a map that gives each group exactly its share as one connected region). Tests in tests/test_cap_array.py: `test_shares_of_unequal_groups_do_not_depend_on_their_order`, `test_example_shares_and_map`, `test_fringe_model_of_a_lone_unit_matches_the_hand_sum` (the second calculation against a hand sum for one unit, 161.6 aF), `test_each_groups_extracted_fringe_is_within_10_percent_of_the_model` (`signoff extract` of the example array against the second calculation from the coefficients of the kit's Magic extract rules, section topmetal1->metal5: c0 176.4 / 176.4 aF, c1 191.2 / 191.2, c2 439.5 / 439.5, c3 1095.7 / 1095.7, c4 2364.7 / 2380.7 (-0.7 %); run `python3 -m pytest -s tests/test_cap_array.py` at commit 5afe2fc). Layout check on the drawn GDS (full rectangle, dummy ring free of top-plate nets): `test_array_missing_one_dummy_fails` (corner and edge), `test_array_with_a_dummy_joined_to_an_inner_top_plate_fails`; fault `dummy_removed` caught in `signoff run` (the run named in docs/cells.md) | covered for cap_array; the CDAC's groups not built yet: step 5. Found in step 2, see below |
+| B2 | unit side 1.6 um; every bit group holds its share of edge and corner positions; each group's extracted fringe against the hand value | step 2: `ouray_tiles/cells/cap_array.py` (unit side a parameter, 1.6 um by default; `edge_corner_shares` splits corners and edges by largest remainder, `assignment_from_sizes` makes a map that gives each group exactly its share as one connected region). Tests in tests/test_cap_array.py: `test_shares_of_unequal_groups_do_not_depend_on_their_order`, `test_example_shares_and_map`, `test_fringe_model_of_a_lone_unit_matches_the_hand_sum` (the second calculation against a hand sum for one unit, 161.6 aF), `test_each_groups_extracted_fringe_is_within_10_percent_of_the_model` (`signoff extract` of the example array against the second calculation from the coefficients of the kit's Magic extract rules, section topmetal1->metal5: c0 176.4 / 176.4 aF, c1 191.2 / 191.2, c2 439.5 / 439.5, c3 1095.7 / 1095.7, c4 2364.7 / 2380.7 (-0.7 %); run `python3 -m pytest -s tests/test_cap_array.py` at commit 5afe2fc). Layout check on the drawn GDS (full rectangle, dummy ring free of top-plate nets): `test_array_missing_one_dummy_fails` (corner and edge), `test_array_with_a_dummy_joined_to_an_inner_top_plate_fails`, `test_array_whose_ring_is_tied_to_its_bottom_plates_passes`, `test_array_whose_outer_units_share_a_top_plate_untied_fails` (an array without its ring, at commit bea5b06); fault `dummy_removed` caught in `signoff run` (the run named in docs/cells.md) | covered for cap_array; the CDAC's groups not built yet: step 5. Found in step 2, see below |
 | S1 | offset that changes with input common mode can remove a code that no row sees: the threshold of 767/768 is decided at 0.3 V, that of 766/767 at about 0.6 V; 8 mV at 0.6 V and 5 mV at 0.3 V leave code 767 1 - 1.28 LSB wide while every row passes | the offset bench, when built, searches each mismatch sample at both 0.3 V and 0.6 V input common mode, prints the larger magnitude as offset_mv and prints the difference of the two; the difference is to stay below 0.5 LSB | not built yet: step 3; the locked row `sar_core:spec:offset` stays on signoff/pending until then |
 | S2 | a dynamic preamplifier's .noise at a frozen bias uses the static gain (gm ro) and a settled pole, where the real stage reaches only gm t_int / C when the latch decides: with gains 20 and 5 the printed 0.20 mV is really 0.67 mV | the noise bench, when built with a dynamic preamplifier, takes the gain from a transient at the latch's decision instant, integrates the input noise over the t_int window (bandwidth 1/(2 t_int)) and divides the latch noise by that gain, at both common-mode ends; the loop uses the same method | not built yet: step 3; the locked row `sar_core:spec:noise` stays on signoff/pending until then |
 
