@@ -30,7 +30,9 @@ Pitch (min_pitch_nm): the largest of
 So TopMetal1, not the bottom plate, sets the pitch of a 1.6 um unit: the
 array is (3.28 / 3.04)^2 - 1 = 16 % larger in area than the Metal5 rule
 alone would make it. Each bridge puts TopMetal1 over the bottom plate
-outside the MIM (part of the fringe below).
+outside the MIM, so a unit's fringe to the bottom net grows with its
+same-group neighbours (tests/test_cap_array.py compares each group's
+extracted fringe with a second calculation of it).
 
 Edge and corner shares (assignment_from_sizes)
 The active array's outermost ring has 4 corner and 2 (rows + cols) - 8 edge
