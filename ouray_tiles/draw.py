@@ -7,7 +7,9 @@ read from the variant's own Metal1 and GatPoly shapes (mos_access).
 """
 
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -38,7 +40,18 @@ def ensure_pcell_library():
         p = os.path.join(base, sub)
         if p not in sys.path:
             sys.path.append(p)
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    # The kit's library writes preprocessed modules under fixed names in the
+    # temporary folder and deletes them after loading, so two builds at once
+    # (the sign-off runs its faults side by side) remove each other's files:
+    # each import gets a private temporary folder of its own.
+    saved = tempfile.tempdir
+    private = tempfile.mkdtemp(prefix="ouray-pycells-")
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
     if db.Library.library_by_name(tech.PCELL_LIBRARY) is None:
         raise DrawError(f"the kit's PCell library {tech.PCELL_LIBRARY} did not register")
 

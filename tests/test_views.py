@@ -126,3 +126,23 @@ def test_build_for_nokit_fails_and_writes_nothing(tmp_path):
     assert run.returncode != 0
     assert "nokit" in run.stderr and "ihp-sg13g2" in run.stderr
     assert [p for p in tmp_path.rglob("*") if p.is_file()] == []
+
+
+def test_kit_pcells_load_when_the_shared_temporary_folder_is_taken(tmp_path):
+    """The kit's PCell library writes NAME_pre.py files under fixed names in
+    the temporary folder and deletes them, so builds side by side (the
+    sign-off's fault runs) collide there. With a folder at each of those names
+    in the shared temporary folder, the library must still load and draw."""
+    ihp = os.path.join(draw._kit_klayout_dir(), "python", "sg13g2_pycell_lib", "ihp")
+    names = [f[:-3] for f in os.listdir(ihp) if f.endswith("_code.py")]
+    assert "cmim_code" in names
+    for name in names:
+        os.mkdir(tmp_path / f"{name}_pre.py")
+    code = ("from ouray_tiles import draw\n"
+            "layout = draw.new_layout()\n"
+            "draw.pcell_variant(layout, 'cmim', {'w': '1.6u', 'l': '1.6u'}, owner='t')\n"
+            "print('drawn')\n")
+    env = dict(os.environ, TMPDIR=str(tmp_path))
+    run = subprocess.run([sys.executable, "-c", code], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert run.returncode == 0 and "drawn" in run.stdout, run.stdout + run.stderr
+    assert sorted(os.listdir(tmp_path)) == sorted(f"{n}_pre.py" for n in names)
