@@ -22,7 +22,7 @@ import re
 from dataclasses import dataclass
 
 from ouray_tiles import tech
-from ouray_tiles.record import Box, Cell, Instance, ORIENTATIONS, RecordError, bounding, place_box
+from ouray_tiles.record import IDENTIFIER, Box, Cell, Instance, ORIENTATIONS, RecordError, bounding, place_box
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
@@ -235,7 +235,7 @@ def place(name, grid, rows=None, cols=None, pitch=None, mirror="none", nets=None
     def fail(msg):
         raise ArrayError(f"tile {name}: {msg}")
 
-    if not isinstance(name, str) or not re.match(r"^[A-Za-z_][A-Za-z0-9_]*$", name):
+    if not isinstance(name, str) or not IDENTIFIER.match(name):
         raise ArrayError(f"tile {name!r}: a tile name must be a plain identifier")
     if isinstance(mirror, str):
         if mirror not in MIRRORS:

@@ -19,6 +19,10 @@ class RecordError(ValueError):
 
 # ---- lengths ---------------------------------------------------------------
 
+# a plain identifier: the names of cells, tiles, groups and nets that the
+# library makes up
+IDENTIFIER = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
 _SI = re.compile(r"^(\d+(?:\.\d*)?|\.\d+)(?:[eE]([+-]?\d+))?([munpf]?)$")
 _SCALE_NM = {"": 1e9, "m": 1e6, "u": 1e3, "n": 1.0, "p": 1e-3, "f": 1e-6}
 
@@ -281,7 +285,7 @@ class Cell:
         def fail(msg):
             raise RecordError(f"cell {self.name}: {msg}")
 
-        if not re.match(r"^[A-Za-z_][A-Za-z0-9_]*$", self.name or ""):
+        if not IDENTIFIER.match(self.name or ""):
             fail("a cell name must be a plain identifier")
         if len(set(self.ports)) != len(self.ports):
             fail("a port is listed twice")

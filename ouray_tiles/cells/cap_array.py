@@ -53,13 +53,11 @@ quotas where the ring's corners sit in the wrong places for them (it then
 fails, naming the cell).
 """
 
-import re
-
 from ouray_tiles import tech
+from ouray_tiles.record import IDENTIFIER as _NAME
 from ouray_tiles.record import Box, Cell, Device, RecordError, si_to_nm
 
 UNIT_SIDE = "1.6u"
-_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 TM1_WIDTH = tech.WIDTH["TopMetal1"]        # TM1.a
 TM1_SPACE = tech.SPACE["TopMetal1"]        # TM1.b

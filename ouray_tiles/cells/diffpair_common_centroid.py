@@ -62,18 +62,20 @@ def _row_gap(upper, lower):
 
 def _strap(cell, net, x, upper_track, lower_track):
     """A Metal3 strap at x joining a net's track on the upper row to its
-    track on the lower row, a Via2 on each."""
+    track on the lower row, a Via2 on each; returns the widened upper track."""
     half = VIA2 // 2
     reach = half + M2_VIA2_END
-    tops = []
+    tops, widened = [], []
     for track in (upper_track, lower_track):
         track = widen_track(cell, track, net, x - reach, x + reach)
+        widened.append(track)
         cut = Box(x - half, track.cy - half, x - half + VIA2, track.cy - half + VIA2)
         cell.via("Metal2", "Metal3", cut, net, Metal2="x", Metal3="y")
         tops.append(cut)
     m3_end = tech.ENCLOSURE[("Metal3", "Via2")][1]
     m3_side = tech.ENCLOSURE[("Metal3", "Via2")][0]
     cell.shape("Metal3", Box(x - half - m3_side, tops[1].y1 - m3_end, x - half + VIA2 + m3_side, tops[0].y2 + m3_end), net)
+    return widened[0]
 
 
 def diffpair_common_centroid(name="diffpair_common_centroid", type="nmos", w="2u", l="0.13u",
@@ -118,14 +120,9 @@ def diffpair_common_centroid(name="diffpair_common_centroid", type="nmos", w="2u
         for k, net in enumerate(nets):
             x = x_mid + (k - (len(nets) - 1) // 2) * M3_PITCH
             tracks = "gate_tracks" if net in GATE_NETS else "sd_tracks"
-            _strap(cell, net, x, getattr(upper, tracks)[net], getattr(lower, tracks)[net])
             # the widened upper track is the one to label
-            if net in GATE_NETS:
-                upper.gate_tracks[net] = next(s.box for s in cell.shapes if s.layer == "Metal2" and s.net == net
-                                              and s.box.y1 == upper.gate_tracks[net].y1)
-            else:
-                upper.sd_tracks[net] = next(s.box for s in cell.shapes if s.layer == "Metal2" and s.net == net
-                                            and s.box.y1 == upper.sd_tracks[net].y1)
+            getattr(upper, tracks)[net] = _strap(cell, net, x, getattr(upper, tracks)[net],
+                                                 getattr(lower, tracks)[net])
         both = Row(activ=upper.activ.union(lower.activ), metal1=upper.metal1.union(lower.metal1),
                    poly=upper.poly.union(lower.poly))
         cell.rings.append(GuardRing("p" if type == "nmos" else "n", ring_inner(both, type), bulk))
