@@ -88,7 +88,7 @@ def _default_nets(row, col, cell):
     return {p: f"{instance_name(row, col)}_{p}" for p in cell.ports}
 
 
-# ---- reading the grid ------------------------------------------------------
+# reading the grid
 
 def _grid_entries(name, grid, rows, cols, fail):
     """[(row, col, entry)] from a 2-D list (rows of sites) or a flat list with rows and cols."""
@@ -218,7 +218,7 @@ def _check_no_overlap(sites, fail):
                      f"at row {b.row} column {b.col}")
 
 
-# ---- placing ---------------------------------------------------------------
+# placing
 
 def place(name, grid, rows=None, cols=None, pitch=None, mirror="none", nets=None, measure=None):
     """Place the grid's cells; return a Tile (tile.cell is the new record).
@@ -289,7 +289,7 @@ def place(name, grid, rows=None, cols=None, pitch=None, mirror="none", nets=None
                 bounding(s.box for s in sites))
 
 
-# ---- the area report -------------------------------------------------------
+# the area report
 
 _PITCH_RULE = {"least": "the least that fits the largest cell", "given": "given",
                "packed": "packed: each column and row as wide as its largest cell, bounding boxes abut"}

@@ -33,7 +33,7 @@ SMALL = block("small", Box(0, 0, 1000, 400))      # 0.4 um2
 BIG = block("big", Box(0, 0, 1500, 800))          # 1.2 um2
 
 
-# ---- pitch and the largest cell --------------------------------------------
+# pitch and the largest cell
 
 @pytest.mark.parametrize("order", [[SMALL, BIG], [BIG, SMALL]])
 def test_largest_cell_and_least_pitch_do_not_depend_on_order(order):
@@ -55,7 +55,7 @@ def test_a_pitch_one_grid_step_under_the_cell_fails_and_the_cell_itself_fits():
     assert [s.box.as_tuple() for s in tile.sites] == [(250, 200, 1250, 600), (1500, 0, 3000, 800)]
 
 
-# ---- mirroring -------------------------------------------------------------
+# mirroring
 
 def test_two_by_two_mirrored_tile_places_each_instance_where_computed():
     """A cell whose box is (-100, -50, 900, 350), 1000 x 400 nm, mirrored MY on
@@ -97,7 +97,7 @@ def test_drawn_tile_has_the_boxes_the_compiler_reports(tmp_path):
     assert f"area {tile.area_um2:.4f} um2" in text and "largest cell: cmos_switch" in text
 
 
-# ---- bad input -------------------------------------------------------------
+# bad input
 
 @pytest.mark.parametrize("grid, kw, says", [
     ([], {}, "the grid is empty"),
@@ -119,7 +119,7 @@ def test_missing_or_garbled_input_fails(grid, kw, says):
         array.place("t", grid, measure=shapes_bbox, **kw)
 
 
-# ---- cross-check against the sign-off --------------------------------------
+# cross-check against the sign-off
 
 SIGNOFF_REPORT = os.path.join(ROOT, "build", "signoff", "sar_core", "report.json")
 

@@ -36,7 +36,7 @@ SIDE_M5_TO_TM1 = 36.377   # defaultsideoverlap allm5 metal5 allm6 metal6
 SIDEHALO_UM = 8.0         # sidehalo 8
 
 
-# ---- the map ---------------------------------------------------------------
+# the map
 
 @pytest.mark.parametrize("sizes", [{"a": 3, "b": 13}, {"b": 13, "a": 3}])
 def test_shares_of_unequal_groups_do_not_depend_on_their_order(sizes):
@@ -92,7 +92,7 @@ def test_least_pitch_is_set_by_topmetal1_and_a_pitch_under_it_fails():
     assert len(cell.devices) == 16 and sum(d.dummy for d in cell.devices) == 12
 
 
-# ---- the second calculation of the fringe ----------------------------------
+# the second calculation of the fringe
 
 def _frac(d_near, d_far):
     """Magic's share of a sideoverlap coefficient that falls on conductor

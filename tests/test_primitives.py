@@ -74,7 +74,7 @@ def test_common_centroid_bad_parameters_fail(kwargs, words):
     assert "cell diffpair_common_centroid" in str(e.value) and words in str(e.value)
 
 
-# ---- current mirror --------------------------------------------------------
+# current mirror
 
 @pytest.mark.parametrize("counts, order", [
     ((1, 2), [1, 0, 1]),

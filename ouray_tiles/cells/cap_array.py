@@ -68,7 +68,7 @@ TV1 = tech.CUTS["TopVia1"]["size"]         # TV1.a
 TV1_M5_ENC = tech.ENCLOSURE[("Metal5", "TopVia1")][0]   # TV1.c
 
 
-# ---- the unit, read from the kit's variant -------------------------------
+# the unit, read from the kit's variant
 
 _GEOMETRY = {}
 
@@ -93,7 +93,7 @@ def unit_geometry(side=UNIT_SIDE):
     return _GEOMETRY[key]
 
 
-# ---- the assignment map --------------------------------------------------
+# the assignment map
 
 def position_kinds(rows, cols):
     """(row, col) -> 'corner', 'edge' or 'interior' of an active array."""
@@ -297,7 +297,7 @@ def check_assignment(assignment, bottom="bot", dummy="VSS", name="cap_array"):
     return rows, cols, groups
 
 
-# ---- drawing -------------------------------------------------------------
+# drawing
 
 def _grid_owner(assignment, ring, dummy):
     """{(i, j): net} over the whole grid, i the column from the left and j
