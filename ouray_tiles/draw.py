@@ -79,7 +79,7 @@ def _trans(orient, x, y):
     return db.Trans(rot, mirror, x, y)
 
 
-# ---- PCells ----------------------------------------------------------------
+# PCells
 
 def pcell_variant(layout, kind, params, owner="?"):
     """The kit PCell variant for a device; fails where the kit refuses it."""
@@ -146,7 +146,7 @@ def mos_access(kind, w, l, ng):
     return _ACCESS[key]
 
 
-# ---- cells -----------------------------------------------------------------
+# cells
 
 def _draw_ring(layout, kcell, ring):
     for side in ring.sides():
@@ -177,6 +177,18 @@ def _label_shape(rec, port):
     raise RecordError(f"cell {rec.name}: port {port} is on no metal shape")
 
 
+def matched_tags(rec):
+    """The tech.PROP_MATCHED value of each unit of a declared matched set:
+    "ROW/SET: UNIT UNIT~ ...", '~' after a unit drawn mirrored."""
+    tags = {}
+    for row in rec.rows:
+        for ms in row.matched:
+            members = " ".join(u + ("~" if u in ms.mirrored else "") for u in ms.units)
+            for u in ms.units:
+                tags[u] = f"{row.name}/{ms.name}: {members}"
+    return tags
+
+
 def draw_cell(layout, rec, top=True, drawn=None):
     """Draw a record (and the records it instances, once each); label its
     ports on metal when it is the top cell. Returns the klayout cell."""
@@ -184,9 +196,13 @@ def draw_cell(layout, rec, top=True, drawn=None):
     if rec.name in drawn:
         return drawn[rec.name]
     kcell = layout.create_cell(rec.name)
+    matched = matched_tags(rec)
     for d in rec.devices:
         variant = pcell_variant(layout, d.kind, d.params, owner=rec.name)
-        kcell.insert(db.CellInstArray(variant.cell_index(), _trans(d.orient, d.x, d.y)))
+        inst = kcell.insert(db.CellInstArray(variant.cell_index(), _trans(d.orient, d.x, d.y)))
+        inst.set_property(tech.PROP_UNIT, d.name)
+        if d.name in matched:
+            inst.set_property(tech.PROP_MATCHED, matched[d.name])
     for inst in rec.instances:
         child = draw_cell(layout, inst.cell, top=False, drawn=drawn)
         kcell.insert(db.CellInstArray(child.cell_index(), _trans(inst.orient, inst.x, inst.y)))

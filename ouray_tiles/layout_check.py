@@ -34,12 +34,29 @@ cell and exits non-zero when any cell fails or cannot be read.
    bottom plate is an active unit on the edge, so the ring is missing there.
    What the GDS cannot tell: an array with no dummy ring whose every outer
    unit is a one-unit group of its own passes.
+4. Matched units. The drawer tags each kit PCell instance with its device
+   name and, for a unit of a matched set that the record declares (the A and
+   B units of a pair, a mirror's reference and outputs, a row's two end
+   dummies), with the set and its members (tech.PROP_MATCHED). Every member
+   must be in the layout once, and each unit's contacts, in the unit's own
+   frame (after mirroring it about its own centre where the set says so), must
+   equal those of the set's other units: the gate contacts (on the GatPoly
+   joined to the unit's fingers, over the unit's span along the row), the
+   source and drain contacts (on the unit's diffusion, even strips source, odd
+   drain, any off the strips apart), their count and places, and the gate fingers themselves. Units that
+   differ from the set's largest group of equal units fail, naming both units
+   and what differs. A device row of item 2 none of whose devices is in a
+   matched set fails too. Metal1 is not compared: each net's strips rise to
+   that net's own Metal2 track, and a mirror's reference has its diode risers,
+   so the routing differs between matched units on purpose; Metal1 that opens
+   or shorts a contact is left to DRC and LVS.
 
 The check never registers the kit's PCell library: read in its own process it
 sees the shapes stored in the GDS, not PCells re-evaluated by the kit.
 """
 
 import os
+import re
 import sys
 from dataclasses import dataclass, field
 
@@ -75,6 +92,7 @@ class Report:
     gates: int = 0
     rings: dict = field(default_factory=lambda: {"p": 0, "n": 0})
     rows: int = 0
+    matched_sets: int = 0
     arrays: list = field(default_factory=list)
     problems: list = field(default_factory=list)
 
@@ -82,10 +100,11 @@ class Report:
         arrays = ", ".join(f"{c} x {r} units ({d} dummies)" for c, r, d in self.arrays) or "none"
         # no word of a fault's message ("guard ring", "dummy") in a passing line
         return (f"{self.gates} MOS gates; rings {self.rings['p']} p+, {self.rings['n']} n+; "
-                f"{self.rows} device rows with end dummies; capacitor arrays: {arrays}")
+                f"{self.rows} device rows with end dummies; {self.matched_sets} sets of units drawn alike; "
+                f"capacitor arrays: {arrays}")
 
 
-# ---- coordinates in messages -------------------------------------------------
+# coordinates in messages
 
 def um(v):
     return f"{v / 1000:.3f}"
@@ -100,7 +119,7 @@ def point(x, y):
     return f"({um(x)}, {um(y)}) um"
 
 
-# ---- reading -------------------------------------------------------------------
+# reading
 
 def read_gds(path, cell):
     """The layout and its top cell named cell; LayoutCheckError where it cannot be read."""
@@ -150,7 +169,7 @@ def gatpoly_owners(layout, top):
     return owners
 
 
-# ---- 1. guard rings --------------------------------------------------------------
+# 1. guard rings
 
 def _hull(poly):
     return db.Polygon(list(poly.each_point_hull()))
@@ -225,7 +244,7 @@ def check_rings(cell, R, report):
                                    f"{at(diff.bbox())} are in no closed {ring_name} guard ring{why}")
 
 
-# ---- 2. MOS end dummies ------------------------------------------------------------
+# 2. MOS end dummies
 
 def _gate_owners(gates, owners):
     """Owner key of each gate polygon (by its bbox), from the instance whose GatPoly overlaps it."""
@@ -259,7 +278,7 @@ def _tie_fault(R, row, gate, side):
     return None
 
 
-def check_rows(cell, R, owners, report):
+def check_rows(cell, R, owners, report, matched_keys=frozenset()):
     gates = (R["GatPoly"] & R["Activ"]).merged()
     owner_of = _gate_owners(gates, owners)
     for poly in R["Activ"].merged().each():
@@ -271,6 +290,10 @@ def check_rows(cell, R, owners, report):
         if len(keys) < 2:
             continue
         report.rows += 1
+        if not keys & matched_keys:
+            report.problems.append(
+                f"cell {cell}: device row at {at(row.bbox())} ({len(keys)} devices) declares no matched "
+                f"units: none of its devices is tagged as a member of a matched set")
         xs = [g.bbox().center().x for g in row_gates]
         ys = [g.bbox().center().y for g in row_gates]
         if max(xs) - min(xs) >= max(ys) - min(ys):
@@ -288,7 +311,7 @@ def check_rows(cell, R, owners, report):
                     f"the outer source/drain strip ({why})")
 
 
-# ---- 3. capacitor arrays ------------------------------------------------------------
+# 3. capacitor arrays
 
 def mim_arrays(R):
     """MIM units (merged MIM polygons) grouped into arrays: units whose MIM
@@ -378,15 +401,176 @@ def check_arrays(cell, R, report):
         report.arrays.append((len(xs), len(ys), len(outer)))
 
 
-# ---- a cell, the listed cells ---------------------------------------------------------
+# 4. matched units
+
+_MEMBER = r"[A-Za-z_][A-Za-z0-9_]*~?"
+_MATCHED_TAG = re.compile(rf"^([A-Za-z_][A-Za-z0-9_]*/[A-Za-z_][A-Za-z0-9_]*): ({_MEMBER}(?: {_MEMBER})+)$")
+# a contact on the unit's diffusion off every strip is of kind "diffusion"
+CONTACT_KINDS = ("gate", "source", "drain", "diffusion")
+
+
+@dataclass
+class TaggedUnit:
+    """A kit PCell instance that the drawer tagged: its name, the placed copy
+    of the record's cell that holds it (holder), its frame (variant to top),
+    and its matched set: id "ROW/SET" and members [(name, mirrored)]."""
+    name: str
+    holder: tuple
+    trans: object
+    variant: object
+    set_id: str = None
+    members: tuple = ()
+
+
+def parse_matched_tag(cell, unit, text):
+    """(set id, ((member, mirrored), ...)) of a tech.PROP_MATCHED value; LayoutCheckError where garbled."""
+    m = _MATCHED_TAG.match(str(text))
+    if not m:
+        raise LayoutCheckError(f"cell {cell}: unit {unit} carries a garbled matched-set tag {text!r} "
+                               f"(expected 'ROW/SET: UNIT UNIT~ ...')")
+    members = tuple((t.rstrip("~"), t.endswith("~")) for t in m.group(2).split())
+    names = [n for n, _ in members]
+    if len(set(names)) != len(names) or unit not in names:
+        raise LayoutCheckError(f"cell {cell}: unit {unit} carries the matched-set tag {text!r}, which names a "
+                               f"unit twice or not {unit} itself")
+    return m.group(1), members
+
+
+def tagged_units(layout, top):
+    """Every PCell instance below top that carries tech.PROP_UNIT."""
+    out = []
+    it = top.begin_instances_rec()
+    while not it.at_end():
+        inst = it.current_inst_element().inst()
+        name = inst.property(tech.PROP_UNIT)
+        if name is not None:
+            unit = TaggedUnit(str(name), (it.cell().name, str(it.trans())), it.trans() * it.inst_trans(),
+                              it.inst_cell())
+            tag = inst.property(tech.PROP_MATCHED)
+            if tag is not None:
+                unit.set_id, unit.members = parse_matched_tag(top.name, unit.name, tag)
+            out.append(unit)
+        it.next()
+    return out
+
+
+def _rel(box, origin):
+    return (box.left - origin.left, box.bottom - origin.bottom, box.right - origin.left, box.top - origin.bottom)
+
+
+def unit_contacts(layout, M, unit, mirrored):
+    """A unit's gate fingers and its contacts of each kind, each a sorted
+    tuple of boxes relative to the lower left of its diffusion, in the unit's
+    own frame (mirrored about its own centre where asked). M holds the cell's
+    merged Cont, GatPoly and Activ."""
+    def own(layer):
+        return db.Region(unit.variant.begin_shapes_rec(layout.layer(*tech.LAYERS[layer]))).merged()
+    activ = own("Activ")
+    fingers = (own("GatPoly") & activ).merged()
+    if activ.is_empty() or fingers.is_empty():
+        raise LayoutCheckError(f"unit {unit.name}: its cell {unit.variant.name} holds no MOS gate")
+    to_top, to_own = unit.trans, unit.trans.inverted()
+    on_diffusion = M["Cont"].inside(activ.transformed(to_top))
+    gate_poly = M["GatPoly"].interacting(fingers.transformed(to_top))
+    on_gate = M["Cont"].inside(gate_poly).not_interacting(M["Activ"])
+    frame = db.ICplxTrans()
+    box = activ.bbox()
+    if mirrored:
+        # x -> left + right - x: the unit's mirror image about its own centre
+        frame = db.ICplxTrans(db.Trans(db.Trans.M90, box.left + box.right, 0))
+    local = lambda region: region.transformed(to_own).transformed(frame)
+    activ, fingers = activ.transformed(frame), fingers.transformed(frame)
+    box = activ.bbox()
+    strips = sorted((activ - fingers).merged().each(), key=lambda p: p.bbox().left)
+    out = {"fingers": tuple(sorted(_rel(f.bbox(), box) for f in fingers.each()))}
+    kinds = {k: [] for k in CONTACT_KINDS}
+    for c in local(on_gate).each():
+        if box.left <= c.bbox().center().x <= box.right:
+            kinds["gate"].append(_rel(c.bbox(), box))
+    for c in local(on_diffusion).each():
+        k = next((i for i, st in enumerate(strips) if st.bbox().contains(c.bbox().center())), None)
+        kind = "diffusion" if k is None else "source" if k % 2 == 0 else "drain"
+        kinds[kind].append(_rel(c.bbox(), box))
+    for k in CONTACT_KINDS:
+        out[k] = tuple(sorted(kinds[k]))
+    return out
+
+
+def _differences(a, b):
+    """What differs between two units' contacts, a's value first."""
+    out = []
+    if a["fingers"] != b["fingers"]:
+        na, nb = len(a["fingers"]), len(b["fingers"])
+        out.append(f"gate fingers {na} against {nb}" if na != nb else "gate fingers of other sizes or places")
+    for k in CONTACT_KINDS:
+        if len(a[k]) != len(b[k]):
+            out.append(f"{k} contacts {len(a[k])} against {len(b[k])}")
+        elif a[k] != b[k]:
+            pa, pb = next((p, q) for p, q in zip(a[k], b[k]) if p != q)
+            out.append(f"{k} contacts placed differently: one at {point(pa[0], pa[1])} against "
+                       f"{point(pb[0], pb[1])} from the unit's corner")
+    return out
+
+
+def check_matched(cell, layout, R, units, report):
+    """Each declared matched set: all its members drawn, and alike."""
+    M = {k: R[k].merged() for k in ("Cont", "GatPoly", "Activ")}
+    sets = {}
+    for u in units:
+        if u.set_id is not None:
+            sets.setdefault((u.holder, u.set_id), []).append(u)
+    for (holder, set_id), found in sets.items():
+        members = found[0].members
+        where = f"cell {cell}: matched set {set_id}"
+        if any(u.members != members for u in found):
+            raise LayoutCheckError(f"{where}: its units' tags disagree on its members")
+        by_name = {}
+        for u in found:
+            if u.name in by_name:
+                raise LayoutCheckError(f"{where}: two instances are tagged as unit {u.name}")
+            by_name[u.name] = u
+        missing = [n for n, _ in members if n not in by_name]
+        for n in missing:
+            report.problems.append(f"{where}: unit {n} is declared in the set but not drawn")
+        present = [(n, flip) for n, flip in members if n in by_name]
+        if len(present) < 2:
+            continue
+        report.matched_sets += 1
+        sig = {n: unit_contacts(layout, M, by_name[n], flip) for n, flip in present}
+        groups = []
+        for n, _ in present:
+            for g in groups:
+                if sig[g[0]] == sig[n]:
+                    g.append(n)
+                    break
+            else:
+                groups.append([n])
+        # the largest group of equal units is the norm (the first declared on a tie)
+        norm = max(groups, key=len)
+        for g in groups:
+            if g is norm:
+                continue
+            for n in g:
+                report.problems.append(f"{where}: matched units {n} and {norm[0]} differ: "
+                                       + "; ".join(_differences(sig[n], sig[norm[0]])))
+
+
+def matched_owner_keys(units):
+    """gatpoly_owners keys of the units that are members of a matched set."""
+    return frozenset((u.variant.name, str(u.trans)) for u in units if u.set_id is not None)
+
+
+# a cell, the listed cells
 
 def check_gds(path, cell):
     """The report of one cell's GDS; LayoutCheckError where it cannot be read."""
     layout, top = read_gds(path, cell)
     R = flat_regions(layout, top)
     report = Report(cell)
+    units = tagged_units(layout, top)
     check_rings(cell, R, report)
-    check_rows(cell, R, gatpoly_owners(layout, top), report)
+    check_rows(cell, R, gatpoly_owners(layout, top), report, matched_owner_keys(units))
+    check_matched(cell, layout, R, units, report)
     check_arrays(cell, R, report)
     return report
 

@@ -16,7 +16,8 @@ Lengths in nm; y = 0 is the top of the diffusion (yt).
 from dataclasses import dataclass, field
 
 from ouray_tiles import tech
-from ouray_tiles.record import Box, Cell, Device, DeviceRow, GuardRing, bounding, nm_to_si, place_box, union_area
+from ouray_tiles.record import (Box, Cell, Device, DeviceRow, GuardRing, MatchedSet, bounding, nm_to_si, place_box,
+                                union_area)
 
 # Gate contact stack above the diffusion (Cnt.e: contact on poly 140 nm from
 # Activ; the Metal1 bar keeps M1.b, 180 nm, from the strips' ends at yt).
@@ -203,8 +204,18 @@ def draw_row(cell, access, kind, finger_nm, l, units, gate_nets, sd_nets, bulk, 
     row.metal1 = bounding(m1)
     row.devices = [u.name for u, _, _ in placed]
     if row_name and placed[0][0].dummy and placed[-1][0].dummy:
-        cell.rows.append(DeviceRow(row_name, row.devices, (placed[0][0].name, placed[-1][0].name)))
+        cell.rows.append(DeviceRow(row_name, row.devices, (placed[0][0].name, placed[-1][0].name),
+                                   matched=row_matched_sets([u for u, _, _ in placed])))
     return row
+
+
+def row_matched_sets(units):
+    """The matched sets of a row of units between two end dummies: every unit
+    that is not a dummy (the row's units are drawn alike), and the two end
+    dummies, the right one the mirror image of the left."""
+    inner = [u.name for u in units[1:-1] if not u.dummy]
+    sets = [MatchedSet("units", tuple(inner))] if len(inner) > 1 else []
+    return sets + [MatchedSet("ends", (units[0].name, units[-1].name), mirrored=(units[-1].name,))]
 
 
 def ring_inner(row, kind):

@@ -1,7 +1,8 @@
 """The placement record: one cell as plain data, with no KLayout import.
 
 A Cell holds devices (kit PCells), instances of other cells, shapes, via
-stacks, declared guard rings and declared device rows with end dummies. All
+stacks, declared guard rings and declared device rows with end dummies and
+matched sets (units drawn alike, which the layout check compares). All
 lengths are integers in nm; PCell parameters are strings in SI units, as the
 kit's PCells take them ("2u", "130n"). draw.py turns a record into layout and
 spice.py into a subcircuit; nothing else writes either view.
@@ -17,7 +18,7 @@ class RecordError(ValueError):
     """A record that cannot be drawn or netlisted; the message names the cell."""
 
 
-# ---- lengths ---------------------------------------------------------------
+# lengths
 
 # a plain identifier: the names of cells, tiles, groups and nets that the
 # library makes up
@@ -45,7 +46,7 @@ def nm_to_si(nm):
     return text + "u"
 
 
-# ---- boxes -----------------------------------------------------------------
+# boxes
 
 @dataclass(frozen=True)
 class Box:
@@ -114,7 +115,7 @@ def bounding(boxes):
     return out
 
 
-# ---- record items ----------------------------------------------------------
+# record items
 
 ORIENTATIONS = ("R0", "R90", "R180", "R270", "MX", "MY")
 
@@ -224,11 +225,24 @@ def _spread(a, b):
 
 
 @dataclass
+class MatchedSet:
+    """Units drawn alike, so that their contacts agree in the drawn GDS: the A
+    and B units of a pair, a mirror's reference and output units, the two end
+    dummies of a row. A unit named in mirrored is drawn as the mirror image of
+    the others about its own centre (the right end dummy of a row)."""
+    name: str
+    units: tuple
+    mirrored: tuple = ()
+
+
+@dataclass
 class DeviceRow:
-    """Devices in one diffusion row, left to right, whose two ends are dummies."""
+    """Devices in one diffusion row, left to right, whose two ends are dummies,
+    and the sets of its units that must be drawn alike."""
     name: str
     devices: list
     end_dummies: tuple
+    matched: list = field(default_factory=list)
 
 
 @dataclass
@@ -243,7 +257,7 @@ class Cell:
     rings: list = field(default_factory=list)
     rows: list = field(default_factory=list)
 
-    # -- building helpers --------------------------------------------------
+    # building helpers
     def add_net(self, *names):
         for n in names:
             if n not in self.nets and n not in self.ports:
@@ -279,7 +293,7 @@ class Cell:
         walk(self)
         return order
 
-    # -- checks ------------------------------------------------------------
+    # checks
     def validate(self):
         """Raise RecordError naming this cell and the fault, or return self."""
         def fail(msg):
@@ -327,20 +341,50 @@ class Cell:
             if r.net not in known:
                 fail(f"guard ring of {r.net}: unknown net")
             _check_grid(r.inner, fail, f"guard ring of {r.net}")
-        device_names = {d.name for d in self.devices}
+        devices = {d.name: d for d in self.devices}
         for row in self.rows:
             for n in list(row.devices) + list(row.end_dummies):
-                if n not in device_names:
+                if n not in devices:
                     fail(f"row {row.name} names device {n}, which the cell does not have")
             if len(row.end_dummies) != 2 or row.devices[0] != row.end_dummies[0] \
                     or row.devices[-1] != row.end_dummies[1]:
                 fail(f"row {row.name}: its end dummies must be its first and last devices")
+            for ms in row.matched:
+                _check_matched(row, ms, devices, fail)
+        in_sets = [u for row in self.rows for ms in row.matched for u in ms.units]
+        for u in in_sets:
+            if in_sets.count(u) > 1:
+                fail(f"device {u} is in two matched sets")
         metal_nets = {s.net for s in self.shapes if s.layer in tech.METALS}
         metal_nets |= {r.net for r in self.rings}
         for p in self.ports:
             if p not in metal_nets:
                 fail(f"port {p} is on no metal shape")
         return self
+
+
+def _check_matched(row, ms, devices, fail):
+    """A matched set names two or more MOS devices of the cell, each once,
+    all of one kind and PCell parameters; its mirrored units are among them."""
+    where = f"row {row.name}: matched set {ms.name}"
+    if not IDENTIFIER.match(ms.name or ""):
+        fail(f"{where}: a set's name must be a plain identifier")
+    if len(ms.units) < 2 or len(set(ms.units)) != len(ms.units):
+        fail(f"{where}: a set names two or more units, each once; got {list(ms.units)}")
+    for u in ms.units:
+        if u not in devices:
+            fail(f"{where} names device {u}, which the cell does not have")
+        if devices[u].kind not in tech.MOS_MODELS:
+            fail(f"{where}: {u} is a {devices[u].kind}, not a MOS unit")
+    for u in ms.mirrored:
+        if u not in ms.units:
+            fail(f"{where}: mirrored unit {u} is not in the set")
+    first = devices[ms.units[0]]
+    for u in ms.units[1:]:
+        d = devices[u]
+        if d.kind != first.kind or d.params != first.params:
+            fail(f"{where}: {u} ({d.kind} {d.params}) is not drawn alike with {first.name} "
+                 f"({first.kind} {first.params})")
 
 
 def _check_grid(box, fail, what):
@@ -402,7 +446,7 @@ def _check_device(d, known, fail):
         fail(f"device {d.name}: finger width and length must be on the {tech.GRID_NM} nm grid")
 
 
-# ---- via stacks ------------------------------------------------------------
+# via stacks
 
 def _stack_layers(v):
     """The conducting layers of a via stack, bottom to top."""
@@ -476,7 +520,7 @@ def via_layers(v):
     return out
 
 
-# ---- placement -------------------------------------------------------------
+# placement
 
 def place_box(box, orient, x, y):
     """A box of a child's frame as it lies in the parent after orient, then (x, y).

@@ -38,6 +38,14 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 PIN_LAYERS = {m: (LAYERS[m][0], 2) for m in METALS}
 TEXT_LAYERS = {m: (LAYERS[m][0], 25) for m in METALS}
 
+# GDS properties (PROPATTR numbers) that the drawer puts on every kit PCell
+# instance, for the layout check: the device's name in the record, and for a
+# unit of a declared matched set "ROW/SET: UNIT UNIT~ ...", every member of the
+# set in the record's order, '~' after a unit drawn as the mirror image of the
+# others about its own centre.
+PROP_UNIT = 101
+PROP_MATCHED = 102
+
 # Conducting layers a via stack may join, bottom to top, and the cut between
 # each layer and the next.
 STACK = ["Activ", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]

@@ -2,8 +2,10 @@
 drawn here with klayout.db into a tmp folder: guard rings (contact pitch at
 its limit, a gap in the Activ, the wrong ring type in both orders), device
 rows with a dummy at one end only (each end), capacitor arrays missing a
-corner or an edge dummy or with a dummy joined to an inner unit; a missing
-or garbled GDS; and the listed cells as scripts/build.py builds them."""
+corner or an edge dummy or with a dummy joined to an inner unit, matched
+units with a gate or source contact fewer (on either unit), a pair equal up
+to its declared mirroring, a declared unit not drawn; a missing or garbled
+GDS or matched-set tag; and the listed cells as scripts/build.py builds them."""
 
 import os
 import subprocess
@@ -15,7 +17,7 @@ import pytest
 from conftest import ROOT
 from ouray_tiles import draw, layout_check, mos_row, tech
 from ouray_tiles.mos_row import Unit, ringed_row
-from ouray_tiles.record import Cell
+from ouray_tiles.record import Cell, MatchedSet
 
 CONT = tech.CUTS["Cont"]["size"]                       # Cnt.a, 160 nm
 ENC = tech.ENCLOSURE[("Activ", "Cont")][0]              # Cnt.c, 70 nm
@@ -45,7 +47,7 @@ def problems(path, name="t"):
     return layout_check.check_gds(path, name).problems
 
 
-# ---- rings ---------------------------------------------------------------------
+# rings
 
 def spread(a, b):
     """Cut starts from a to b, both included, no two more than PITCH apart."""
@@ -154,17 +156,19 @@ def test_pmos_in_an_n_ring_passes(tmp_path):
     assert report.problems == [] and report.rings == {"p": 0, "n": 1}
 
 
-# ---- device rows -----------------------------------------------------------------
+# device rows
 
 def row_case(tmp_path, left=True, right=True, untie_left=False, turned=False):
-    """An NMOS row MDL MA MB MDR of kit PCells in a p+ ring (mos_row), with
+    """An NMOS row MDL MA MB MDR of kit PCells in a p+ ring (mos_row), declared
+    as a row (with its matched sets) where both end dummies are there; with
     either end dummy left out, or the left one drawn with its Metal1 tie cut;
     turned places the row's cell in the top cell turned by 90 degrees."""
     rec = Cell("t", ports=[])
     units = [Unit("MDL", 1, ["s", "s"], "s", dummy=True)] if left else []
     units += [Unit("MA", 2, ["s", "d1", "s"], "g1"), Unit("MB", 2, ["s", "d2", "s"], "g2")]
     units += [Unit("MDR", 1, ["s", "s"], "s", dummy=True)] if right else []
-    ringed_row(rec, draw.mos_access, "nmos", 500, "0.13u", units, ["g1", "g2"], ["d1", "d2", "s"], "VSS")
+    ringed_row(rec, draw.mos_access, "nmos", 500, "0.13u", units, ["g1", "g2"], ["d1", "d2", "s"], "VSS",
+               row_name="row")
     if untie_left:
         # the dummy's riser: Metal1 of s from its strip's top up to the gate contacts
         risers = [s for s in rec.shapes if s.layer == "Metal1" and s.net == "s"
@@ -185,15 +189,23 @@ def test_row_with_both_end_dummies_passes(tmp_path):
     assert report.problems == [] and report.rows == 1 and report.rings["p"] == 1
 
 
+def undeclared(found):
+    """The problems other than that of a row with no matched set: a row
+    without both end dummies is not declared by mos_row, so it has none."""
+    rest = [f for f in found if "declares no matched units" not in f]
+    assert len(rest) == len(found) - 1, found
+    return rest
+
+
 @pytest.mark.parametrize("left, right, bare", [(True, False, "right"), (False, True, "left")])
 def test_row_with_an_end_dummy_on_one_end_only_fails(tmp_path, left, right, bare):
-    found = problems(row_case(tmp_path, left=left, right=right))
+    found = undeclared(problems(row_case(tmp_path, left=left, right=right)))
     assert len(found) == 1 and "dummy" in found[0] and f"its {bare} end" in found[0], found
 
 
 def test_turned_row_is_read_along_its_axis(tmp_path):
     assert problems(row_case(tmp_path, turned=True)) == []
-    found = problems(row_case(tmp_path, right=False, turned=True))
+    found = undeclared(problems(row_case(tmp_path, right=False, turned=True)))
     assert len(found) == 1 and "dummy" in found[0] and "its top end" in found[0], found
 
 
@@ -202,7 +214,7 @@ def test_row_whose_end_dummy_is_not_tied_fails(tmp_path):
     assert len(found) == 1 and "dummy" in found[0] and "its left end" in found[0], found
 
 
-# ---- capacitor arrays ----------------------------------------------------------------
+# capacitor arrays
 
 UNIT_PITCH = 3040    # the array's unit pitch (Metal5 spacing sets it)
 
@@ -275,7 +287,144 @@ def test_array_whose_outer_units_share_a_top_plate_untied_fails(tmp_path):
     assert len(found) == 12 and all("is no dummy" in f for f in found), found
 
 
-# ---- inputs that cannot be checked ----------------------------------------------------
+# matched units
+
+def pair_rec(units=2):
+    """The record of an NMOS row MDL MA MB MDR (two fingers of 500 nm a unit)
+    in a p+ ring, declared with its matched sets (MA MB; MDL MDR~)."""
+    rec = Cell("t", ports=[])
+    units = [Unit("MDL", 1, ["s", "s"], "s", dummy=True), Unit("MA", 2, ["s", "d1", "s"], "g1"),
+             Unit("MB", 2, ["s", "d2", "s"], "g2"), Unit("MDR", 1, ["s", "s"], "s", dummy=True)]
+    ringed_row(rec, draw.mos_access, "nmos", 500, "0.13u", units, ["g1", "g2"], ["d1", "d2", "s"], "VSS",
+               row_name="pair")
+    return rec
+
+
+def drop_gate_contact(rec, net, k):
+    """Leave out the k-th gate contact (left to right) on the poly of net."""
+    cuts = sorted((v for v in rec.vias if v.bottom == "GatPoly" and v.net == net), key=lambda v: v.box.x1)
+    rec.vias.remove(cuts[k])
+
+
+def drawn(rec, tmp_path):
+    layout = draw.new_layout()
+    draw.draw_cell(layout, rec)
+    return layout, write(layout, tmp_path)
+
+
+def unit_instance(layout, name):
+    top = layout.top_cell()
+    for inst in top.each_inst():
+        if inst.property(tech.PROP_UNIT) == name:
+            return inst
+    raise AssertionError(f"no instance tagged {name}")
+
+
+def test_pair_as_drawn_passes(tmp_path):
+    report = layout_check.check_gds(drawn(pair_rec(), tmp_path)[1], "t")
+    assert report.problems == [] and report.matched_sets == 2
+
+
+@pytest.mark.parametrize("net, have", [("g1", "2 against 1"), ("g2", "1 against 2")])
+def test_unit_with_a_gate_contact_fewer_fails(tmp_path, net, have):
+    """The second gate contact of MA (g1) or of MB (g2) left out: in a set of
+    two the first declared unit is the norm, so MB is named first both times."""
+    rec = pair_rec()
+    drop_gate_contact(rec, net, 1)
+    found = problems(drawn(rec, tmp_path)[1])
+    assert found == [f"cell t: matched set pair/units: matched units MB and MA differ: gate contacts {have}"], found
+
+
+@pytest.mark.parametrize("net, k, odd, norm", [("g1", 0, "MA1", "MB1"), ("g2", 3, "MB2", "MA1")])
+def test_unit_of_a_larger_set_is_named_against_the_norm(tmp_path, net, k, odd, norm):
+    """In the interdigitated pair (MA1 MB1 MA2 MB2) a gate contact left out of
+    the first or the last declared unit: that unit is named, against the
+    first unit of the three that agree."""
+    from ouray_tiles.cells.diffpair_interdigitated import diffpair_interdigitated
+    rec = diffpair_interdigitated(name="t")
+    drop_gate_contact(rec, net, k)
+    found = problems(drawn(rec, tmp_path)[1])
+    assert found == [f"cell t: matched set pair/units: matched units {odd} and {norm} differ: "
+                     f"gate contacts 1 against 2"], found
+
+
+def test_source_contact_missing_fails(tmp_path):
+    """The contact of the source strip that MA and MB share removed from both
+    units' PCell copies: MA has its source contact on the left only, MB on the
+    right only."""
+    layout, _ = drawn(pair_rec(), tmp_path)
+    cont = layout.layer(*tech.LAYERS["Cont"])
+    shared = None
+    for name, side in (("MA", "right"), ("MB", "left")):
+        inst = unit_instance(layout, name)
+        copy = inst.cell.dup()
+        inst.cell_index = copy.cell_index()
+        activ = copy.bbox_per_layer(layout.layer(*tech.LAYERS["Activ"]))
+        edge = activ.right if side == "right" else activ.left
+        gone = [sh for sh in copy.shapes(cont).each() if abs(sh.bbox().center().x - edge) < 300]
+        assert len(gone) == 1
+        x = inst.trans.disp.x + gone[0].bbox().center().x
+        assert shared in (None, x)
+        shared = x
+        copy.shapes(cont).erase(gone[0])
+    found = problems(write(layout, tmp_path))
+    assert len(found) == 1 and "matched units MB and MA differ: source contacts placed differently" in found[0], found
+
+
+@pytest.mark.parametrize("mirrored, ok", [(("MB",), True), ((), False)])
+def test_pair_equal_up_to_mirroring(tmp_path, mirrored, ok):
+    """MA without its right gate contact, MB without its left: mirror images
+    of each other, which pass only where MB is declared mirrored."""
+    rec = pair_rec()
+    drop_gate_contact(rec, "g1", 1)
+    drop_gate_contact(rec, "g2", 0)
+    units = rec.rows[0].matched[0]
+    rec.rows[0].matched[0] = MatchedSet(units.name, units.units, mirrored)
+    found = problems(drawn(rec, tmp_path)[1])
+    if ok:
+        assert found == []
+    else:
+        assert len(found) == 1 and "MB and MA differ: gate contacts placed differently" in found[0], found
+
+
+def test_declared_unit_not_drawn_fails(tmp_path):
+    layout, _ = drawn(pair_rec(), tmp_path)
+    unit_instance(layout, "MB").delete()
+    found = problems(write(layout, tmp_path))
+    assert any("matched set pair/units: unit MB is declared in the set but not drawn" in f for f in found), found
+
+
+def test_row_declaring_no_matched_set_fails(tmp_path):
+    rec = pair_rec()
+    rec.rows[0].matched = []
+    found = problems(drawn(rec, tmp_path)[1])
+    assert len(found) == 1 and "declares no matched units" in found[0], found
+
+
+@pytest.mark.parametrize("tag, words", [
+    ("pair units: MA MB", "garbled"),
+    ("pair/units: MA", "garbled"),
+    ("pair/units: MA MB MA", "twice"),
+    ("pair/units: MB MDR", "not MA itself"),
+])
+def test_garbled_matched_tag_fails(tmp_path, capsys, tag, words):
+    layout, _ = drawn(pair_rec(), tmp_path)
+    unit_instance(layout, "MA").set_property(tech.PROP_MATCHED, tag)
+    path = write(layout, tmp_path)
+    with pytest.raises(layout_check.LayoutCheckError, match=words):
+        layout_check.check_gds(path, "t")
+    assert layout_check.main(["--gds-dir", str(tmp_path), "t"]) == 1
+    assert "FAIL" in capsys.readouterr().out
+
+
+def test_units_disagreeing_on_their_set_fail(tmp_path):
+    layout, _ = drawn(pair_rec(), tmp_path)
+    unit_instance(layout, "MA").set_property(tech.PROP_MATCHED, "pair/units: MA MB MDR")
+    with pytest.raises(layout_check.LayoutCheckError, match="disagree"):
+        layout_check.check_gds(write(layout, tmp_path), "t")
+
+
+# inputs that cannot be checked
 
 def test_missing_gds_fails(tmp_path, capsys):
     assert layout_check.main(["--gds-dir", str(tmp_path), "nosuch"]) == 1
@@ -302,7 +451,7 @@ def test_gds_without_the_named_top_cell_or_shapes_fails(tmp_path):
         layout_check.check_gds(write(layout, tmp_path, "t"), "t")
 
 
-# ---- the listed cells -------------------------------------------------------------------
+# the listed cells
 
 def test_listed_cells_as_built_pass(tmp_path, capsys):
     env = dict(os.environ, OURAY_BUILD=str(tmp_path))
@@ -317,4 +466,6 @@ def test_listed_cells_as_built_pass(tmp_path, capsys):
     ring = layout_check.check_gds(os.path.join(gds, "guard_ring.gds"), "guard_ring")
     assert ring.rings == {"p": 1, "n": 1} and ring.gates == 2
     pair = layout_check.check_gds(os.path.join(gds, "diffpair_interdigitated.gds"), "diffpair_interdigitated")
-    assert pair.rows == 1 and pair.rings["p"] == 1 and pair.gates == 10
+    assert pair.rows == 1 and pair.rings["p"] == 1 and pair.gates == 10 and pair.matched_sets == 2
+    for name in ("diffpair_common_centroid", "diffpair_common_centroid_2d", "current_mirror"):
+        assert layout_check.check_gds(os.path.join(gds, name + ".gds"), name).matched_sets == 2

@@ -5,7 +5,8 @@ both sides of its limit."""
 import pytest
 
 from ouray_tiles import tech
-from ouray_tiles.record import Box, Cell, Device, RecordError, Via, cut_array, si_to_nm, via_layers
+from ouray_tiles.record import (Box, Cell, Device, DeviceRow, MatchedSet, RecordError, Via, cut_array, si_to_nm,
+                                via_layers)
 
 
 def nmos(name="M1", w="1u", l="0.13u", ng="1", nets=None, **extra):
@@ -46,7 +47,7 @@ def judged(cell, ok, *words):
         refused(cell, *words)
 
 
-# ---- bad inputs of the issue ------------------------------------------------
+# bad inputs of the issue
 
 def test_terminal_on_unknown_net_fails():
     refused(cell_with(nmos(nets={"d": "d", "g": "nowhere", "s": "s", "b": "VSS"})), "unknown net nowhere")
@@ -81,7 +82,7 @@ def test_a_good_record_passes():
     assert cell_with(nmos(), cmim()).validate().name == "tcell"
 
 
-# ---- just past each limit the record checks ---------------------------------
+# just past each limit the record checks
 
 @pytest.mark.parametrize("w, ok", [("0.15u", True), ("0.145u", False)])
 def test_finger_width_limit(w, ok):
@@ -123,7 +124,7 @@ def test_multiplier_other_than_one_fails():
     refused(cell_with(nmos(m="2")), "m='2'")
 
 
-# ---- garbled inputs ---------------------------------------------------------
+# garbled inputs
 
 @pytest.mark.parametrize("text", ["", "abc", "2um", "1.5x", "-1u", "u"])
 def test_garbled_lengths_fail(text):
@@ -173,7 +174,7 @@ def test_unknown_kit_fails():
     assert tech.check_kit("ihp-sg13g2") == "ihp-sg13g2"
 
 
-# ---- via stacks: cut size, space and the array space ------------------------
+# via stacks: cut size, space and the array space
 
 @pytest.mark.parametrize("side, ok", [(190, True), (185, False)])
 def test_via1_fits_only_a_whole_cut(side, ok):
@@ -228,3 +229,47 @@ def test_via_upside_down_fails():
 
 def test_snap_rounds_to_the_grid():
     assert [tech.snap(v) for v in (0, 2, 3, 7, -3, 12.4)] == [0, 0, 5, 5, -5, 10]
+
+
+# matched sets of a device row
+
+def row_cell(*sets, b_params=None):
+    """A row MDL MA MB MDR (MB with b_params if given) declaring the matched sets given."""
+    devs = [nmos("MDL"), nmos("MA", ng="2", w="2u"), nmos("MB", ng="2", w="2u"), nmos("MDR")]
+    if b_params:
+        devs[2].params = dict(b_params)
+    c = cell_with(*devs)
+    c.rows.append(DeviceRow("pair", [d.name for d in devs], ("MDL", "MDR"), matched=list(sets)))
+    return c
+
+
+def test_matched_sets_of_alike_units_pass():
+    row_cell(MatchedSet("units", ("MA", "MB")), MatchedSet("ends", ("MDL", "MDR"), ("MDR",))).validate()
+
+
+@pytest.mark.parametrize("ms, words", [
+    (MatchedSet("units", ("MA",)), ["two or more units"]),
+    (MatchedSet("units", ("MA", "MA")), ["two or more units"]),
+    (MatchedSet("units", ("MA", "MX")), ["MX", "does not have"]),
+    (MatchedSet("units", ("MA", "MB"), ("MDR",)), ["mirrored unit MDR"]),
+    (MatchedSet("two words", ("MA", "MB")), ["plain identifier"]),
+    (MatchedSet("units", ("MA", "MDL")), ["MDL", "not drawn alike with MA"]),
+    (MatchedSet("units", ("MDL", "MA")), ["MA", "not drawn alike with MDL"]),
+])
+def test_bad_matched_sets_fail(ms, words):
+    refused(row_cell(ms), "matched set", *words)
+
+
+def test_unit_in_two_matched_sets_fails():
+    refused(row_cell(MatchedSet("a", ("MA", "MB")), MatchedSet("b", ("MB", "MA"))), "MA", "two matched sets")
+
+
+def test_matched_units_of_other_lengths_fail():
+    refused(row_cell(MatchedSet("units", ("MA", "MB")), b_params={"w": "2u", "l": "0.5u", "ng": "2"}),
+            "MB", "not drawn alike with MA")
+
+
+def test_capacitor_in_a_matched_set_fails():
+    c = cell_with(nmos("MA"), cmim("C1"))
+    c.rows.append(DeviceRow("r", ["MA", "C1"], ("MA", "C1"), matched=[MatchedSet("u", ("MA", "C1"))]))
+    refused(c, "C1", "not a MOS unit")

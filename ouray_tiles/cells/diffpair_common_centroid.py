@@ -17,7 +17,7 @@ n+ ring in NWell (bulk VDD).
 
 from ouray_tiles import tech
 from ouray_tiles.mos_row import Row, Unit, draw_row, moved_row, ring_inner, ringed_row, shifted_copy, widen_track
-from ouray_tiles.record import Box, Cell, GuardRing, si_to_nm
+from ouray_tiles.record import Box, Cell, GuardRing, MatchedSet, si_to_nm
 
 GATE_NETS = ["g1", "g2"]
 SD_NETS = ["d1", "d2", "s"]
@@ -123,6 +123,13 @@ def diffpair_common_centroid(name="diffpair_common_centroid", type="nmos", w="2u
             # the widened upper track is the one to label
             getattr(upper, tracks)[net] = _strap(cell, net, x, getattr(upper, tracks)[net],
                                                  getattr(lower, tracks)[net])
+        if dummies:
+            # the units of both rows are drawn alike: one set of A and B units
+            # and one of the four end dummies, declared on the upper row
+            up, low = cell.rows[-2], cell.rows[-1]
+            up.matched = [MatchedSet(k, a.units + b.units, a.mirrored + b.mirrored)
+                          for k, a, b in zip(("units", "ends"), up.matched, low.matched)]
+            low.matched = []
         both = Row(activ=upper.activ.union(lower.activ), metal1=upper.metal1.union(lower.metal1),
                    poly=upper.poly.union(lower.poly))
         cell.rings.append(GuardRing("p" if type == "nmos" else "n", ring_inner(both, type), bulk))

@@ -26,9 +26,14 @@ ring whose contacts lie further apart than the library draws them; a device
 row without a tied-off finger at both ends; a capacitor array whose units do
 not fill a full rectangle of its grid, or whose outer ring holds a unit
 joined to an inner unit's top plate, or one that shares its top plate with
-other units without being tied to its own bottom plate (no dummy). Extraction sees none of these. The faults
-`guard_ring_removed`, `dummy_removed` and `mos_dummy_removed` of the sign-off
-are patches under `tests/faults/` that it must catch.
+other units without being tied to its own bottom plate (no dummy); units of
+a matched set (the A and B units of a pair, a mirror's reference and
+outputs, a row's two end dummies, as the record declares them and the drawer
+tags them in the GDS) whose gate, source or drain contacts differ in count or
+place, or a device row that declares no such set. Extraction sees none of
+these. The faults `guard_ring_removed`, `dummy_removed`, `mos_dummy_removed`
+and `gate_contact_removed` of the sign-off are patches under `tests/faults/`
+that it must catch.
 
 `python3 scripts/area_report.py` prints each listed cell's footprint as the
 array compiler measures it, beside the same devices as bare kit PCells, and
