@@ -30,7 +30,7 @@ hand-over views and datasheet.
 | B2 | unit side 1.6 um; every bit group holds its share of edge and corner positions; each group's extracted fringe against the hand value | step 2: `ouray_tiles/cells/cap_array.py` (unit side a parameter, 1.6 um by default; `edge_corner_shares` splits corners and edges by largest remainder, `assignment_from_sizes` makes a map that gives each group exactly its share as one connected region). Tests in tests/test_cap_array.py: `test_shares_of_unequal_groups_do_not_depend_on_their_order`, `test_example_shares_and_map`, `test_fringe_model_of_a_lone_unit_matches_the_hand_sum` (the second calculation against a hand sum for one unit, 161.6 aF), `test_each_groups_extracted_fringe_is_within_10_percent_of_the_model` (`signoff extract` of the example array against the second calculation from the coefficients of the kit's Magic extract rules, section topmetal1->metal5: c0 176.4 / 176.4 aF, c1 191.2 / 191.2, c2 439.5 / 439.5, c3 1095.7 / 1095.7, c4 2364.7 / 2380.7 (-0.7 %); run `python3 -m pytest -s tests/test_cap_array.py` at commit 5afe2fc). Layout check on the drawn GDS (full rectangle, dummy ring free of top-plate nets): `test_array_missing_one_dummy_fails` (corner and edge), `test_array_with_a_dummy_joined_to_an_inner_top_plate_fails`, `test_array_whose_ring_is_tied_to_its_bottom_plates_passes`, `test_array_whose_outer_units_share_a_top_plate_untied_fails` (an array without its ring, at commit bea5b06); fault `dummy_removed` caught in `signoff run` (the run named in docs/cells.md) | covered for cap_array; the CDAC's groups not built yet: step 5. Found in step 2, see below |
 | S1 | offset that changes with input common mode can remove a code that no row sees: the threshold of 767/768 is decided at 0.3 V, that of 766/767 at about 0.6 V; 8 mV at 0.6 V and 5 mV at 0.3 V leave code 767 1 - 1.28 LSB wide while every row passes | the offset bench, when built, searches each mismatch sample at both 0.3 V and 0.6 V input common mode, prints the larger magnitude as offset_mv and the difference as offset_cm_delta_mv; the specification now holds the difference in its locked row `offset_cm_delta` (1.17 mV, mean and 3 sigma, at the offset row's corners), copied from the lock at f9211da | not built yet: step 3; the locked rows `sar_core:spec:offset` and `sar_core:spec:offset_cm_delta` stay on signoff/pending until then |
 | B4 | an array whose bit groups are top-plate nets cannot serve the CDAC: TopMetal1 bridges give a per-unit fringe of 176.4 to 295.6 aF that grows with same-group neighbours (up to 2.9 % of a unit), and TM1.b sets a 3.28 um pitch | the CDAC's cap_array with one common TopMetal1 sheet over every active unit, bit groups as bottom-plate nets joined below their Metal5 plates, and a group-uniformity test (per-unit difference <= 0.04 %, group against group from extraction); the linearity rows | not built yet: step 5. The library's cap_array of step 2 is the top-plate-group array that the finding measured (see "Found while building cap_array" below) |
-| D1 | a matched pair drawn unequally is seen by no check: the review's layout draw (seed 9109) removed one of the two gate contacts on the poly head of a two-finger unit of diffpair_interdigitated, and DRC, LVS and the layout check passed | the record declares each row's matched sets (`record.MatchedSet` on `DeviceRow.matched`: a row's units, and its two end dummies with the right one mirrored; the 2-D pair's sets span both rows); the drawer tags every PCell instance with its name and set (GDS properties `tech.PROP_UNIT`, `tech.PROP_MATCHED`); `ouray_tiles/layout_check.py` item 4 compares each unit's gate, source and drain contacts (count and place in the unit's own frame) and its gate fingers with the set's other units, and fails a declared unit that is not drawn, a row that declares no set and a garbled tag. Tests in tests/test_layout_check.py: `test_unit_with_a_gate_contact_fewer_fails` (on MA, then on MB), `test_unit_of_a_larger_set_is_named_against_the_norm` (first and last declared unit), `test_source_contact_missing_fails`, `test_pair_equal_up_to_mirroring` (passes mirrored, fails undeclared), `test_declared_unit_not_drawn_fails`, `test_row_declaring_no_matched_set_fails`, `test_garbled_matched_tag_fails`, `test_units_disagreeing_on_their_set_fail`, `test_listed_cells_as_built_pass`; record tests `test_bad_matched_sets_fail` and others in tests/test_record.py. Fault `gate_contact_removed` (tests/faults/gate_contact_removed.patch, the draw's case: MA1's second gate contact left out) caught in `signoff run` (`make check-layout` exits 2 and prints "matched units MA1 and MB1 differ: gate contacts 1 against 2"); on the patched copy the sign-off's drc and lvs both pass, as in the draw | covered (record, GDS check, fault). Not compared: Metal1 beyond the contacts (each net's strips rise to its own Metal2 track and a mirror's reference has its diode risers, so routing differs between matched units on purpose): a Metal1 strip narrowed on one unit only is seen by no check |
+| D1 | a matched pair drawn unequally is seen by no check: the review's layout draw (seed 9109) removed one of the two gate contacts on the poly head of a two-finger unit of diffpair_interdigitated, and DRC, LVS and the layout check passed | the record declares each row's matched sets (`record.MatchedSet` on `DeviceRow.matched`: a row's units, and its two end dummies with the right one mirrored; the 2-D pair's sets span both rows); the drawer tags every PCell instance with its name and set (GDS properties `tech.PROP_UNIT`, `tech.PROP_MATCHED`); `ouray_tiles/layout_check.py` item 4 compares each unit's gate, source and drain contacts (count and place in the unit's own frame) and its gate fingers with the set's other units, and fails a declared unit that is not drawn, a row that declares no set and a garbled tag. Tests in tests/test_layout_check.py: `test_unit_with_a_gate_contact_fewer_fails` (on MA, then on MB), `test_unit_of_a_larger_set_is_named_against_the_norm` (first and last declared unit), `test_source_contact_missing_fails`, `test_pair_equal_up_to_mirroring` (passes mirrored, fails undeclared), `test_declared_unit_not_drawn_fails`, `test_row_declaring_no_matched_set_fails`, `test_garbled_matched_tag_fails`, `test_units_disagreeing_on_their_set_fail`, `test_listed_cells_as_built_pass`; record tests `test_bad_matched_sets_fail` and others in tests/test_record.py. Fault `gate_contact_removed` (tests/faults/gate_contact_removed.patch, the draw's case: MA1's second gate contact left out) caught in `signoff run` of `.ci/run` on a clean clone of 826622f (faults 4 of 4 caught; `make check-layout` exits 2 and prints "matched units MA1 and MB1 differ: gate contacts 1 against 2"); on a copy patched with it, `signoff run --only drc,lvs` passed both (7 of 7 cells each), as in the draw | covered (record, GDS check, fault). Not compared: Metal1 beyond the contacts (each net's strips rise to its own Metal2 track and a mirror's reference has its diode risers, so routing differs between matched units on purpose): a Metal1 strip narrowed on one unit only is seen by no check |
 | S2 | a dynamic preamplifier's .noise at a frozen bias uses the static gain (gm ro) and a settled pole, where the real stage reaches only gm t_int / C when the latch decides: with gains 20 and 5 the printed 0.20 mV is really 0.67 mV | the noise bench, when built with a dynamic preamplifier, takes the gain from a transient at the latch's decision instant, integrates the input noise over the t_int window (bandwidth 1/(2 t_int)) and divides the latch noise by that gain, at both common-mode ends; the loop uses the same method | not built yet: step 3; the locked row `sar_core:spec:noise` stays on signoff/pending until then |
 
 Cases S1 and S2 came from reading the plan and the specification; nothing was
