@@ -76,10 +76,14 @@ def _area_kept(track):
     return track.grown(grow, 0)
 
 
-def draw_row(cell, access, kind, finger_nm, l, units, gate_nets, sd_nets, bulk, x0=0, row_name=None):
+def draw_row(cell, access, kind, finger_nm, l, units, gate_nets, sd_nets, bulk, x0=0, row_name=None,
+             matched=None):
     """Place and route units in cell (a record). access(kind, w, l, ng) gives a
     PCell variant's strips, gates and activ (draw.mos_access). gate_nets and
-    sd_nets order the tracks (first nearest the diffusion). Returns a Row."""
+    sd_nets order the tracks (first nearest the diffusion). A row named by
+    row_name whose ends are dummies is declared with its matched sets:
+    matched (a list of record.MatchedSet), or by default row_matched_sets.
+    Returns a Row."""
     w_of = lambda ng: nm_to_si(finger_nm * ng)
     placed = []
     x = x0
@@ -106,7 +110,7 @@ def draw_row(cell, access, kind, finger_nm, l, units, gate_nets, sd_nets, bulk, 
     strips, m1, poly = [], [], []
     gate_vias = {n: [] for n in gate_nets}
     sd_vias = {n: [] for n in sd_nets}
-    for u, acc, x in placed:
+    for k, (u, acc, x) in enumerate(placed):
         y = -acc["activ"].y2
         ustrips = [place_box(s, "R0", x, y) for s in acc["strips"]]
         gates = [place_box(g, "R0", x, y) for g in acc["gates"]]
@@ -150,9 +154,18 @@ def draw_row(cell, access, kind, finger_nm, l, units, gate_nets, sd_nets, bulk, 
             gate_vias[u.gate].append((bar_m1.cx // 5) * 5)
             pad0 = Box(bar_m1.cx - VIA1 // 2 - M1_VIA_END, GATE_CONT_Y1, bar_m1.cx + VIA1 // 2 + M1_VIA_END,
                        GATE_CONT_Y1 + VIA1 + 2 * M1_VIA_SIDE)
+            # M1.d: a one-finger gate bar is lengthened on both sides, no
+            # nearer a neighbour's shared strip centre than half of M1.b, and
+            # then raised (above the bar lie only this gate's own vias)
+            half_space = tech.SPACE["Metal1"] // 2
+            left = ustrips[0].cx + half_space if k > 0 else None
+            right = ustrips[-1].cx - half_space if k + 1 < len(placed) else None
             while union_area([bar_m1, pad0]) < tech.AREA_NM2["Metal1"]:
-                # M1.d: a one-finger gate bar is lengthened on both sides
-                bar_m1 = bar_m1.grown(tech.GRID_NM, 0)
+                wider = bar_m1.grown(tech.GRID_NM, 0)
+                if (left is None or wider.x1 >= left) and (right is None or wider.x2 <= right):
+                    bar_m1 = wider
+                else:
+                    bar_m1 = Box(bar_m1.x1, bar_m1.y1, bar_m1.x2, bar_m1.y2 + tech.GRID_NM)
         cell.shape("Metal1", bar_m1, u.gate)
         m1.append(bar_m1)
     # source/drain vias, one per strip on its net's track
@@ -204,8 +217,8 @@ def draw_row(cell, access, kind, finger_nm, l, units, gate_nets, sd_nets, bulk, 
     row.metal1 = bounding(m1)
     row.devices = [u.name for u, _, _ in placed]
     if row_name and placed[0][0].dummy and placed[-1][0].dummy:
-        cell.rows.append(DeviceRow(row_name, row.devices, (placed[0][0].name, placed[-1][0].name),
-                                   matched=row_matched_sets([u for u, _, _ in placed])))
+        sets = row_matched_sets([u for u, _, _ in placed]) if matched is None else list(matched)
+        cell.rows.append(DeviceRow(row_name, row.devices, (placed[0][0].name, placed[-1][0].name), matched=sets))
     return row
 
 
@@ -235,14 +248,16 @@ def ring_inner(row, kind):
     return Box((x1 // g) * g, (y1 // g) * g, -((-x2) // g) * g, -((-y2) // g) * g)
 
 
-def ringed_row(cell, access, kind, finger_nm, l, units, gate_nets, sd_nets, bulk, inner_x1=0, row_name=None):
+def ringed_row(cell, access, kind, finger_nm, l, units, gate_nets, sd_nets, bulk, inner_x1=0, row_name=None,
+               matched=None):
     """draw_row inside its guard ring (p+ for NMOS, n+ in NWell for PMOS, on
     the bulk net), placed so that the ring's hole starts at x = inner_x1.
     Returns (row, ring)."""
     trial = Cell("trial", ports=[])
     probe = draw_row(trial, access, kind, finger_nm, l, units, gate_nets, sd_nets, bulk)
     x0 = inner_x1 + probe.activ.x1 - ring_inner(probe, kind).x1
-    row = draw_row(cell, access, kind, finger_nm, l, units, gate_nets, sd_nets, bulk, x0=x0, row_name=row_name)
+    row = draw_row(cell, access, kind, finger_nm, l, units, gate_nets, sd_nets, bulk, x0=x0, row_name=row_name,
+                   matched=matched)
     ring = GuardRing("p" if kind == "nmos" else "n", ring_inner(row, kind), bulk)
     cell.rings.append(ring)
     return row, ring

@@ -19,8 +19,11 @@ if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
 from ouray_tiles import array, tech  # noqa: E402
-from ouray_tiles.cells import EXAMPLES  # noqa: E402
 from ouray_tiles.config import CONFIG, read_config  # noqa: E402
+from sar import GENERATORS  # noqa: E402
+
+# the library's example cells and the core's blocks, by cell name
+EXAMPLES = dict(GENERATORS)
 from ouray_tiles.record import Cell, Device  # noqa: E402
 
 

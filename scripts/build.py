@@ -19,8 +19,11 @@ if ROOT not in sys.path:
 import klayout.db as db  # noqa: E402
 
 from ouray_tiles import draw, spice, tech  # noqa: E402
-from ouray_tiles.cells import EXAMPLES  # noqa: E402
 from ouray_tiles.config import CONFIG, read_config  # noqa: E402
+from sar import GENERATORS  # noqa: E402
+
+# the library's example cells and the core's blocks, by cell name
+EXAMPLES = dict(GENERATORS)
 
 def build(cells, out_dir, kit):
     """Build, validate and draw every cell, then write GDS and SPICE for each."""

@@ -182,7 +182,7 @@ def test_compiler_area_of_each_listed_cell_equals_the_signoff_figure():
     report = read_report(SIGNOFF_REPORT)
     cells, _ = read_config(os.path.join(ROOT, CONFIG))
     assert cells, "signoff/sar_core.toml lists no cell"
-    from ouray_tiles.cells import EXAMPLES
+    from sar import GENERATORS as EXAMPLES
     for cell in cells:
         gds = f"build/gds/{cell}.gds"
         assert report.get("inputs", {}).get(gds) == _sha256(os.path.join(ROOT, gds)), \
