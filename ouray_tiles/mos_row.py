@@ -155,17 +155,15 @@ def draw_row(cell, access, kind, finger_nm, l, units, gate_nets, sd_nets, bulk, 
             pad0 = Box(bar_m1.cx - VIA1 // 2 - M1_VIA_END, GATE_CONT_Y1, bar_m1.cx + VIA1 // 2 + M1_VIA_END,
                        GATE_CONT_Y1 + VIA1 + 2 * M1_VIA_SIDE)
             # M1.d: a one-finger gate bar is lengthened on both sides, no
-            # nearer a neighbour's shared strip centre than half of M1.b, and
-            # then raised (above the bar lie only this gate's own vias)
+            # nearer a neighbour's shared strip centre than half of M1.b
             half_space = tech.SPACE["Metal1"] // 2
             left = ustrips[0].cx + half_space if k > 0 else None
             right = ustrips[-1].cx - half_space if k + 1 < len(placed) else None
             while union_area([bar_m1, pad0]) < tech.AREA_NM2["Metal1"]:
-                wider = bar_m1.grown(tech.GRID_NM, 0)
-                if (left is None or wider.x1 >= left) and (right is None or wider.x2 <= right):
-                    bar_m1 = wider
-                else:
-                    bar_m1 = Box(bar_m1.x1, bar_m1.y1, bar_m1.x2, bar_m1.y2 + tech.GRID_NM)
+                bar_m1 = bar_m1.grown(tech.GRID_NM, 0)
+                if (left is not None and bar_m1.x1 < left) or (right is not None and bar_m1.x2 > right):
+                    raise ValueError(f"unit {u.name}: its one-finger gate bar needs M1.d's area and would come "
+                                     f"within M1.b of a neighbour's: give it two fingers")
         cell.shape("Metal1", bar_m1, u.gate)
         m1.append(bar_m1)
     # source/drain vias, one per strip on its net's track

@@ -21,8 +21,10 @@ Outputs: inverters give outp (from lb) and outn (from la), both high in
 reset; valid = NAND(outp, outn) rises when either falls.
 
 Every MOS sits in a guard ring of its type; every row has a tied-off dummy at
-both ends. The cells are stacked in one column and joined by a channel of
-Metal3 trunks (ouray_tiles.channel).
+both ends. The cells are stacked in one column, centred, and joined by a
+channel of Metal3 trunks (ouray_tiles.channel); the latch's own nodes (p, q,
+la, lb, ta) run on trunks over the latch's rows instead, mirror-symmetric, so
+that they carry a few fF of wiring and the same on both sides.
 """
 
 from ouray_tiles.channel import stack_and_route
@@ -58,72 +60,118 @@ def cross_pmos(name, source, drain, gate):
                    [source, drain, gate, "VDD"])
 
 
-def logic_nmos(name="cmp_logic_n"):
-    """The NMOS of the clock inverter, the output inverters, the latch resets
-    and valid's NAND, in one row on VSS (fingers 0.5u/0.13u)."""
+def latch_nmos(name="cmp_latch_n"):
+    """The latch's NMOS, mirror-symmetric about the row's centre (side A left,
+    B right; fingers 0.5u/0.13u): from the outside in, half of the clock
+    inverter's NMOS, the output inverter (outn from la, outp from lb), the
+    resets of p and la (q and lb) on clkb, and the cross-coupled pair at the
+    centre."""
     units = [Unit("MDL", 1, ["VSS", "VSS"], "VSS", dummy=True),
-             Unit("MCN", 2, ["VSS", "clkb", "VSS"], "clk"),
-             Unit("MIA", 2, ["VSS", "outp", "VSS"], "lb"),
+             Unit("MCNA", 2, ["VSS", "clkb", "VSS"], "clk"),
              Unit("MIB", 2, ["VSS", "outn", "VSS"], "la"),
              Unit("MRP", 2, ["VSS", "p", "VSS"], "clkb"),
-             Unit("MRQ", 2, ["VSS", "q", "VSS"], "clkb"),
              Unit("MRA", 2, ["VSS", "la", "VSS"], "clkb"),
+             Unit("MXA", 4, ["VSS", "la", "VSS", "la", "VSS"], "lb"),
+             Unit("MXB", 4, ["VSS", "lb", "VSS", "lb", "VSS"], "la"),
              Unit("MRB", 2, ["VSS", "lb", "VSS"], "clkb"),
-             Unit("MNB", 1, ["VSS", "xv"], "outn"),
-             Unit("MNA", 1, ["xv", "valid"], "outp"),
-             Unit("MDR", 1, ["valid", "valid"], "valid", dummy=True)]
-    sets = [MatchedSet("inverters", ("MIA", "MIB")), MatchedSet("resets", ("MRP", "MRQ", "MRA", "MRB")),
+             Unit("MRQ", 2, ["VSS", "q", "VSS"], "clkb"),
+             Unit("MIA", 2, ["VSS", "outp", "VSS"], "lb"),
+             Unit("MCNB", 2, ["VSS", "clkb", "VSS"], "clk"),
+             Unit("MDR", 1, ["VSS", "VSS"], "VSS", dummy=True)]
+    sets = [MatchedSet("clock", ("MCNA", "MCNB"), ("MCNB",)),
+            MatchedSet("inverters", ("MIB", "MIA"), ("MIA",)),
+            MatchedSet("resets", ("MRP", "MRA", "MRB", "MRQ"), ("MRB", "MRQ")),
+            MatchedSet("cross", ("MXA", "MXB"), ("MXB",)),
             MatchedSet("ends", ("MDL", "MDR"), ("MDR",))]
-    return _ringed(name, "nmos", 500, "0.13u", units, ["clk", "lb", "la", "clkb", "outn", "outp"],
-                   ["VSS", "clkb", "outp", "outn", "p", "q", "la", "lb", "xv", "valid"], "VSS",
-                   ["clk", "clkb", "la", "lb", "p", "q", "outp", "outn", "valid", "VSS"], internal=["xv"],
-                   matched=sets)
+    return _ringed(name, "nmos", 500, "0.13u", units, ["la", "clkb", "lb", "clk"],
+                   ["VSS", "outn", "p", "la", "lb", "q", "outp", "clkb"], "VSS",
+                   ["la", "lb", "p", "q", "clk", "clkb", "outp", "outn", "VSS"], matched=sets)
 
 
-def logic_pmos(name="cmp_logic_p"):
-    """The PMOS of the clock inverter, the output inverters, valid's NAND and
-    the latch's tail, in one row on VDD (fingers 1u/0.13u)."""
+def latch_pmos(name="cmp_latch_p"):
+    """The latch's tail (two fingers on ta, at the centre), the output
+    inverters' PMOS and the halves of the clock inverter's PMOS at the ends,
+    mirror-symmetric (fingers 1u/0.13u)."""
     units = [Unit("MDL", 1, ["VDD", "VDD"], "VDD", dummy=True),
-             Unit("MCP", 2, ["VDD", "clkb", "VDD"], "clk"),
-             Unit("MPA", 2, ["VDD", "outp", "VDD"], "lb"),
-             Unit("MPB", 2, ["VDD", "outn", "VDD"], "la"),
+             Unit("MCPA", 2, ["VDD", "clkb", "VDD"], "clk"),
+             Unit("MPIB", 2, ["VDD", "outn", "VDD"], "la"),
+             Unit("MT", 2, ["VDD", "ta", "VDD"], "clkb"),
+             Unit("MPIA", 2, ["VDD", "outp", "VDD"], "lb"),
+             Unit("MCPB", 2, ["VDD", "clkb", "VDD"], "clk"),
+             Unit("MDR", 1, ["VDD", "VDD"], "VDD", dummy=True)]
+    sets = [MatchedSet("clock", ("MCPA", "MCPB"), ("MCPB",)),
+            MatchedSet("inverters", ("MPIB", "MPIA"), ("MPIA",)),
+            MatchedSet("ends", ("MDL", "MDR"), ("MDR",))]
+    return _ringed(name, "pmos", 1000, "0.13u", units, ["la", "clkb", "lb", "clk"],
+                   ["VDD", "outn", "ta", "outp", "clkb"], "VDD",
+                   ["la", "lb", "clk", "clkb", "ta", "outp", "outn", "VDD"], matched=sets)
+
+
+def logic_nmos(name="cmp_nand_n"):
+    """valid's NAND, NMOS: two devices in series through xv (two fingers of
+    0.5u/0.13u each, xv on their outer strips), between dummies on xv."""
+    units = [Unit("MDL", 1, ["xv", "xv"], "xv", dummy=True),
+             Unit("MNA", 2, ["xv", "valid", "xv"], "outp"),
+             Unit("MNB", 2, ["xv", "VSS", "xv"], "outn"),
+             Unit("MDR", 1, ["xv", "xv"], "xv", dummy=True)]
+    return _ringed(name, "nmos", 500, "0.13u", units, ["outp", "outn"], ["xv", "valid", "VSS"],
+                   "VSS", ["outp", "outn", "valid", "VSS"], internal=["xv"],
+                   matched=[MatchedSet("ends", ("MDL", "MDR"), ("MDR",))])
+
+
+def logic_pmos(name="cmp_nand_p"):
+    """valid's NAND, PMOS: two devices in parallel from VDD (fingers 1u/0.13u)."""
+    units = [Unit("MDL", 1, ["VDD", "VDD"], "VDD", dummy=True),
              Unit("MVA", 2, ["VDD", "valid", "VDD"], "outp"),
              Unit("MVB", 2, ["VDD", "valid", "VDD"], "outn"),
-             Unit("MT", 2, ["VDD", "ta", "VDD"], "clkb"),
              Unit("MDR", 1, ["VDD", "VDD"], "VDD", dummy=True)]
-    sets = [MatchedSet("inverters", ("MPA", "MPB")), MatchedSet("nand", ("MVA", "MVB")),
-            MatchedSet("ends", ("MDL", "MDR"), ("MDR",))]
-    return _ringed(name, "pmos", 1000, "0.13u", units, ["clk", "lb", "la", "outp", "outn", "clkb"],
-                   ["VDD", "clkb", "outp", "outn", "valid", "ta"], "VDD",
-                   ["clk", "clkb", "la", "lb", "outp", "outn", "valid", "ta", "VDD"], matched=sets)
+    sets = [MatchedSet("nand", ("MVA", "MVB")), MatchedSet("ends", ("MDL", "MDR"), ("MDR",))]
+    return _ringed(name, "pmos", 1000, "0.13u", units, ["outp", "outn"], ["VDD", "valid"], "VDD",
+                   ["outp", "outn", "valid", "VDD"], matched=sets)
+
+
+def _same(*nets):
+    return {n: n for n in nets}
 
 
 def parts():
-    """The comparator's cells, bottom to top, each with its ports' nets."""
+    """The comparator's cells, bottom to top, each with its ports' nets: the
+    preamplifier (bias mirror, input pair, loads), the latch (NMOS row, the two
+    cross-coupled PMOS, the input pair, the tail and inverter PMOS), then the
+    clock inverter and valid's NAND."""
     from ouray_tiles.cells.current_mirror import current_mirror
     from ouray_tiles.cells.diffpair_common_centroid import diffpair_common_centroid
     from ouray_tiles.cells.diffpair_interdigitated import diffpair_interdigitated
     return [
-        ("LN", logic_nmos(), {n: n for n in ["clk", "clkb", "la", "lb", "p", "q", "outp", "outn", "valid", "VSS"]}),
-        ("CN", diffpair_interdigitated("cmp_cross_n", "nmos", w="1u", l="0.13u", fingers=2),
-         {"d1": "la", "g1": "lb", "d2": "lb", "g2": "la", "s": "VSS", "VSS": "VSS"}),
-        ("LD", diffpair_interdigitated("cmp_pre_load", "nmos", w="1u", l="1.9u", fingers=2),
-         {"d1": "on", "g1": "VDD", "d2": "op", "g2": "VDD", "s": "VSS", "VSS": "VSS"}),
-        ("PA", cross_pmos("cmp_cross_pa", "p", "la", "lb"), {"p": "p", "la": "la", "lb": "lb", "VDD": "VDD"}),
-        ("PB", cross_pmos("cmp_cross_pb", "q", "lb", "la"), {"q": "q", "lb": "lb", "la": "la", "VDD": "VDD"}),
-        ("LI", diffpair_interdigitated("cmp_latch_pair", "pmos", w="5.6u", l="0.5u", fingers=2),
-         {"d1": "p", "g1": "on", "d2": "q", "g2": "op", "s": "ta", "VDD": "VDD"}),
-        ("LP", logic_pmos(), {n: n for n in ["clk", "clkb", "la", "lb", "outp", "outn", "valid", "ta", "VDD"]}),
-        ("IN", diffpair_common_centroid("cmp_pre_pair", "pmos", w="40u", l="0.25u", units=4),
-         {"d1": "on", "g1": "inp", "d2": "op", "g2": "inn", "s": "t0", "VDD": "VDD"}),
         ("BI", current_mirror("cmp_bias", "pmos", w="10u", l="0.5u", ratios=(1, 8)),
          {"ref": "ibias", "out1": "t0", "VDD": "VDD"}),
+        ("IN", diffpair_common_centroid("cmp_pre_pair", "pmos", w="40u", l="0.25u", units=4),
+         {"d1": "on", "g1": "inp", "d2": "op", "g2": "inn", "s": "t0", "VDD": "VDD"}),
+        ("LD", diffpair_interdigitated("cmp_pre_load", "nmos", w="1u", l="1.9u", fingers=2),
+         {"d1": "on", "g1": "VDD", "d2": "op", "g2": "VDD", "s": "VSS", "VSS": "VSS"}),
+        ("LN", latch_nmos(), _same("la", "lb", "p", "q", "clk", "clkb", "outp", "outn", "VSS")),
+        ("PA", cross_pmos("cmp_cross_pa", "p", "la", "lb"), _same("p", "la", "lb", "VDD")),
+        ("PB", cross_pmos("cmp_cross_pb", "q", "lb", "la"), _same("q", "lb", "la", "VDD")),
+        ("LI", diffpair_interdigitated("cmp_latch_pair", "pmos", w="5.6u", l="0.5u", fingers=2),
+         {"d1": "p", "g1": "on", "d2": "q", "g2": "op", "s": "ta", "VDD": "VDD"}),
+        ("LP", latch_pmos(), _same("la", "lb", "clk", "clkb", "ta", "outp", "outn", "VDD")),
+        ("GN", logic_nmos(), _same("outp", "outn", "valid", "VSS")),
+        ("GP", logic_pmos(), _same("outp", "outn", "valid", "VDD")),
     ]
+
+
+# The latch's own nodes, its clkb, the preamplifier's outputs and the
+# comparator's outputs run over the column, mirror-symmetric about its centre
+# line (x = 0): p and q, la and lb, on and op, outn and outp carry equal wiring
+# and cross the same wires. clkb has a trunk on each side, so that its pins at
+# the centre reach out on both sides alike.
+OVER_NM = {"ta": 0, "p": -560, "q": 560, "la": -1120, "lb": 1120, "on": -1680, "op": 1680,
+           "outn": -2240, "outp": 2240, "clkb": (-2800, 2800)}
 
 
 def comparator(name="comparator"):
     from ouray_tiles.draw import cell_bbox_nm
-    column = stack_and_route(name, PORTS, parts(), GAP_NM, cell_bbox_nm)
+    column = stack_and_route(name, PORTS, parts(), GAP_NM, cell_bbox_nm, over=OVER_NM, align="centre")
     return column.cell
 
 
