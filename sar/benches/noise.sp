@@ -4,7 +4,10 @@
 * 1. Preamplifier, clk low (latch in reset, its input pair the preamplifier's
 *    load): .ac gives the differential gain A1 = (op - on) / (inp - inn) at
 *    1 kHz; .noise integrates the differential output noise from 1 kHz to
-*    100 GHz (the output pole is near 0.5 GHz); noise_pre = that over A1.
+*    10 GHz (the output pole lies between 0.4 and 0.9 GHz at the corners, and a
+*    single pole has passed 94 % or more of its noise by 10 GHz); noise_pre =
+*    that over A1; and noise_pre_thermal, the same from 10 MHz, above the
+*    devices' flicker corner.
 * 2. The latch's integration time t_int: a transient from reset with zero
 *    differential input, from the clock edge (50 %) until la or lb reaches
 *    VDD / 4, where the cross-coupled NMOS begin to regenerate.
@@ -20,7 +23,7 @@
 * The ideal sources of part 3 reach the nets through resistors of 1 Tohm in
 * parts 1 and 2 and 1 mohm in part 3 (bench elements, not the design's): their
 * own noise is some orders below the devices' there.
-* Prints, for each common mode (0p3, 0p6): gain, noise_pre_mv, tint_ns,
+* Prints, for each common mode (0p3, 0p6): gain, noise_pre_mv, noise_pre_thermal_mv, tint_ns,
 * bw_latch_mhz, noise_latch_mv (at the latch's input); then noise_mv, the larger
 * total sqrt(noise_pre^2 + (noise_latch / gain)^2), with the noise_pre_mv,
 * noise_latch_mv and gain of that common mode.
@@ -55,6 +58,7 @@ let cms[0] = 0.3
 let cms[1] = 0.6
 let gains = vector(2)
 let pres = vector(2)
+let thermals = vector(2)
 let tints = vector(2)
 let bws = vector(2)
 let lats = vector(2)
@@ -79,6 +83,8 @@ let b03 = 0
 let b06 = 0
 let l03 = 0
 let l06 = 0
+let th03 = 0
+let th06 = 0
 let c = 0
 let best = 0
 while c < 2
@@ -96,8 +102,11 @@ while c < 2
   ac lin 1 1k 1k
   let a1 = vecmax(mag(v(xdut.op) - v(xdut.on)))
   let gains[c] = a1
-  noise v(xdut.op, xdut.on) vd dec 10 1k 100g
+  noise v(xdut.op, xdut.on) vd dec 10 1k 10g
   let pres[c] = onoise_total / gains[c] * 1000
+  * the same from 10 MHz, above the devices' flicker corner: the thermal part
+  noise v(xdut.op, xdut.on) vd dec 10 10meg 10g
+  let thermals[c] = onoise_total / gains[c] * 1000
   * 2. the latch's integration time
   let quarter = vdd_v / 4
   tran 5p 3n
@@ -133,13 +142,17 @@ let b03 = bws[0]
 let b06 = bws[1]
 let l03 = lats[0]
 let l06 = lats[1]
+let th03 = thermals[0]
+let th06 = thermals[1]
 echo "gain_0p3 = $&g03"
 echo "noise_pre_0p3_mv = $&p03"
+echo "noise_pre_thermal_0p3_mv = $&th03"
 echo "tint_0p3_ns = $&t03"
 echo "bw_latch_0p3_mhz = $&b03"
 echo "noise_latch_0p3_mv = $&l03"
 echo "gain_0p6 = $&g06"
 echo "noise_pre_0p6_mv = $&p06"
+echo "noise_pre_thermal_0p6_mv = $&th06"
 echo "tint_0p6_ns = $&t06"
 echo "bw_latch_0p6_mhz = $&b06"
 echo "noise_latch_0p6_mv = $&l06"

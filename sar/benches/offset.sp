@@ -1,18 +1,22 @@
 * offset: the comparator's input-referred offset at 0.3 V and 0.6 V input common mode
 *
 * One mismatch sample a run (the sign-off sets the seed). At each input common
-* mode, a binary search of 12 steps (a count, not a tolerance) over a differential
-* input of -64 mV to +64 mV finds where the decision flips, to 0.03 mV: each step
-* is one clock cycle from the circuit's DC state, the decision read 2.2 ns after
-* the clock edge (outp high: inp above the threshold). Near the flip the latch may
-* not have decided by then (valid still low, outp and outn both high): such a
-* step counts as outp high, an error of at most the input at which the latch
-* takes 2.2 ns, and the count of them is printed. The offset is the input at the
-* flip (positive: inp must exceed inn by that much for outp to go high).
-* Prints offset_0p3_mv and offset_0p6_mv; offset_mv, the one of larger magnitude;
-* offset_cm_delta_mv, the first minus the second; offset_undecided_steps. Both
-* ends of each search must decide, oppositely, with valid high; else the run
-* prints no offset figure.
+* mode a binary search (a count of steps, not a tolerance) finds the
+* differential input at which the decision flips, to 1/32 mV: each step is one
+* clock cycle from the circuit's DC state, the decision read 1.8 ns after the
+* clock edge (outp high: inp above the threshold). The search window's two ends
+* are simulated first and must decide oppositely, each with valid high.
+* At 0.3 V the window is -16 mV to +16 mV (10 steps); at 0.6 V it is the 0.3 V
+* result +-4 mV (8 steps). A window that does not bracket the flip is replaced by
+* -128 mV to +128 mV (13 steps); one that still does not gives no figure.
+* Near the flip the latch may not have decided 1.8 ns after the edge (valid
+* still low, outp and outn both high): such a step counts as outp high, an error
+* of at most the input at which the latch takes that long, and the count of
+* such steps is printed.
+* Prints offset_0p3_mv and offset_0p6_mv (positive: inp must exceed inn by that
+* much for outp to go high); offset_mv, the one of larger magnitude;
+* offset_cm_delta_mv, the first minus the second; offset_undecided_steps;
+* offset_widened, the count of windows replaced by the wide one.
 vdd vdd 0 {vdd}
 vss vss 0 0
 * ibias: 7.5 uA drawn from the comparator's bias reference (an ideal sink, the bench's own)
@@ -29,55 +33,89 @@ cva valid 0 10f
 set num_threads=1
 * every vector made here, before the first analysis, so that it stays in the
 * constants plot and is seen after each tran
+let cm = 0
+let centre = 0
+let half = 0
+let steps = 0
+let lo = 0
+let hi = 0
 let mid = 0
 let vid = 0
 let vp = 0
 let vn = 0
-let cm = 0
-let lo = 0
-let hi = 0
 let k = 0
 let e = 0
+let tries = 0
+let ok = 0
+let found = 0
+let decided = 0
+let high = 0
+let bad = 0
+let undecided = 0
+let widened = 0
 let o03 = 0
 let o06 = 0
 let omax = 0
 let delta = 0
 let ends = vector(2)
-let steps = 12
-let span = 0.128
-let undecided = 0
-let bad = 0
-let results = vector(2)
 let cms = vector(2)
 let cms[0] = 0.3
 let cms[1] = 0.6
+let results = vector(2)
 let c = 0
 while c < 2
   let cm = cms[c]
-  let lo = -span / 2
-  let hi = span / 2
-  * the ends must decide oppositely: outp low at lo, high at hi
-  let e = 0
-  while e < 2
-    let vid = lo
-    if e = 1
-      let vid = hi
-    end
-    let vp = cm + vid / 2
-    let vn = cm - vid / 2
-    alter vinp dc = $&vp
-    alter vinn dc = $&vn
-    tran 20p 2.7n
-    let ends[e] = v(outp)[length(time) - 1]
-    if v(valid)[length(time) - 1] < 0.6
-      let bad = 1
-    end
-    let e = e + 1
+  let centre = 0
+  let half = 0.016
+  let steps = 10
+  if c = 1
+    let centre = results[0] / 1000
+    let half = 0.004
+    let steps = 8
   end
-  if ends[0] > 0.6
-    let bad = 1
+  let found = 0
+  let tries = 0
+  while tries < 2
+    if found = 0
+      let lo = centre - half
+      let hi = centre + half
+      * the window's ends: outp low at lo, high at hi, valid high at both
+      let ok = 1
+      let e = 0
+      while e < 2
+        let vid = lo
+        if e = 1
+          let vid = hi
+        end
+        let vp = cm + vid / 2
+        let vn = cm - vid / 2
+        alter vinp dc = $&vp
+        alter vinn dc = $&vn
+        tran 50p 2.3n
+        let ends[e] = v(outp)[length(time) - 1]
+        if v(valid)[length(time) - 1] < 0.6
+          let ok = 0
+        end
+        let e = e + 1
+      end
+      if ends[0] > 0.6
+        let ok = 0
+      end
+      if ends[1] < 0.6
+        let ok = 0
+      end
+      if ok = 1
+        let found = 1
+      else
+        let centre = 0
+        let half = 0.128
+        let steps = 13
+        let widened = widened + 1
+      end
+    end
+    let tries = tries + 1
   end
-  if ends[1] < 0.6
+  if found = 0
     let bad = 1
   end
   let k = 0
@@ -87,7 +125,7 @@ while c < 2
     let vn = cm - mid / 2
     alter vinp dc = $&vp
     alter vinn dc = $&vn
-    tran 20p 2.7n
+    tran 50p 2.3n
     if v(valid)[length(time) - 1] < 0.6
       let undecided = undecided + 1
     end
@@ -114,8 +152,9 @@ if bad = 0
   echo "offset_mv = $&omax"
   echo "offset_cm_delta_mv = $&delta"
   echo "offset_undecided_steps = $&undecided"
+  echo "offset_widened = $&widened"
 else
-  echo "offset: the search did not bracket a flip, or valid did not rise: no figure"
+  echo "offset: no window bracketed a flip with valid high at both ends: no figure"
 end
 .endc
 .end
