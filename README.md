@@ -13,7 +13,8 @@ comparator, signed off over corners, mismatch and extraction.
     make          build every layout and netlist from source, then signoff run signoff/sar_core.toml
     make test     the tests (pytest), then make
 
-`make` draws every cell listed in `signoff/sar_core.toml` with
+`make` draws every cell listed in `signoff/sar_core.toml` (the library's
+example cells and the core's blocks, so far the comparator) with
 `klayout -zz -r scripts/build.py` into `build/gds/CELL.gds` and
 `build/spice/CELL.spice`, runs the library's layout check
 (`make check-layout`), then runs the whole sign-off. `.ci/run` installs what
@@ -34,6 +35,13 @@ place, or a device row that declares no such set. Extraction sees none of
 these. The faults `guard_ring_removed`, `dummy_removed`, `mos_dummy_removed`
 and `gate_contact_removed` of the sign-off are patches under `tests/faults/`
 that it must catch.
+
+The comparator's benches run in the sign-off on its extracted netlist:
+`offset` (40 mismatch samples at tt, ss_cold and ff_hot; rows offset and
+offset_cm_delta) and `noise` (every corner). The fault `latch_finger` (a
+patch under `tests/faults/`) must break the offset row. `opoint` prints the
+operating point for the hand calculations
+(`signoff sim signoff/sar_core.toml opoint --schematic --corner tt`).
 
 `python3 scripts/area_report.py` prints each listed cell's footprint as the
 array compiler measures it, beside the same devices as bare kit PCells, and
@@ -61,10 +69,16 @@ that failed is listed in `signoff/pending`, the one list of unmet items;
     ouray_tiles/          the library: tech.py, record.py, draw.py, spice.py, mos_row.py,
                           array.py (the array compiler and its area report),
                           layout_check.py (the check of the drawn GDS)
+    ouray_tiles/channel.py  a column of cells joined by Metal3 trunks (over the column or in a channel)
     ouray_tiles/cells/    one file per primitive cell, each with its example instance
+    sar/                  the SAR core built with the library: comparator.py (cell comparator),
+                          benches/ (offset.sp, noise.sp: the sign-off's benches of the comparator),
+                          studies/ (comparator_op.sp, the opoint bench; comparator_hand.py, the
+                          hand calculations of docs/comparator.md), figures.py (reads benches' figures)
     scripts/build.py      draws every listed cell and writes its GDS and SPICE
     scripts/area_report.py  each cell's footprint beside its bare PCells
     signoff/              sar_core.toml, the locked sar_core.limits.toml, pending
     tests/                pytest; cases/ holds inputs written here, faults/ the
                           deliberate test bugs that the sign-off's faults apply
-    docs/                 cells.md (areas), review.md (the review table)
+    docs/                 cells.md (areas), review.md (the review table), comparator.md (design,
+                          hand calculations and sign-off figures of the comparator)
