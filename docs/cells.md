@@ -21,6 +21,17 @@ each on signoff/pending). The figures are read from that run's report.json.
 | current_mirror | NMOS mirror 1:2, units of 1u/0.5u in 2 fingers, diode reference in the middle, end dummy fingers, p+ ring | 21.218 | 3.6579 | pass | pass, 5 devices, 3 ports |
 | cap_array | 4 x 4 cap_cmim units of 1.6 um side in groups of 1, 1, 2, 4 and 8 units (c0 to c4) on a 3.28 um pitch, in a one-unit ring of 20 dummies on VSS | 368.64 | 23.784 | pass | pass, 36 devices, 7 ports |
 
+## Blocks of the SAR core
+
+Run: `.ci/run` on a clean clone of commit 495d52e (214 tests passed; `signoff
+run` whole, SIGNOFF OPEN: drc, lvs, pex pass for every listed cell, faults 5
+of 5 caught, the spec rows of blocks not built yet open on signoff/pending).
+Figures from that run's report.json.
+
+| block | what is drawn | area_um2 | wiring_fF | drc | lvs |
+|---|---|---|---|---|---|
+| comparator | PMOS-input preamplifier (current-source tail, triode loads), PMOS-input StrongARM latch, output inverters and valid NAND, one column of ringed rows (sar/comparator.py; docs/comparator.md) | 1320.08 | 153.05 | pass | pass |
+
 The example instances are built by `example()` (or `EXAMPLES`) in each cell's
 file under `ouray_tiles/cells/`.
 

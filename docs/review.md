@@ -16,22 +16,22 @@ hand-over views and datasheet.
 
 | id | finding, in short | covered by | state |
 |---|---|---|---|
-| O1 | noise must be preamplifier plus latch referred through the preamplifier gain, each printed; dynamic preamplifier at its integration-phase bias; hand calculation of noise_pre_mv | noise bench and its hand-calculation test; trnoise cross-check | not built yet: step 3 (noise bench), step 4 (trnoise cross-check) |
+| O1 | noise must be preamplifier plus latch referred through the preamplifier gain, each printed; dynamic preamplifier at its integration-phase bias; hand calculation of noise_pre_mv | step 3: the comparator has a static preamplifier, so the noise bench (`sar/benches/noise.sp`) takes the gain from .ac and integrates the preamplifier's output noise (1 kHz to 10 GHz), holds the latch at its evaluation bias and integrates its input-referred noise over 1 / (2 t_int), t_int from a transient, and prints noise_mv (the larger common mode), noise_pre_mv, noise_latch_mv, the gain and the bandwidth; `test_noise_pre_matches_the_hand_calculation` (tests/test_comparator.py) holds the bench's preamplifier noise above 10 MHz within 25 % of the hand value of docs/comparator.md at tt; row noise met at every corner in the sign-off of the CI run at 495d52e (docs/comparator.md) | covered for the comparator (step 3); the trnoise cross-check and the loop's use of it: step 4 and later |
 | O2 | bitcycles must time fine decisions at both common-mode ends (codes 256, 767, 384, 639; rows low_cm_256, low_cm_767) | conv bench; decision bench at 0.3 V and 0.6 V | not built yet: step 4 (decision bench), step 7 (conv bench) |
 | O3 | the Verilog-A model must hold its state in internal nodes, not events, and be run against the transistor-level codes | views bench against conv | not built yet: step 8 |
 | O4, B3 | the loop's sine at -0.5 dBFS of the range the measured weights give; an input beyond full scale is an error | loop command and its test at 1.01 x full scale | not built yet: step 5 (loop code and tests), step 7 (sndr on the core) |
 | O5 | energy in two windows (conversion; sampling-phase reset) | energy study and its tests | not built yet: step 6 |
 | L1 | weights are the charge of ideal sources holding both top plates, so the comparator's C(V) cannot pose as DAC error; hand sum to 1e-4 of the MSB weight | linearity command and its cross-check | not built yet: step 5 |
-| L2 | latch_finger lowers ng of one instance so mismatch draws stay paired; expected shift shown against the margin before layout | comparator record (latch inputs as single multi-finger instances); latch_finger fault | not built yet: step 3 |
-| L3 | comparator and 10 ns cycle sized at ss_cold; offset Monte Carlo at tt, ss_cold, ff_hot | locked corners (the sign-off's spec check prints `corners: tt, ss_cold, ss_hot, ff_hot` as passed); comparator and core benches | corners in force from step 1 (sign-off run at the commit named in docs/cells.md); benches not built yet: steps 3 and 7 |
+| L2 | latch_finger lowers ng of one instance so mismatch draws stay paired; expected shift shown against the margin before layout | step 3: the latch input devices MA1 and MB1 of cmp_latch_pair are single instances of two fingers; fault `latch_finger` (tests/faults/latch_finger.patch) draws and netlists MA1 with one finger, the instance list unchanged; docs/comparator.md gives the square-law shift Vov (sqrt(2) - 1) / A1 per corner beside the fault's offset with no mismatch (tt 51.7 against 50.6 mV) and `test_latch_finger_shift_matches_the_square_law` holds it within 25 % at tt; the fault is caught by spec:offset in the sign-off of the CI run at 495d52e | covered |
+| L3 | comparator and 10 ns cycle sized at ss_cold; offset Monte Carlo at tt, ss_cold, ff_hot | locked corners (the sign-off's spec check prints `corners: tt, ss_cold, ss_hot, ff_hot` as passed); step 3: the comparator's headroom at ss_cold is in docs/comparator.md (tail 96 mV at 0.6 V input, its current 14 % down); offset and offset_cm_delta rows at tt, ss_cold and ff_hot with 40 samples, noise at all four corners, met in the sign-off of the CI run at 495d52e (ss_cold is the worst corner of all three rows) | comparator covered (step 3); the 10 ns cycle: step 7 |
 | L4 | MOS end dummies must be declared in the record and found in the GDS | step 1: `record.DeviceRow` declares a row's end dummies and `Cell.validate` refuses a row whose declared dummies are not its first and last devices. Step 2: `ouray_tiles/layout_check.py` (`make check-layout`, run by `make` before the sign-off) reads the drawn GDS and fails a declared row without a tied-off finger at both ends; tests in tests/test_layout_check.py: `test_row_with_both_end_dummies_passes`, `test_row_with_an_end_dummy_on_one_end_only_fails` (each end), `test_row_whose_end_dummy_is_not_tied_fails`, `test_turned_row_is_read_along_its_axis`, `test_listed_cells_as_built_pass`, `test_missing_gds_fails`, `test_garbled_gds_fails`; fault `mos_dummy_removed` (tests/faults/mos_dummy_removed.patch drops MDR of diffpair_interdigitated) caught in `signoff run`, the run named in docs/cells.md (`make check-layout` exits 2 and prints 'dummy') | covered (record, GDS check, fault) |
 | L5 | the pending list names each row, no wildcards but `sar_core:faults:*`; only rows under which something fails are kept; a met row goes in the same landing | signoff/pending is the locked list with the rows of what steps 1 and 2 built dropped (step 1: `unbuilt:library:placement_record`, the three `unbuilt:cell:` rows; step 2: `unbuilt:cell:diffpair_common_centroid`, `unbuilt:cell:current_mirror`, `unbuilt:library:array_compiler`, `unbuilt:cell:cap_array`, `unbuilt:library:layout_check`, `unbuilt:fault:guard_ring_removed`, `unbuilt:fault:dummy_removed`, `unbuilt:fault:mos_dummy_removed`; the repair of finding D1: `draw:9109:matched_unit`), every `/schematic` row and `sar_core:faults:*` dropped while nothing fails under them; the sign-off's lock check passes (`0 pending rows are not on the locked list`) in the run named in docs/cells.md | in force from step 1, kept in every step |
-| B1 | carry error budget per corner: offset <= 0.3 mV, last-step settling <= 0.05 LSB, kickback <= 0.1 LSB, total <= 0.35 LSB; code centres from measured weights | comparator benches; kickback bench; conv bench | not built yet: steps 3, 4 and 7 |
+| B1 | carry error budget per corner: offset <= 0.3 mV, last-step settling <= 0.05 LSB, kickback <= 0.1 LSB, total <= 0.35 LSB; code centres from measured weights | step 3: systematic offset with no mismatch, extracted, per corner in docs/comparator.md: tt 0.00, ss_cold +0.03, ff_hot +0.22, ss_hot -0.41 mV at 0.6 V input, so ss_hot is over the 0.3 mV budget by about 0.1 mV; an estimate of the kickback left at the next decision (docs/comparator.md); the kickback and conv benches | not met at ss_hot (systematic offset); kickback bench: step 4; conv bench: step 7 |
 | B2 | unit side 1.6 um; every bit group holds its share of edge and corner positions; each group's extracted fringe against the hand value | step 2: `ouray_tiles/cells/cap_array.py` (unit side a parameter, 1.6 um by default; `edge_corner_shares` splits corners and edges by largest remainder, `assignment_from_sizes` makes a map that gives each group exactly its share as one connected region). Tests in tests/test_cap_array.py: `test_shares_of_unequal_groups_do_not_depend_on_their_order`, `test_example_shares_and_map`, `test_fringe_model_of_a_lone_unit_matches_the_hand_sum` (the second calculation against a hand sum for one unit, 161.6 aF), `test_each_groups_extracted_fringe_is_within_10_percent_of_the_model` (`signoff extract` of the example array against the second calculation from the coefficients of the kit's Magic extract rules, section topmetal1->metal5: c0 176.4 / 176.4 aF, c1 191.2 / 191.2, c2 439.5 / 439.5, c3 1095.7 / 1095.7, c4 2364.7 / 2380.7 (-0.7 %); run `python3 -m pytest -s tests/test_cap_array.py` at commit 5afe2fc). Layout check on the drawn GDS (full rectangle, dummy ring free of top-plate nets): `test_array_missing_one_dummy_fails` (corner and edge), `test_array_with_a_dummy_joined_to_an_inner_top_plate_fails`, `test_array_whose_ring_is_tied_to_its_bottom_plates_passes`, `test_array_whose_outer_units_share_a_top_plate_untied_fails` (an array without its ring, at commit bea5b06); fault `dummy_removed` caught in `signoff run` (the run named in docs/cells.md) | covered for cap_array; the CDAC's groups not built yet: step 5. Found in step 2, see below |
-| S1 | offset that changes with input common mode can remove a code that no row sees: the threshold of 767/768 is decided at 0.3 V, that of 766/767 at about 0.6 V; 8 mV at 0.6 V and 5 mV at 0.3 V leave code 767 1 - 1.28 LSB wide while every row passes | the offset bench, when built, searches each mismatch sample at both 0.3 V and 0.6 V input common mode, prints the larger magnitude as offset_mv and the difference as offset_cm_delta_mv; the specification now holds the difference in its locked row `offset_cm_delta` (1.17 mV, mean and 3 sigma, at the offset row's corners), copied from the lock at f9211da | not built yet: step 3; the locked rows `sar_core:spec:offset` and `sar_core:spec:offset_cm_delta` stay on signoff/pending until then |
+| S1 | offset that changes with input common mode can remove a code that no row sees: the threshold of 767/768 is decided at 0.3 V, that of 766/767 at about 0.6 V; 8 mV at 0.6 V and 5 mV at 0.3 V leave code 767 1 - 1.28 LSB wide while every row passes | the offset bench (`sar/benches/offset.sp`) searches each sample at 0.3 V and 0.6 V, prints the larger magnitude as offset_mv and the difference as offset_cm_delta_mv; the locked row `offset_cm_delta` (1.17 mV, mean and 3 sigma, at the offset row's corners) is met in the sign-off of the CI run at 495d52e, with the least margin at ss_cold (docs/comparator.md gives why: the tail's current falls at 0.6 V there); the search's windows and its choice of the larger magnitude in both orders are tested on a stand-in comparator (tests/test_comparator.py) | covered |
 | B4 | an array whose bit groups are top-plate nets cannot serve the CDAC: TopMetal1 bridges give a per-unit fringe of 176.4 to 295.6 aF that grows with same-group neighbours (up to 2.9 % of a unit), and TM1.b sets a 3.28 um pitch | the CDAC's cap_array with one common TopMetal1 sheet over every active unit, bit groups as bottom-plate nets joined below their Metal5 plates, and a group-uniformity test (per-unit difference <= 0.04 %, group against group from extraction); the linearity rows | not built yet: step 5. The library's cap_array of step 2 is the top-plate-group array that the finding measured (see "Found while building cap_array" below) |
 | D1 | a matched pair drawn unequally is seen by no check: the review's layout draw (seed 9109) removed one of the two gate contacts on the poly head of a two-finger unit of diffpair_interdigitated, and DRC, LVS and the layout check passed | the record declares each row's matched sets (`record.MatchedSet` on `DeviceRow.matched`: a row's units, and its two end dummies with the right one mirrored; the 2-D pair's sets span both rows); the drawer tags every PCell instance with its name and set (GDS properties `tech.PROP_UNIT`, `tech.PROP_MATCHED`); `ouray_tiles/layout_check.py` item 4 compares each unit's gate, source and drain contacts (count and place in the unit's own frame) and its gate fingers with the set's other units, and fails a declared unit that is not drawn, a row that declares no set and a garbled tag. Tests in tests/test_layout_check.py: `test_unit_with_a_gate_contact_fewer_fails` (on MA, then on MB), `test_unit_of_a_larger_set_is_named_against_the_norm` (first and last declared unit), `test_source_contact_missing_fails`, `test_pair_equal_up_to_mirroring` (passes mirrored, fails undeclared), `test_declared_unit_not_drawn_fails`, `test_row_declaring_no_matched_set_fails`, `test_garbled_matched_tag_fails`, `test_units_disagreeing_on_their_set_fail`, `test_listed_cells_as_built_pass`; record tests `test_bad_matched_sets_fail` and others in tests/test_record.py. Fault `gate_contact_removed` (tests/faults/gate_contact_removed.patch, the draw's case: MA1's second gate contact left out) caught in `signoff run` of `.ci/run` on a clean clone of 826622f (faults 4 of 4 caught; `make check-layout` exits 2 and prints "matched units MA1 and MB1 differ: gate contacts 1 against 2"); on a copy patched with it, `signoff run --only drc,lvs` passed both (7 of 7 cells each), as in the draw | covered (record, GDS check, fault). Not compared: Metal1 beyond the contacts (each net's strips rise to its own Metal2 track and a mirror's reference has its diode risers, so routing differs between matched units on purpose): a Metal1 strip narrowed on one unit only is seen by no check |
-| S2 | a dynamic preamplifier's .noise at a frozen bias uses the static gain (gm ro) and a settled pole, where the real stage reaches only gm t_int / C when the latch decides: with gains 20 and 5 the printed 0.20 mV is really 0.67 mV | the noise bench, when built with a dynamic preamplifier, takes the gain from a transient at the latch's decision instant, integrates the input noise over the t_int window (bandwidth 1/(2 t_int)) and divides the latch noise by that gain, at both common-mode ends; the loop uses the same method | not built yet: step 3; the locked row `sar_core:spec:noise` stays on signoff/pending until then |
+| S2 | a dynamic preamplifier's .noise at a frozen bias uses the static gain (gm ro) and a settled pole, where the real stage reaches only gm t_int / C when the latch decides: with gains 20 and 5 the printed 0.20 mV is really 0.67 mV | the comparator's preamplifier is static (docs/comparator.md, with why), so its gain is the .ac gain at its bias; the latch, which is dynamic, is integrated over its own window 1 / (2 t_int) with t_int from a transient, at both common-mode ends | covered for the design as built; a dynamic preamplifier would need the transient gain |
 
 Cases S1 and S2 came from reading the plan and the specification; nothing was
 simulated for them here, since the comparator does not exist yet. Both hold
