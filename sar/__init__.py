@@ -5,8 +5,9 @@ holds every cell the sign-off may list."""
 
 from ouray_tiles.cells import EXAMPLES as _CELL_EXAMPLES
 from sar.comparator import EXAMPLES as _COMPARATOR
+from sar.topplate_load import EXAMPLES as _TOPPLATE_LOAD
 
-BLOCKS = dict(_COMPARATOR)
+BLOCKS = {**_COMPARATOR, **_TOPPLATE_LOAD}
 _twice = set(BLOCKS) & set(_CELL_EXAMPLES)
 if _twice:
     raise ValueError(f"a block and a library cell share the name(s) {sorted(_twice)}")

@@ -141,3 +141,68 @@ def latch_finger_shift_mv(op, cm="cm0p6"):
     n = LATCH["fingers"]
     gain = preamp(op, cm)["gain"]
     return (vsg - vth) * (math.sqrt(n / (n - 1)) - 1) / gain
+
+
+# the latch's devices on la at its metastable point (comparator_op.sp): drains
+# (junction and the gate-drain overlap to lb), gates of the cross-coupled pair
+# (intrinsic, source overlap, and the gate-drain overlap to lb) and the output
+# inverter's gates (their drain overlap to outn)
+_LA_DRAINS = ("mxa", "pa")
+_LA_GATES_CROSS = ("mxb", "pb")
+_LA_GATES_INVERTER = ("mib", "mpib")
+
+
+def latch_node_ff(op):
+    """The devices' capacitance on la while the latch regenerates (fF): each
+    capacitance from la to a net that stays put counted once, each one to lb
+    (which swings the other way) twice, and the output inverter's gate-drain
+    overlap twice (its output swings about as much as its input, the other
+    way). The reset MRA's drain: junction and overlap to clkb, once."""
+    names = []
+    for d in _LA_DRAINS:
+        names += [f"meta_{d}_cjd_ff", f"meta_{d}_cgdol_ff"]
+    for g in _LA_GATES_CROSS + _LA_GATES_INVERTER:
+        names += [f"meta_{g}_cgg_ff", f"meta_{g}_cgsol_ff", f"meta_{g}_cgdol_ff"]
+    names += ["meta_mra_cjd_ff", "meta_mra_cgdol_ff"]
+    v = dict(zip(names, _need(op, *names)))
+    if min(v.values()) < 0:
+        raise HandError("a device capacitance on la is negative")
+    total = v["meta_mra_cjd_ff"] + v["meta_mra_cgdol_ff"]
+    for d in _LA_DRAINS:
+        total += v[f"meta_{d}_cjd_ff"] + 2 * v[f"meta_{d}_cgdol_ff"]
+    for g in _LA_GATES_CROSS + _LA_GATES_INVERTER:
+        total += v[f"meta_{g}_cgg_ff"] + v[f"meta_{g}_cgsol_ff"] + 2 * v[f"meta_{g}_cgdol_ff"]
+    return total
+
+
+def regeneration_tau_ps(op, wiring_la_ff):
+    """The latch's regeneration time constant at its metastable point,
+    tau = C_la / (gm_n + gm_p): both cross-coupled pairs' gm, the devices'
+    capacitance on la (latch_node_ff) and its extracted wiring (la to lb
+    counted twice). The PMOS pair's sources p and q are taken as fixed,
+    which they are not quite (they carry the latch input pair's drains)."""
+    gm_n, gm_p = _need(op, "meta_gm_n_us", "meta_gm_p_us")
+    if min(gm_n, gm_p) <= 0 or wiring_la_ff < 0:
+        raise HandError("the metastable point's gm must be positive and the wiring not negative")
+    c_ff = latch_node_ff(op) + wiring_la_ff
+    return c_ff * 1e-15 / ((gm_n + gm_p) * 1e-6) * 1e12, {"c_la_ff": c_ff, "gm_us": gm_n + gm_p}
+
+
+def kickback_mv(op, wiring, on_mv, op_mv, cx_ff, cm="cm0p6"):
+    """The differential top-plate kick (v(inp) - v(inn), mV) that changes on and
+    op (mV) of the preamplifier's outputs put through the charge they move:
+    each input's gate-drain capacitance to its own output (four input devices,
+    overlap and intrinsic, from the operating point) and the extracted wiring
+    from each input to each output, over C_X (fF). wiring: {(input, output): fF}
+    for inp and inn against on and op. The PMOS inp drives on, inn drives op."""
+    cgdol, cgd = _need(op, f"pre_cgdol_ff_{cm}", f"pre_cgd_ff_{cm}")
+    if cx_ff <= 0:
+        raise HandError("C_X must be positive")
+    dev = INPUT["count"] * (cgdol + abs(cgd))
+    try:
+        w = {k: float(wiring[k]) for k in (("inp", "on"), ("inp", "op"), ("inn", "on"), ("inn", "op"))}
+    except KeyError as e:
+        raise HandError(f"no wiring capacitance for {e.args[0]}") from None
+    q_p = (dev + w[("inp", "on")]) * on_mv + w[("inp", "op")] * op_mv
+    q_n = (dev + w[("inn", "op")]) * op_mv + w[("inn", "on")] * on_mv
+    return (q_p - q_n) / cx_ff, {"c_gd_side_ff": dev, **{f"{a}_{b}_ff": v for (a, b), v in w.items()}}

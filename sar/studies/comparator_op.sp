@@ -9,10 +9,23 @@
 *   out_cm_mv       the preamplifier's output common mode
 *   pre_ids_ua, pre_gm_us, pre_gds_us   one input device (MA1 of cmp_pre_pair, one of four per side)
 *   load_gds_us     one load (MA1 of cmp_pre_load), its channel conductance
+*   pre_cgdol_ff, pre_cgd_ff   one input device's gate-drain overlap and intrinsic
+*                   gate-drain capacitance (the kickback's path from on, op to the inputs)
 *   a1, f3_mhz      the differential gain at 1 kHz and its -3 dB frequency (.ac)
 * and with clk high, the latch's inputs held at the preamplifier's output common
 * mode at 0.6 V input and la, lb held at 0 V (the noise bench's evaluation bias):
 *   latch_ids_ua, latch_gm_us, latch_vsg_mv, latch_vth_mv   MA1 of cmp_latch_pair
+* and with clk high and nothing forced, at 0.6 V input and zero differential
+* input, the latch's metastable point (la = lb; the DC solution of the
+* symmetric schematic), for the regeneration time constant:
+*   meta_la_mv                  v(la)
+*   meta_gm_n_us, meta_gm_p_us  the cross-coupled NMOS MXA (drain la, gate lb) and
+*                               PMOS of cmp_cross_pa (drain la, gate lb)
+*   meta_DEV_CAP_ff             the capacitances on la of each device that
+*                               touches it (DEV: mxa, pa drains; mxb, pb, mib,
+*                               mpib gates; mra, the reset's drain), as the model
+*                               reports them: cjd (drain junction), cgg
+*                               (intrinsic gate), cgsol and cgdol (overlaps)
 vdd vdd 0 {vdd}
 vss vss 0 0
 ibias ibias 0 7.5u
@@ -59,6 +72,10 @@ foreach cmv 0.3 0.6
   echo "pre_gds_us_$tag = $&x"
   let x = @n.xdut.xld.xma1.nsg13_lv_nmos[gds] * 1e6
   echo "load_gds_us_$tag = $&x"
+  let x = @n.xdut.xin.xma1.nsg13_lv_pmos[cgdol] * 1e15
+  echo "pre_cgdol_ff_$tag = $&x"
+  let x = @n.xdut.xin.xma1.nsg13_lv_pmos[cgd] * 1e15
+  echo "pre_cgd_ff_$tag = $&x"
   ac dec 20 1k 100g
   let g = mag(v(xdut.op) - v(xdut.on))
   let a1 = g[0]
@@ -84,5 +101,56 @@ let x = (v(xdut.ta) - vo) * 1000
 echo "latch_vsg_mv = $&x"
 let x = abs(@n.xdut.xli.xma1.nsg13_lv_pmos[vth]) * 1000
 echo "latch_vth_mv = $&x"
+* the metastable point: the forcing released, inputs equal at 0.6 V
+alter rfon = 1e12
+alter rfop = 1e12
+alter rfla = 1e12
+alter rflb = 1e12
+alter vcm dc = 0.6
+op
+let x = v(xdut.la) * 1000
+echo "meta_la_mv = $&x"
+let x = v(xdut.lb) * 1000
+echo "meta_lb_mv = $&x"
+let x = @n.xdut.xln.xmxa.nsg13_lv_nmos[gm] * 1e6
+echo "meta_gm_n_us = $&x"
+let x = @n.xdut.xpa.xmx.nsg13_lv_pmos[gm] * 1e6
+echo "meta_gm_p_us = $&x"
+let x = @n.xdut.xln.xmxa.nsg13_lv_nmos[cjd] * 1e15
+echo "meta_mxa_cjd_ff = $&x"
+let x = @n.xdut.xln.xmxa.nsg13_lv_nmos[cgdol] * 1e15
+echo "meta_mxa_cgdol_ff = $&x"
+let x = @n.xdut.xpa.xmx.nsg13_lv_pmos[cjd] * 1e15
+echo "meta_pa_cjd_ff = $&x"
+let x = @n.xdut.xpa.xmx.nsg13_lv_pmos[cgdol] * 1e15
+echo "meta_pa_cgdol_ff = $&x"
+let x = @n.xdut.xln.xmra.nsg13_lv_nmos[cjd] * 1e15
+echo "meta_mra_cjd_ff = $&x"
+let x = @n.xdut.xln.xmra.nsg13_lv_nmos[cgdol] * 1e15
+echo "meta_mra_cgdol_ff = $&x"
+let x = @n.xdut.xln.xmxb.nsg13_lv_nmos[cgg] * 1e15
+echo "meta_mxb_cgg_ff = $&x"
+let x = @n.xdut.xln.xmxb.nsg13_lv_nmos[cgsol] * 1e15
+echo "meta_mxb_cgsol_ff = $&x"
+let x = @n.xdut.xln.xmxb.nsg13_lv_nmos[cgdol] * 1e15
+echo "meta_mxb_cgdol_ff = $&x"
+let x = @n.xdut.xpb.xmx.nsg13_lv_pmos[cgg] * 1e15
+echo "meta_pb_cgg_ff = $&x"
+let x = @n.xdut.xpb.xmx.nsg13_lv_pmos[cgsol] * 1e15
+echo "meta_pb_cgsol_ff = $&x"
+let x = @n.xdut.xpb.xmx.nsg13_lv_pmos[cgdol] * 1e15
+echo "meta_pb_cgdol_ff = $&x"
+let x = @n.xdut.xln.xmib.nsg13_lv_nmos[cgg] * 1e15
+echo "meta_mib_cgg_ff = $&x"
+let x = @n.xdut.xln.xmib.nsg13_lv_nmos[cgsol] * 1e15
+echo "meta_mib_cgsol_ff = $&x"
+let x = @n.xdut.xln.xmib.nsg13_lv_nmos[cgdol] * 1e15
+echo "meta_mib_cgdol_ff = $&x"
+let x = @n.xdut.xlp.xmpib.nsg13_lv_pmos[cgg] * 1e15
+echo "meta_mpib_cgg_ff = $&x"
+let x = @n.xdut.xlp.xmpib.nsg13_lv_pmos[cgsol] * 1e15
+echo "meta_mpib_cgsol_ff = $&x"
+let x = @n.xdut.xlp.xmpib.nsg13_lv_pmos[cgdol] * 1e15
+echo "meta_mpib_cgdol_ff = $&x"
 .endc
 .end
