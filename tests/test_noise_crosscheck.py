@@ -1,7 +1,7 @@
 """Tests of sar.studies.noise_crosscheck: the S-curve fit on synthetic cases
 with a known sigma, the checks' limits, the readers on missing and garbled
 runs, and the source's sizing on the static deck's figures from a run
-(tests/cases/noise_static_tt_*.log, the figure lines of the runs named in
+(tests/cases/noise_static_tt_*.txt, the figure lines of the runs named in
 docs/noise_crosscheck.md)."""
 
 import math
@@ -163,12 +163,13 @@ def test_scurve_inputs_span_two_sigma_each_side():
     assert len(xs) == 9 and xs[0] == pytest.approx(-0.6) and xs[-1] == pytest.approx(0.6)
 
 
-STATIC_CASES = [(tag, os.path.join(CASES, f"noise_static_tt_{tag}.log")) for tag in ("cm0p3", "cm0p6")]
+STATIC_CASES = [(tag, os.path.join(CASES, f"noise_static_tt_{tag}.txt")) for tag in ("cm0p3", "cm0p6")]
 
 
 @pytest.mark.parametrize("tag, path", STATIC_CASES)
 def test_source_amplitude_from_its_density(tag, path):
-    """The hand calculation of the sizing: the one-sided density of trnoise is
+    """The hand calculation of the sizing: the one-sided density of the source
+    (trrandom held samples, as of trnoise) is
     2 NA^2 NT, so NA^2 2 NT must equal the density the deck took from .noise,
     and that density over the thermal noise bandwidth its rms."""
     s = nc.read_static(path, tag)

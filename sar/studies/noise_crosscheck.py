@@ -1,7 +1,10 @@
-"""The trnoise cross-check (make noise_crosscheck): a trnoise source at the
-comparator's input, sized from the preamplifier's .noise, checked against
+"""The trnoise cross-check (make noise_crosscheck): a transient noise source
+at the comparator's input, sized from the preamplifier's .noise as the
+architecture sizes trnoise (section 5.2: one-sided density 2 NA^2 NT), checked against
 .noise on a static case, then run through the comparator as an S-curve whose
-fitted sigma is held against the source's own rms as the latch sees it.
+fitted sigma is held against the source's own rms as the latch sees it. The
+source is ngspice's trrandom type 2 rather than trnoise, since the ngspice
+here does not seed trnoise from .option seed (the static deck's header).
 Writes docs/noise_crosscheck.md and docs/noise_crosscheck_scurve.png
 (generated; do not edit).
 
@@ -275,7 +278,11 @@ def report(result, corner, commit):
              "with no mismatch. Decks: sar/studies/noise_crosscheck_static.sp (bench noise_static) and",
              "sar/studies/noise_crosscheck_scurve.sp (bench noise_scurve); what each computes is in",
              "its header. ngspice simulates no device noise in a transient: the S-curve checks the",
-             "source's sizing only. The comparator's own noise is the noise row (docs/comparator.md).", "",
+             "source's sizing only. The comparator's own noise is the noise row (docs/comparator.md).",
+             "The source is trrandom type 2 (Gaussian samples of sigma NA held for NT), sized as trnoise",
+             "would be: two runs of one trnoise deck gave different draws with ngspice-45 here",
+             "(.option seed does not reach it), so trnoise cannot give fixed seeds; trrandom follows",
+             "the seed. Its density is 2 NA^2 NT shaped by sinc^2(pi f NT).", "",
              "## The source, and the static check", "",
              "| common mode | A1 | preamplifier thermal rms, input (mV) | noise bandwidth 10 MHz-10 GHz (MHz) | "
              "density (nV/rtHz) | NA (mV) | NT (ps) | source rms in the transient (mV) | "
@@ -287,8 +294,9 @@ def report(result, corner, commit):
                      f"{s['src_rms']:.4f} | {s['static_tran']:.4f} | {s['static_expect']:.4f} | "
                      f"{s['static_ratio']:.3f} |")
     lines += ["", f"The check: the ratio within {STATIC_TOL:.0%} of 1. NA = sqrt(S_in / (2 NT)), S_in the",
-              "thermal rms squared over its noise bandwidth, since the source's one-sided density is",
-              "2 NA^2 NT.", "",
+              "thermal rms squared over its noise bandwidth (10 MHz to 10 GHz), since the source's",
+              "one-sided density is 2 NA^2 NT. The expected rms integrates S_in |A(f)|^2 sinc^2 over the",
+              ".ac sweep (1 kHz to 100 GHz).", "",
               "## The S-curve", "",
               "| common mode | t_int (ns) | sigma_out (mV) | sigma_win (mV) | flip with no noise (mV) | inputs (mV) | "
               "fitted centre (mV) | fitted sigma (mV) | sigma / sqrt(2 N) (mV) | fitted over sigma_win |",

@@ -1,17 +1,18 @@
-* noise_crosscheck_scurve: the comparator's decisions with the trnoise source at its input
+* noise_crosscheck_scurve: the comparator's decisions with the sized noise source at its input
 *
 * One point of the S-curve of sar/studies/noise_crosscheck.py, which sets
 * every parameter (one run a point):
 *     signoff sim signoff/sar_core.toml noise_scurve --corner tt --seed K
 *         --at cm_v=0.3 --at na=NA --at nt=NT --at vin=VIN
-* ngspice simulates no device noise in a transient: the source (amplitude na,
-* sample time nt, as sized by the static deck noise_crosscheck_static.sp) is
+* ngspice simulates no device noise in a transient: the source (trrandom type
+* 2, sigma na, each sample held nt, as sized by the static deck
+* noise_crosscheck_static.sp, whose header says why not trnoise) is
 * the only noise here, so this checks the source's sizing only, not the
 * comparator's own noise.
 * The differential input is vin (the study's points: (k - 4) * step, k = 0 to
 * 8, the step half the sigma that the static deck expects) on top of the source. The
 * clock runs 200 cycles of 5 ns (rising from 1.013 ns, high 2.45 ns a cycle; its
-* edges and the transient's end lie off the source's 20 ps breakpoints, where
+* edges and the transient's end lie off the source's 20 ps steps, where
 * ngspice stops with "timestep too small");
 * each decision is read 2.35 ns after the rising edge: outn low and outp high
 * is "inp above inn", outp low and outn high is "below", anything else is
@@ -29,7 +30,7 @@ vss vss 0 0
 ibias ibias 0 7.5u
 .param cm_v=0.3 na=1m nt=20p vin=0
 vcm cm 0 {cm_v}
-vsrc nz cm dc 0 trnoise({na} {nt} 0 0)
+vsrc nz cm dc 0 trrandom(2 {nt} 0 {na} 0)
 voff inp nz dc {vin}
 vn inn cm 0
 vclk clk 0 pulse(0 {vdd} 1.013n 50p 50p 2.4n 5n)

@@ -1,10 +1,16 @@
-* noise_crosscheck_static: a trnoise source sized from the preamplifier's .noise, checked on a static case
+* noise_crosscheck_static: a transient noise source sized from the preamplifier's .noise, checked on a static case
 *
 * Run on the extracted netlist, no mismatch, one run for each input common mode:
 *     signoff sim signoff/sar_core.toml noise_static --corner tt --at cm_v=0.3,0.6
-* ngspice simulates no device noise in a transient; a trnoise source at the
+* ngspice simulates no device noise in a transient; a noise source at the
 * input stands in for the comparator's own noise there. This deck sizes that
 * source and checks its sizing against .ac with the comparator static.
+* The source is trrandom type 2 (Gaussian samples of sigma NA, each held for
+* NT), not trnoise: the ngspice here (ngspice-45) does not seed trnoise from
+* .option seed (two runs of one trnoise deck give different draws), while
+* trrandom follows it, so its draws are fixed. Its one-sided density is the
+* same as trnoise's, 2 NA^2 NT, shaped by sinc^2(pi f NT) (held samples)
+* where trnoise's straight lines give sinc^4.
 * 1. Sizing (clk low: the latch in reset, its input pair the preamplifier's
 *    load, as in the noise bench). .ac (50 points a decade, 1 kHz to 100 GHz)
 *    gives A(f) = (op - on) / (inp - inn) and A1 = |A(1 kHz)|. .noise of the
@@ -15,19 +21,19 @@
 *    S_in = rms_th^2 / BW_th (one-sided, V^2/Hz).
 *    The source: NT = 20 ps, white to about 1 / (2 NT) = 25 GHz, some 40 times
 *    the preamplifier's output pole; NA = sqrt(S_in / (2 NT)), since its
-*    one-sided density is 2 NA^2 NT. Its samples are joined by straight lines,
-*    which shapes that density by sinc^4(pi f NT) (0.996 at 1 GHz).
+*    one-sided density is 2 NA^2 NT, shaped by sinc^2(pi f NT) (0.99 at
+*    1 GHz).
 *    The latch's integration time t_int, as the noise bench takes it (clock
 *    edge at vdd/4 to la or lb at vdd/4, zero input, the source silent), gives
 *    the latch's window: sigma_win = sqrt(S_in integral |A(f)|^2
-*    sinc^2(pi f t_int) sinc^4(pi f NT) df) / A1, the source's rms as an
+*    sinc^2(pi f t_int) sinc^2(pi f NT) df) / A1, the source's rms as an
 *    integration over t_int of the preamplifier's output sees it, referred to
 *    the input. It is what the S-curve (noise_crosscheck_scurve.sp) is held
 *    against.
 * 2. Static case: clk low, the source alone at the input (differential, on
 *    inp), a transient of 50,000 points at NT (1 us, from 20 ns on, past the
 *    clock's one pulse). The rms of (op - on) about its mean, against
-*    sqrt(S_in integral |A(f)|^2 sinc^4(pi f NT) df) over the .ac span. The
+*    sqrt(S_in integral |A(f)|^2 sinc^2(pi f NT) df) over the .ac span. The
 *    output's correlation time (about 0.3 ns) leaves some 3000 independent
 *    samples in 1 us: the transient's rms scatters by about 1.5 % (one sigma).
 * Prints, tagged cm0p3 or cm0p6: gain (A1), noise_pre_thermal_mv (rms_th),
@@ -43,11 +49,11 @@ ibias ibias 0 7.5u
 .param cm_v=0.6
 vcm cm 0 {cm_v}
 * voff: the differential input (and .ac's and .noise's input); vsrc: the noise
-vsrc nz cm dc 0 trnoise(0 20p 0 0)
+vsrc nz cm dc 0 trrandom(2 20p 0 0 0)
 voff inp nz dc 0 ac 1
 vn inn cm 0
 * clk: one pulse, 0.51 ns to 5.56 ns (the t_int transient's; its edges clear of
-* the trnoise source's 20 ps breakpoints, as are the transients' ends: a clock
+* the source's 20 ps steps, as are the transients' ends: a clock
 * edge or an end on one of them stops ngspice with "timestep too small" in
 * this kit's runs); low after it, and
 * low in the operating point, .ac and .noise
@@ -91,8 +97,7 @@ let tint_ns = 0
 let int_win = 0
 let win_mv = 0
 let out_mv = 0
-* the source silent for the small-signal analyses
-alter @vsrc[trnoise] = [ 0 $&nt_s 0 0 ]
+* the source is silent (sigma 0) until the static case
 op
 let cmv = v(cm)
 let vdd_v = v(vdd)
@@ -113,8 +118,8 @@ let gl = g2[0, n - 2]
 let gr = g2[1, n - 1]
 let xl = pi_ * fl * nt_s
 let xr = pi_ * fr * nt_s
-let wl = (sin(xl) / xl) ^ 4
-let wr = (sin(xr) / xr) ^ 4
+let wl = (sin(xl) / xl) ^ 2
+let wr = (sin(xr) / xr) ^ 2
 let seg = (gl + gr) / 2 * (fr - fl)
 let segw = (gl * wl + gr * wr) / 2 * (fr - fl)
 * the thermal span, 10 MHz to 10 GHz (decade points of the sweep)
@@ -150,7 +155,7 @@ let yr = pi_ * fr * tint
 let segi = (gl * wl * (sin(yl) / yl) ^ 2 + gr * wr * (sin(yr) / yr) ^ 2) / 2 * (fr - fl)
 let int_win = mean(segi) * (n - 1)
 * 2. the static case: the source alone at the input, clk low
-alter @vsrc[trnoise] = [ $&na $&nt_s 0 0 ]
+alter @vsrc[trrandom] = [ 2 $&nt_s 0 $&na 0 ]
 option interp
 tran 20p 1.0201u 20n
 let dm = v(xdut.op) - v(xdut.on)

@@ -13,8 +13,17 @@ comparator, signed off over corners, mismatch and extraction.
     make          build every layout and netlist from source, then signoff run signoff/sar_core.toml
     make test     the tests (pytest), then make
 
+Two studies of the comparator, not part of the sign-off, write their reports
+into docs/ (each names the commit it ran at):
+
+    make mc500              the offset over 500 mismatch samples at tt: docs/mc500.md and its histogram
+    make noise_crosscheck   the trnoise source sized from .noise, its static check and the
+                            comparator's S-curve with it: docs/noise_crosscheck.md and its plot
+
 `make` draws every cell listed in `signoff/sar_core.toml` (the library's
-example cells and the core's blocks, so far the comparator) with
+example cells and the core's blocks, so far the comparator and
+`topplate_load`, one side's DAC top plate drawn with cap_array as the
+kickback bench's load until the core exists) with
 `klayout -zz -r scripts/build.py` into `build/gds/CELL.gds` and
 `build/spice/CELL.spice`, runs the library's layout check
 (`make check-layout`), then runs the whole sign-off. `.ci/run` installs what
@@ -38,10 +47,15 @@ that it must catch.
 
 The comparator's benches run in the sign-off on its extracted netlist:
 `offset` (40 mismatch samples at tt, ss_cold and ff_hot; rows offset and
-offset_cm_delta) and `noise` (every corner). The fault `latch_finger` (a
+offset_cm_delta) and `noise`, `decision` (decision time against overdrive;
+row decision_time, printed only) and `kickback` (the disturbance of the DAC
+top plates; row kickback) at every corner. The fault `latch_finger` (a
 patch under `tests/faults/`) must break the offset row. `opoint` prints the
 operating point for the hand calculations
-(`signoff sim signoff/sar_core.toml opoint --schematic --corner tt`).
+(`signoff sim signoff/sar_core.toml opoint --schematic --corner tt`), and
+`offset_step` the offset search's flip against the time step.
+`python3 -m sar.studies.decision_plot build/signoff/sar_core/spec` draws
+docs/decision_time.png and its table from a sign-off's decision runs.
 
 `python3 scripts/area_report.py` prints each listed cell's footprint as the
 array compiler measures it, beside the same devices as bare kit PCells, and
@@ -56,7 +70,8 @@ writes the table to `build/area/cells.txt`.
 - `signoff`, the sign-off command that this project needs: it runs the kit's
   DRC, LVS, extraction, the benches over corners and mismatch, and the faults,
   and judges each against the locked specification
-- Python 3.11 or later with pip (`pip install -r requirements.txt`)
+- Python 3.11 or later with pip (`pip install -r requirements.txt`: the
+  klayout module, pytest, and matplotlib for the studies' plots)
 
 ## Reading the verdict
 
@@ -72,13 +87,19 @@ that failed is listed in `signoff/pending`, the one list of unmet items;
     ouray_tiles/channel.py  a column of cells joined by Metal3 trunks (over the column or in a channel)
     ouray_tiles/cells/    one file per primitive cell, each with its example instance
     sar/                  the SAR core built with the library: comparator.py (cell comparator),
-                          benches/ (offset.sp, noise.sp: the sign-off's benches of the comparator),
-                          studies/ (comparator_op.sp, the opoint bench; comparator_hand.py, the
-                          hand calculations of docs/comparator.md), figures.py (reads benches' figures)
+                          topplate_load.py (the kickback bench's load),
+                          benches/ (offset.sp, noise.sp, decision.sp, kickback.sp: the sign-off's
+                          benches of the comparator), studies/ (comparator_op.sp, the opoint bench;
+                          comparator_hand.py, the hand calculations of docs/comparator.md;
+                          offset_step.sp; noise_crosscheck*.sp and .py; mc500.py; decision_plot.py),
+                          figures.py (reads benches' figures), extracted.py (reads an extracted
+                          netlist's capacitors)
     scripts/build.py      draws every listed cell and writes its GDS and SPICE
     scripts/area_report.py  each cell's footprint beside its bare PCells
     signoff/              sar_core.toml, the locked sar_core.limits.toml, pending
     tests/                pytest; cases/ holds inputs written here, faults/ the
                           deliberate test bugs that the sign-off's faults apply
     docs/                 cells.md (areas), review.md (the review table), comparator.md (design,
-                          hand calculations and sign-off figures of the comparator)
+                          hand calculations, sign-off figures and characterisation of the
+                          comparator); generated: decision_time.md, mc500.md, noise_crosscheck.md
+                          and their plots
