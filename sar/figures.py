@@ -61,3 +61,24 @@ def sim(bench, corner, schematic=False, samples=None, root=ROOT):
     if done.returncode != 0:
         raise FigureError(f"{' '.join(cmd)} failed ({done.returncode}):\n{done.stdout}{done.stderr}")
     return [read_figures(p) for p in run_logs(bench, corner, samples, root)]
+
+
+def commit_name(root=ROOT):
+    """The commit a generated document names: the short hash of HEAD, with
+    "(with uncommitted changes)" where tracked files differ from it. Fails
+    where git cannot name it."""
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=root)
+    if done.returncode != 0 or not done.stdout.strip():
+        raise FigureError("git rev-parse failed: the run cannot be named")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                           text=True, cwd=root)
+    if dirty.returncode != 0:
+        raise FigureError("git status failed: the run cannot be named")
+    return done.stdout.strip() + (" (with uncommitted changes)" if dirty.stdout.strip() else "")
+
+
+def write_doc(docs, name, text):
+    """Write a generated document into docs/ and echo it."""
+    with open(os.path.join(docs, name), "w") as f:
+        f.write(text)
+    print(text, end="")

@@ -246,3 +246,21 @@ def test_decision_plot_refuses_a_missing_or_garbled_point(tmp_path):
         decision_plot.read_curves(_decision_logs(tmp_path / "b", garble="tdec_cm0p3_od1lsb_ns"))
     with pytest.raises(figures.FigureError, match="no such run log"):
         decision_plot.read_curves(str(tmp_path / "c"))
+
+
+def test_commit_name_marks_uncommitted_changes(tmp_path):
+    import subprocess
+    run = lambda *a: subprocess.run(["git", *a], cwd=tmp_path, check=True, capture_output=True)
+    run("init", "-q")
+    (tmp_path / "f.txt").write_text("one\n")
+    run("add", "f.txt")
+    run("-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "-m", "one")
+    clean = figures.commit_name(str(tmp_path))
+    assert len(clean) >= 7 and "uncommitted" not in clean
+    (tmp_path / "f.txt").write_text("two\n")
+    assert figures.commit_name(str(tmp_path)) == clean + " (with uncommitted changes)"
+
+
+def test_commit_name_outside_a_repository_fails(tmp_path):
+    with pytest.raises(figures.FigureError, match="cannot be named"):
+        figures.commit_name(str(tmp_path))

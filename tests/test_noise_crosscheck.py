@@ -223,3 +223,32 @@ def test_trip_missing_fails(tmp_path):
     p = _write(tmp_path, "run.log", "trip_cm0p3_mv = -0.19\n")
     with pytest.raises(nc.CrosscheckError, match="no figure trip_cm0p6_mv"):
         nc.read_trip(p, "cm0p6")
+
+
+def _draws(deck, tmp_path, k):
+    import subprocess
+    run = tmp_path / f"run{k}"
+    run.mkdir()
+    done = subprocess.run(["ngspice", "-b", os.path.join(CASES, deck)], cwd=run, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figs = {}
+    for line in done.stdout.splitlines():
+        if line.startswith("draw_"):
+            name, value = line.split(" = ")
+            figs[name] = float(value)
+    assert set(figs) == {"draw_10", "draw_30"}, done.stdout
+    return figs
+
+
+def test_the_studys_source_gives_the_same_draws_on_every_run(tmp_path):
+    """The cross-check's trrandom source follows .option seed: two runs of one
+    deck draw the same values."""
+    assert _draws("seed_trrandom.sp", tmp_path, 1) == _draws("seed_trrandom.sp", tmp_path, 2)
+
+
+def test_trnoise_is_not_seeded_by_the_seed_option(tmp_path):
+    """Finding N2 (docs/review.md): with the ngspice here, two runs of one
+    trnoise deck draw different values despite .option seed, which is why the
+    study does not use trnoise. Should a later ngspice seed it, this fails and
+    the study may go back to trnoise."""
+    assert _draws("seed_trnoise.sp", tmp_path, 1) != _draws("seed_trnoise.sp", tmp_path, 2)

@@ -12,8 +12,6 @@ or figure, or a garbled one, fails.
 
 import argparse
 import os
-import subprocess
-import sys
 
 from sar import figures
 
@@ -89,14 +87,6 @@ def plot(curves, path):
     plt.close(fig)
 
 
-def _commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                          cwd=figures.ROOT)
-    if done.returncode != 0:
-        raise PlotError("git rev-parse failed: the run cannot be named")
-    return done.stdout.strip()
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("spec_dir")
@@ -104,11 +94,9 @@ def main(argv=None):
     ap.add_argument("--commit", help="the commit whose sign-off made the runs (default: HEAD)")
     a = ap.parse_args(argv)
     curves, runs = read_curves(a.spec_dir)
-    text = table(curves, runs, a.commit or _commit())
-    with open(os.path.join(a.docs, "decision_time.md"), "w") as f:
-        f.write(text)
+    text = table(curves, runs, a.commit or figures.commit_name())
+    figures.write_doc(a.docs, "decision_time.md", text)
     plot(curves, os.path.join(a.docs, "decision_time.png"))
-    sys.stdout.write(text)
 
 
 if __name__ == "__main__":

@@ -15,8 +15,6 @@ skipped.
 import argparse
 import os
 import statistics
-import subprocess
-import sys
 
 from sar import figures
 
@@ -61,16 +59,6 @@ def summary(xs):
 def beyond(xs, limit=LIMIT_MV):
     """The count of samples whose magnitude exceeds the limit."""
     return sum(1 for x in xs if abs(x) > limit)
-
-
-def _commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                          cwd=figures.ROOT)
-    if done.returncode != 0:
-        raise StudyError("git rev-parse failed: the run cannot be named")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                           text=True, cwd=figures.ROOT).stdout.strip()
-    return done.stdout.strip() + (" (with uncommitted changes)" if dirty else "")
 
 
 def plot(values, path):
@@ -124,11 +112,9 @@ def main(argv=None):
     a = ap.parse_args(argv)
     values = read_samples(a.out, a.samples)
     cmd = f"signoff sim signoff/sar_core.toml offset --corner tt --samples {a.samples}"
-    text = report(values, a.samples, cmd, _commit())
-    with open(os.path.join(a.docs, "mc500.md"), "w") as f:
-        f.write(text)
+    text = report(values, a.samples, cmd, figures.commit_name())
+    figures.write_doc(a.docs, "mc500.md", text)
     plot(values, os.path.join(a.docs, "mc500_offset.png"))
-    sys.stdout.write(text)
 
 
 if __name__ == "__main__":

@@ -249,16 +249,6 @@ def collect(out, corner):
 
 # --- the report ------------------------------------------------------------
 
-def _commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                          cwd=figures.ROOT)
-    if done.returncode != 0:
-        raise CrosscheckError("git rev-parse failed: the run cannot be named")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                           text=True, cwd=figures.ROOT).stdout.strip()
-    return done.stdout.strip() + (" (with uncommitted changes)" if dirty else "")
-
-
 def failures(result):
     """The checks that fail, as sentences."""
     bad = []
@@ -357,11 +347,9 @@ def main(argv=None):
     a = ap.parse_args(argv)
     out = os.path.join(figures.ROOT, a.out)
     result = collect(out, a.corner) if a.collect else run_all(out, a.corner, a.jobs)
-    text = report(result, a.corner, _commit())
-    with open(os.path.join(a.docs, "noise_crosscheck.md"), "w") as f:
-        f.write(text)
+    text = report(result, a.corner, figures.commit_name())
+    figures.write_doc(a.docs, "noise_crosscheck.md", text)
     plot(result, os.path.join(a.docs, "noise_crosscheck_scurve.png"))
-    sys.stdout.write(text)
     return 1 if failures(result) else 0
 
 
