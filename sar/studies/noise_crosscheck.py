@@ -52,7 +52,7 @@ class CrosscheckError(RuntimeError):
     """Runs that cannot be read or fitted."""
 
 
-# --- the static deck -------------------------------------------------------
+# the static deck
 
 def read_static(path, tag):
     """The static deck's figures of one common mode, {figure: value}."""
@@ -74,7 +74,7 @@ def static_ok(ratio, tol=STATIC_TOL):
     return abs(ratio - 1.0) <= tol + 1e-12
 
 
-# --- the S-curve -----------------------------------------------------------
+# the S-curve
 
 def read_point(path):
     """One S-curve run: (vin_mv, high, low). An undecided cycle fails."""
@@ -160,7 +160,7 @@ def scurve_ok(sigma_fit, sigma_expected, tol=SCURVE_TOL):
     return abs(sigma_fit / sigma_expected - 1.0) <= tol + 1e-12
 
 
-# --- running ---------------------------------------------------------------
+# running
 
 def _run(cmd):
     done = subprocess.run(cmd, cwd=figures.ROOT, capture_output=True, text=True)
@@ -247,7 +247,7 @@ def collect(out, corner):
     return result
 
 
-# --- the report ------------------------------------------------------------
+# the report
 
 def failures(result):
     """The checks that fail, as sentences."""

@@ -23,14 +23,16 @@ each on signoff/pending). The figures are read from that run's report.json.
 
 ## Blocks of the SAR core
 
-Run: `.ci/run` on a clean clone of commit 495d52e (214 tests passed; `signoff
-run` whole, SIGNOFF OPEN: drc, lvs, pex pass for every listed cell, faults 5
+Run: `.ci/run` on a clean clone of commit d21fd1c (289 tests passed; `signoff
+run` whole, SIGNOFF OPEN: drc, lvs, pex pass for all 9 listed cells, faults 5
 of 5 caught, the spec rows of blocks not built yet open on signoff/pending).
-Figures from that run's report.json.
+Figures from that run's report.json; the comparator's are those of the run at
+495d52e too.
 
 | block | what is drawn | area_um2 | wiring_fF | drc | lvs |
 |---|---|---|---|---|---|
 | comparator | PMOS-input preamplifier (current-source tail, triode loads), PMOS-input StrongARM latch, output inverters and valid NAND, one column of ringed rows (sar/comparator.py; docs/comparator.md) | 1320.08 | 153.05 | pass | pass |
+| topplate_load | one side's DAC top plate as the kickback bench's load until the core exists: cap_array of 16 x 32 units of 1.6 um, top plates joined (x), bottom plates on one net (b), dummy ring on VSS (sar/topplate_load.py) | 6502.50 | 327.97 | pass | pass |
 
 The example instances are built by `example()` (or `EXAMPLES`) in each cell's
 file under `ouray_tiles/cells/`.

@@ -22,6 +22,11 @@ and valid rises with the decision.
 | nominal offset | `signoff sim signoff/sar_core.toml offset --corner C --samples 0` (extracted netlist, no mismatch) | 4ebefa8 |
 | fault, nominal | the same on a copy with `tests/faults/latch_finger.patch` applied and `scripts/build.py` rerun | 4ebefa8 |
 | sign-off | `.ci/run` on a clean clone, its `signoff run` report (`build/signoff/sar_core/report.json`) | 495d52e |
+| characterisation, tt | `python3 -m pytest tests/test_characterisation.py`, which runs `signoff sim` of opoint (schematic), decision and kickback at tt, then the script at the end of this document on those runs | 64d325d |
+| step study | `signoff sim signoff/sar_core.toml offset_step --corner tt,ss_hot` | 64d325d |
+| sign-off, characterisation | `.ci/run` on a clean clone: the decision and kickback runs of its `signoff run` (`build/signoff/sar_core/spec/`) | d21fd1c |
+| mc500 | `make mc500` in a clean clone (docs/mc500.md) | aed1dc9 |
+| noise cross-check | `make noise_crosscheck` in a clean clone (docs/noise_crosscheck.md) | aed1dc9 |
 
 Nothing below was measured on silicon; every figure is a simulation of the
 kit's models.
@@ -140,7 +145,7 @@ largest term that the hand calculation leaves out.
 
 Latch: the bench holds the latch at its evaluation bias and integrates its
 input-referred noise over 1 / (2 t_int), t_int the integration time from a
-transient (bench header). By hand, the input pair alone gives
+transient (bench header). The hand calculation, with the input pair alone, gives
 8 kT / gm_latch x 1 / (2 t_int): at tt, gm_latch 238 uS (opoint) and t_int
 0.44 ns (sign-off, noise bench) give 0.40 mV at the latch's input; the bench
 reads more (table below), since it also holds the cross-coupled PMOS and the
@@ -181,35 +186,24 @@ Systematic offset (no mismatch, extracted; nominal offset runs), against the
 | ss_hot | -0.42 | -0.41 |
 | ff_hot | +0.17 | +0.22 |
 
-ss_hot is over the 0.3 mV budget by about 0.1 mV: not met. The latch is
+ss_hot is over the 0.3 mV budget by about 0.1 mV: not met. (These were read
+with the offset bench's 50 ps steps, which leave a numerical offset of up to
+0.2 mV; "The offset bench's time step" below gives the figures at 10 ps.) The latch is
 sensitive to the wiring capacitance of la against lb (an exploratory run, not
 kept, moved the offset by about 3 mV for 1 fF at tt before the cross-coupled
 NMOS were doubled), and the layout is mirror-symmetric except for the order
 of the tracks within each row, which no mirror can give to both sides. This
 stays open for the core step, where the carry rows judge it.
 
-### Kickback (finding B1): an estimate
+### Kickback and decision time
 
-When the latch fires, p and q swing by about a volt; the latch input devices'
-gate-drain overlap (about 0.3 fF/um on 5.6 um, 1.7 fF) couples that into on
-and op, whose capacitance is about 40 to 55 fF: some 30 to 40 mV, nearly all
-common mode. The preamplifier's input devices' gate-drain overlap (about
-0.3 fF/um on 40 um, 12 fF) couples that into the DAC top plate of about
-2.1 pF (512 units of 4.1 fF): about 0.2 mV common mode, a small fraction of
-it differential, well under the 0.1 LSB (0.23 mV) left at the next decision.
-The preamplifier's outputs recover with tau of 0.2 to 0.4 ns, so nothing of it
-is left one bit cycle later. The kickback bench comes with the
-characterisation issue.
-
-### Decision time: an estimate
-
-At 0.5 LSB (1.17 mV) the latch sees A1 x 1.17 mV, 3.6 mV at ss_cold. It
-integrates for t_int (0.49 ns at ss_cold, noise bench) and regenerates with
-tau = C / gm of the cross-coupled NMOS, about 25 fF over 0.6 mS, 40 ps; from a
-few mV to half the supply takes ln(600 / 3) x 40 ps, about 0.2 ns; the output
-inverter and the NAND add about 0.1 ns. About 0.8 ns against the 3 ns of the
-bit-cycle budget at ss_cold. The decision bench comes with the
-characterisation issue.
+The estimates that stood here before the benches existed (a kickback of
+about 0.2 mV, nearly all common mode; a decision time of about 0.8 ns at
+ss_cold) are replaced by the benches and their hand calculations in
+"Characterisation" below. The decision-time estimate was short by a factor
+of about 1.7 (the bench reads 1.39 ns at 0.5 LSB at ss_cold in the CI run at
+d21fd1c): it took the latch's time constant as 40 ps from the cross-coupled
+NMOS alone, where the bench measures 160 ps at ss_cold.
 
 ### The fault latch_finger
 
@@ -267,11 +261,196 @@ ended SIGNOFF OPEN (lock n/a in a clone; drc, lvs, pex pass for all 8 listed
 cells; faults 5 of 5 caught, latch_finger among them; the spec rows of the
 blocks not built yet stay open on signoff/pending); the 214 tests passed.
 
+## Characterisation (findings O1, O2 and B1)
+
+The benches `decision` (sar/benches/decision.sp) and `kickback`
+(sar/benches/kickback.sp) run in the sign-off at every corner on the
+extracted comparator (rows decision_time, printed only, and kickback, at
+most 0.5 LSB; both stretch rows). What each does is in its header.
+
+### Decision time against overdrive (finding O2)
+
+From the flip that the bench finds with no noise (its binary search, 10 ps
+steps), the overdrive is added both ways at 0.3 V and 0.6 V input common
+mode and the longer decision is kept: clk rising through 0.6 V to valid
+rising through 0.6 V. The plot and the table of every point at every corner:
+docs/decision_time.md and decision_time.png (generated by
+`python3 -m sar.studies.decision_plot` from the sign-off's decision runs).
+
+From the sign-off of the clean-clone CI run at d21fd1c:
+
+| corner | 1 LSB, the row (ns) | 0.5 LSB (ns) | 0.1 LSB, slower common mode (ns) | 100 mV (ns) | regeneration tau, 0.3 / 0.6 V (ps) |
+|---|---|---|---|---|---|
+| tt | 0.994 | 1.053 | 1.189 | 0.678 | 92 / 92 |
+| ss_cold | 1.288 | 1.392 | 1.624 | 0.831 | 160 / 158 |
+| ss_hot | 1.313 | 1.395 | 1.579 | 0.837 | 132 / 129 |
+| ff_hot | 0.802 | 0.845 | 0.945 | 0.558 | 67 / 66 |
+
+The bit-cycle budget gives the decision 3 ns at 0.5 LSB and the lowest input
+common mode (architecture, section 3.2): at 0.3 V the bench reads 1.379 ns at
+ss_cold and 1.395 ns at ss_hot, the slowest. The slowest point of all, 0.1 LSB
+at ss_cold and 0.6 V (1.624 ns), is still 1.38 ns inside the 3 ns. The two
+common modes differ by 21 ps at most at any point: the current-source tail
+holds the latch's drive.
+
+Hand estimate of the regeneration (`comparator_hand.regeneration_tau_ps`):
+at the latch's metastable point (`opoint`, la = lb with the inputs equal),
+tau = C_la / (gm_n + gm_p) of the cross-coupled pair. At tt: gm_n 235.0 uS
+and gm_p 193.5 uS; C_la = 17.4 fF of the devices on la (junctions, gate and
+overlap capacitances at that point) plus 14.2 fF of extracted wiring (la to
+ground and to every other net, the coupling to lb counted twice, as the two
+swing apart), 31.6 fF: tau = 73.9 ps. The bench measures 92.2 ps (0.3 V) and
+91.5 ps (0.6 V): the time la - lb takes from 10 mV to 100 mV at 0.1 LSB, over
+ln 10. The hand value is 20 % short. It holds p and q, the sources of the
+cross-coupled NMOS, fixed, where in the circuit they move with la and lb;
+that is the likeliest cause, not separated here.
+`test_regeneration_tau_matches_the_hand_estimate` holds it within 35 %.
+Going from 1 LSB to 0.1 LSB adds ln 10 tau to the decision: 170 ps from the
+hand value against 195 ps (0.3 V) and 194 ps (0.6 V) from the bench
+(`test_decision_time_at_0p1_lsb_against_the_hand_estimate`, within 35 %).
+
+### Kickback at the DAC top plate (finding B1)
+
+The bench's load is `topplate_load` (sar/topplate_load.py): one side's top
+plate as cap_array draws it, 16 x 32 units of 1.6 um with their bottom
+plates on one net held at VSS, 6,502.5 um2; the core's own DAC will replace
+it. Its top plates are sampled from ideal sources through ideal switches that
+open before the clock. The bench measures the LSB (a 12 mV bottom-plate step)
+and C_X (10.1 fC put on one top plate) and reports the differential
+disturbance of the top plates in LSB over one bit cycle with +0.5 LSB and
+-0.5 LSB sampled.
+
+At tt (characterisation run): LSB 2.234 mV, C_X 2,427 fF at 0.3 V. The largest
+disturbance, -0.152 LSB (-0.340 mV), comes 3.2 ns after the rising edge, that
+is when clk falls and the latch resets, not when it fires: on and op both fall
+by about 200 to 230 mV then (the bench's on_* and op_* figures), as the
+latch's nodes reset under the gates of its input pair, which on and op
+drive. What is left at the next decision, 3 ns later, is
+0.00016 LSB against the 0.1 LSB of the carry budget.
+
+Hand estimate (`comparator_hand.kickback_mv`): the charge that the falls of
+on and op push through the preamplifier input devices' gate-drain
+capacitance (17.2 fF a side at 0.3 V, opoint) and through the extracted
+wiring couplings between inputs and outputs, over C_X. The wiring is not
+symmetric: inp runs beside on for 2.59 fF, inn beside op for only 0.69 fF
+(0.05 and 0.08 fF across). With the bench's own on and op falls, the estimate
+gives -0.386 mV (bench -0.340 mV) with +0.5 LSB sampled and -0.210 mV (bench
+-0.204 mV) with -0.5 LSB; `test_kickback_matches_the_charge_estimate` holds
+sign and size within 30 % at both common modes. So most of the differential
+kick is the layout's: a 1.9 fF difference of coupling times a common-mode
+fall of about 0.2 V. The core's layout should give inp and inn equal
+coupling to on and op (docs/review.md).
+
+Every corner, from the sign-off of the CI run at d21fd1c (the kick's sign in brackets):
+
+| corner | LSB at 0.3 / 0.6 V (mV) | C_X at 0.3 / 0.6 V (fF) | kick_lsb (row: at most 0.5) | where: common mode, sign sampled, ns after the edge | kick_left_lsb (budget 0.1) |
+|---|---|---|---|---|---|
+| tt | 2.234 / 2.235 | 2427 / 2423 | 0.152 (-0.152) | 0.3 V, +0.5 LSB, 3.21 | 0.00016 |
+| ss_cold | 2.242 / 2.243 | 2610 / 2606 | 0.139 (-0.139) | 0.3 V, +0.5 LSB, 3.23 | 0.00009 |
+| ss_hot | 2.242 / 2.243 | 2659 / 2653 | 0.131 (-0.131) | 0.6 V, +0.5 LSB, 3.25 | 0.00098 |
+| ff_hot | 2.224 / 2.225 | 2244 / 2239 | 0.159 (-0.159) | 0.3 V, +0.5 LSB, 3.19 | 0.00048 |
+
+At every corner the largest kick comes at the latch's reset and what is left
+at the next decision is under 0.001 LSB. C_X follows the MIM capacitance's
+corner.
+
+### The offset bench's time step
+
+The offset bench reads one clock cycle with 50 ps steps. The step study
+(bench `offset_step`, no mismatch, 0.3 V) repeats its search at smaller
+steps:
+
+| corner | 50 ps | 20 ps | 10 ps | 5 ps | 2 ps (mV, the flip) |
+|---|---|---|---|---|---|
+| tt | -0.009 | -0.033 | -0.189 | -0.209 | -0.211 |
+| ss_hot | -0.383 | -0.355 | -0.407 | -0.413 | -0.415 |
+
+At 50 ps the flip is off by up to 0.2 mV at tt; from 10 ps on it settles
+within about 0.02 mV. The offset rows are not moved by anything near their
+margins (12 mV and 1.17 mV against worst values of 6.8 and 0.99 mV), and the
+offset bench keeps 50 ps for its run time over 120 samples; but the
+systematic offsets of the table in "Offset" above were read with it. The
+decision bench's flips, at 10 ps, stand in for them here:
+
+Flips of the decision bench, no mismatch, 10 ps steps (CI run at d21fd1c):
+
+| corner | flip at 0.3 V (mV) | flip at 0.6 V (mV) |
+|---|---|---|
+| tt | -0.189 | -0.146 |
+| ss_cold | -0.219 | -0.134 |
+| ss_hot | -0.406 | -0.400 |
+| ff_hot | +0.071 | +0.105 |
+
+Against the 0.3 mV of the carry budget: met at tt, ss_cold and ff_hot
+(0.22 mV at most), not met at ss_hot (-0.41 and -0.40 mV), as the 50 ps table
+said. These are first decisions from rest; see "Periodic clocking shifts the
+threshold" below for what consecutive cycles do.
+
+### The 500-sample Monte Carlo
+
+`make mc500`: the offset bench at tt over 500 mismatch samples
+(docs/mc500.md, with its histogram mc500_offset.png). Its samples 1 to 40
+give the same |mean| + 3 sigma as the sign-off's 40 at tt (5.555 mV), so the
+draws are the sign-off's. Over all 500, offset_mv has mean -0.07 mV and
+sigma 1.79 mV, so |mean| + 3 sigma is 5.43 mV against 5.56 mV from the first
+40 (2 % lower) and the row's 12 mV; no sample reaches 12 mV (the largest
+magnitude is 5.00 mV). offset_cm_delta: 0.37 mV over 500, 0.39 mV over 40,
+against 1.17 mV. The sign-off's offset figures rest on 40 samples; the 500
+agree with them to within a few per cent at tt, and were not run at the
+other corners.
+
+### The noise source of the loop (finding O1)
+
+`make noise_crosscheck` (docs/noise_crosscheck.md): a transient noise source
+sized from the preamplifier's .noise (one-sided density 2 NA^2 NT), checked
+against .ac on a static case, then run through the comparator as an S-curve
+whose fitted sigma is held against the source's own rms as the latch sees
+it. ngspice simulates no device noise in a transient, so this checks the
+source's sizing only. The source is trrandom type 2 rather than trnoise: with
+the ngspice here, two runs of one trnoise deck gave different draws despite
+.option seed, so trnoise cannot keep seeds fixed (finding N2 of
+docs/review.md; tests/test_noise_crosscheck.py runs each kind twice).
+
+At tt (the run at aed1dc9): NA 1.35 and 1.38 mV with NT 20 ps at 0.3 and
+0.6 V. The static check reads 0.916 and 0.915 (the transient's rms over the
+.ac expectation; limit within 10 %). The S-curve's fitted sigma is 0.213 and
+0.221 mV against sigma_win 0.189 and 0.195 mV, 1.13 times (limit within
+20 %). A sizing off by the factor 2 of 2 NA^2 NT would read 0.71 or 1.41 in
+the static check. The same static deck with trnoise, in an earlier run before
+the change of source, read 1.06: the two sources are shaped differently above
+the preamplifier's band (sinc^2 against sinc^4), where the extracted
+preamplifier still passes part of its input (its noise bandwidth from 1 kHz
+to 100 GHz is 2.29 GHz, against 0.82 GHz from 10 MHz to 10 GHz); the deck
+does not separate the causes further. The fitted sigma lies between sigma_win
+and sigma_out (the source's rms at the preamplifier's output, 0.277 mV): the
+latch lets through more of the source than a plain integration over t_int
+would.
+
+### Periodic clocking shifts the threshold
+
+The S-curve's fitted centre (-0.256 mV at 0.3 V, -0.219 mV at 0.6 V) lies
+below the flip that the decision bench finds (-0.189 and -0.146 mV). The
+benches time one cycle from the circuit's DC state; the S-curve clocks 200
+cycles of 5 ns one after another. An exploratory run without noise, in the
+clean clone of aed1dc9 (`signoff sim signoff/sar_core.toml noise_scurve
+--corner tt --at cm_v=0.3 --at na=1e-12 --at nt=2e-11 --at
+vin=-1.9e-4,-2.3e-4,-2.7e-4`), decided 200 of 200 cycles "above" at
+-0.19 mV, 199 of 200 at -0.23 mV and none at -0.27 mV: in periodic clocking
+the threshold lies between -0.23 and -0.27 mV, some 0.06 mV below the first
+decision from rest. One cycle of the 200 at -0.23 mV decided "below"; the deck
+prints counts only, so which one is not known, but a first decision from rest
+decides "below" there, its flip being at -0.189 mV. In the SAR the
+comparator fires every bit cycle, so the systematic offset of the carry
+budget (finding B1) should be read in periodic clocking; this was not done at
+the other corners (docs/review.md, finding P1).
+
 ## Not done here
 
-- Decision time against overdrive, kickback at the DAC, the trnoise
-  cross-check and the 500-sample Monte Carlo: the characterisation issue.
 - The systematic offset at ss_hot is over the carry budget (above).
+- The kickback bench's load is a stand-in for the core's DAC, and its inputs
+  are sampled by ideal switches; the kick at reset depends on the wiring
+  between the comparator's inputs and on and op, which the core's layout
+  sets.
 - The input common mode at which the core will really work is set by the DAC
   and the sampling switches, which do not exist yet; the benches drive the
   inputs from ideal sources.
@@ -291,3 +470,46 @@ commit named above from the project's root:
             print(c, cm, hand.preamp(op, cm), hand.preamp_noise_mv(op, t, cm)[0], hand.offset_sigma_mv(op, mm, cm))
         print(c, hand.latch_finger_shift_mv(op))
     "
+
+The hand figures of "Characterisation" were printed by this script, run from
+the project's root at the commit named in the first table, after
+`python3 -m pytest tests/test_characterisation.py` had made the runs it reads:
+
+    PYTHONPATH=. python3 -c "
+    import math
+    from sar import extracted, figures
+    from sar.studies import comparator_hand as hand
+    run = lambda b: figures.read_figures(f'build/signoff/sar_core.sim.{b}/spec/{b}/tt/run.log')
+    caps = lambda b: extracted.read_capacitors(f'build/signoff/sar_core.sim.{b}/netlists/comparator.spice', 'comparator')
+    op, dec, kb = run('opoint'), run('decision'), run('kickback')
+    tau, terms = hand.regeneration_tau_ps(op, extracted.node_ff(caps('decision'), 'la', doubled=('lb',)))
+    print('tau', tau, terms, op['meta_gm_n_us'], op['meta_gm_p_us'], 'ln10 tau', tau * math.log(10))
+    wiring = {(a, b): extracted.coupling_ff(caps('kickback'), a, b) for a in ('inp', 'inn') for b in ('on', 'op')}
+    for cm in ('cm0p3', 'cm0p6'):
+        print(cm, dec[f'regen_tau_{cm}_ps'], dec[f'tdec_{cm}_od0p1lsb_ns'] - dec[f'tdec_{cm}_od1lsb_ns'])
+        for s in ('sp', 'sn'):
+            est, t = hand.kickback_mv(op, wiring, kb[f'on_{cm}_{s}_mv'], kb[f'op_{cm}_{s}_mv'], kb[f'cx_{cm}_ff'], cm)
+            print(cm, s, kb[f'kick_{cm}_{s}_lsb'] * kb[f'lsb_{cm}_mv'], est, t)
+    "
+
+The per-corner tables of "Characterisation" (decision time, flips, kickback)
+were printed by this script from the spec folder of the CI run named there
+(`build/signoff/sar_core/spec` of the clean clone), run from the project's
+root:
+
+    PYTHONPATH=. python3 -c "
+    import sys
+    from sar import figures
+    spec, C = sys.argv[1], ('tt', 'ss_cold', 'ss_hot', 'ff_hot')
+    d = {c: figures.read_figures(f'{spec}/decision/{c}/run.log') for c in C}
+    k = {c: figures.read_figures(f'{spec}/kickback/{c}/run.log') for c in C}
+    for c in C:
+        r = d[c]
+        print(c, r['tdec_1lsb_ns'], r['tdec_0p5lsb_ns'], max(r['tdec_cm0p3_od0p1lsb_ns'], r['tdec_cm0p6_od0p1lsb_ns']),
+              max(r['tdec_cm0p3_od100mv_ns'], r['tdec_cm0p6_od100mv_ns']), r['regen_tau_cm0p3_ps'], r['regen_tau_cm0p6_ps'],
+              r['trip_cm0p3_mv'], r['trip_cm0p6_mv'])
+        r = k[c]
+        cm, s = max(((cm, s) for cm in ('cm0p3', 'cm0p6') for s in ('sp', 'sn')), key=lambda t: abs(r[f'kick_{t[0]}_{t[1]}_lsb']))
+        print(c, r['lsb_cm0p3_mv'], r['lsb_cm0p6_mv'], r['cx_cm0p3_ff'], r['cx_cm0p6_ff'], r['kick_lsb'],
+              r[f'kick_{cm}_{s}_lsb'], cm, s, r[f'kick_{cm}_{s}_ns'], r['kick_left_lsb'])
+    " SPEC_DIR
