@@ -293,7 +293,8 @@ def check_assignment(assignment, bottom="bot", dummy="VSS", name="cap_array"):
             seen.add(p)
             stack += [q for q in _neighbours(p, rows, cols) if q in cells]
         if seen != cells:
-            raise RecordError(f"cell {name}: group {g} is not one connected region, so TopMetal1 cannot join it")
+            raise RecordError(f"cell {name}: group {g} is not one connected region, so its plates cannot be joined "
+                              f"(on TopMetal1, or on Metal4 under a common top plate)")
     return rows, cols, groups
 
 
@@ -457,8 +458,195 @@ def cap_array(name="cap_array", unit_side=UNIT_SIDE, assignment=None, ring=1, bo
     return cell
 
 
+# the common top plate (the CDAC's orientation: architecture section 3.3)
+
+M4_SQUARE = 800                            # Metal4 (and Metal3) under each plate, holding its Via4 (Via3)
+M3_BRIDGE = 400                            # Metal3 between two plates of one group, under their gap
+SHIELD = 600                               # Metal4 shield line under each gap between plates
+V4 = tech.CUTS["Via4"]["size"]             # V4.a
+
+
+def common_top_pitch_nm(side=UNIT_SIDE, geom=None):
+    """The smallest pitch where the top plate is one sheet: Metal5 plate +
+    M5.e, MIM + MIM.b, and a dummy's TopMetal1 pad at TM1.b from the sheet
+    (the sheet ends at the outer active pads' edges)."""
+    geom = geom or unit_geometry(side)
+    least = max(geom["metal5"].width + M5_SPACE_WIDE, geom["mim"].width + MIM_SPACE,
+                geom["tm1"].width + TM1_SPACE, geom["tm1"].height + TM1_SPACE)
+    return -(-least // tech.GRID_NM) * tech.GRID_NM
+
+
+def _sheet(owner, nx, ny, ring, geom, pitch):
+    """The top plate's TopMetal1 sheet: from the first active unit's pad to
+    the last one's, in both directions."""
+    pad = geom["tm1"]
+    return Box(pad.x1 + ring * pitch, pad.y1 + ring * pitch,
+               pad.x2 + (nx - 1 - ring) * pitch, pad.y2 + (ny - 1 - ring) * pitch)
+
+
+def _dummy_frame(nx, ny, ring, geom, pitch):
+    """The dummies' TopMetal1 as a frame of four boxes: from the inner edge
+    of the first dummy pads (TM1.b and more from the sheet) outward over
+    every dummy pad, and at least TM1.a wide."""
+    pad = geom["tm1"]
+    inner = Box(pad.x2 + (ring - 1) * pitch, pad.y2 + (ring - 1) * pitch,
+                pad.x1 + (nx - ring) * pitch, pad.y1 + (ny - ring) * pitch)
+    out_x1 = min(pad.x1, inner.x1 - TM1_WIDTH)
+    out_y1 = min(pad.y1, inner.y1 - TM1_WIDTH)
+    out_x2 = max(pad.x2 + (nx - 1) * pitch, inner.x2 + TM1_WIDTH)
+    out_y2 = max(pad.y2 + (ny - 1) * pitch, inner.y2 + TM1_WIDTH)
+    return [Box(out_x1, out_y1, out_x2, inner.y1), Box(out_x1, inner.y2, out_x2, out_y2),
+            Box(out_x1, inner.y1, inner.x1, inner.y2), Box(inner.x2, inner.y1, out_x2, inner.y2)]
+
+
+def _plate_centre(i, j, geom, pitch):
+    m5 = geom["metal5"]
+    return (m5.x1 + m5.x2) // 2 + i * pitch, (m5.y1 + m5.y2) // 2 + j * pitch
+
+
+def _centred(cx, cy, size):
+    h = size // 2 // tech.GRID_NM * tech.GRID_NM
+    return Box(cx - h, cy - h, cx - h + size, cy - h + size)
+
+
+def _shield(nx, ny, geom, pitch):
+    """The Metal4 shield on the dummy net: a line under each gap between two
+    plates of the grid, from the grid's one side to the other (each
+    plate's window is a pitch wide, centred on its plate); each active
+    plate's own Metal4 square sits alone inside its window. The shield keeps
+    the top plate's field through the gaps off the groups' Metal3 joins
+    below, so that a group's coupling to the top plate does not grow with
+    its joins."""
+    cx0, cy0 = _plate_centre(0, 0, geom, pitch)
+    h, half = SHIELD // 2, pitch // 2
+    x1, y1 = cx0 - half, cy0 - half
+    x2, y2 = x1 + nx * pitch, y1 + ny * pitch
+    out = [Box(x1 + i * pitch - h, y1, x1 + i * pitch + h, y2) for i in range(1, nx)]
+    out += [Box(x1, y1 + j * pitch - h, x2, y1 + j * pitch + h) for j in range(1, ny)]
+    return out
+
+
+def cap_array_common_top(name="cap_array_common_top", unit_side=UNIT_SIDE, assignment=None, ring=1, top="x",
+                         dummy="VSS", pitch_nm=None):
+    """The record of an array whose top plate is one net and whose groups
+    are bottom-plate nets (the CDAC's array, finding B4 of the design
+    review). assignment: rows x cols of bottom-plate group names (first row
+    on top); ring: the dummy ring's width in units.
+
+    Top plate: one TopMetal1 sheet over every active unit, so that every
+    interior unit sees the same TopMetal1; the MIM stays unit by unit and the
+    PCell's TopVia1 lie over each MIM only. Bottom plates: each active
+    unit's Metal5 plate is its group's, joined to nothing on Metal5; a Via4
+    at its centre lands on a Metal4 square under the plate and a Via3 on a
+    Metal3 square under that; two plates of one group side by side are
+    joined by a Metal3 bridge, so that each group (one connected region of
+    the map) is one net below its plates. A Metal4 shield on the dummy net
+    runs under every gap between plates (_shield), between the top plate's
+    field through the gaps and the Metal3 bridges: an exploratory extraction
+    of the example with Metal4 bridges under the gaps instead gave each
+    group about 3 to 4 aF more coupling to the top plate per join, which
+    does not follow its unit count. Dummies: both plates on the dummy net, their
+    TopMetal1 a frame TM1.b and more from the sheet, their Metal5 joined at
+    the crossings of dummy plates, and TopMetal1 to Metal5 by a TopVia1 in
+    each gap between two dummy MIMs."""
+    if assignment is None:
+        raise RecordError(f"cell {name}: no assignment map is given")
+    for net, what in ((top, "top"), (dummy, "dummy")):
+        if not isinstance(net, str) or not _NAME.match(net):
+            raise RecordError(f"cell {name}: the {what} net {net!r} is no plain identifier")
+    if top == dummy:
+        raise RecordError(f"cell {name}: the top and the dummy net must differ")
+    if not isinstance(ring, int) or ring < 1:
+        raise RecordError(f"cell {name}: the dummy ring must be a whole number of at least 1 unit, got {ring!r}")
+    rows, cols, groups = check_assignment(assignment, top, dummy, name)
+    try:
+        side_nm = si_to_nm(unit_side)
+    except ValueError as e:
+        raise RecordError(f"cell {name}: unit side: {e}") from None
+    if side_nm < tech.MIM_SIDE_MIN_NM:
+        raise RecordError(f"cell {name}: a unit side of {side_nm} nm is under MIM.a ({tech.MIM_SIDE_MIN_NM} nm)")
+    geom = unit_geometry(unit_side)
+    least = common_top_pitch_nm(unit_side, geom)
+    pitch = least if pitch_nm is None else pitch_nm
+    if pitch < least or pitch % tech.GRID_NM:
+        raise RecordError(f"cell {name}: pitch {pitch} nm is under the least {least} nm or off the grid")
+    owner, nx, ny = _grid_owner(assignment, ring, dummy)
+
+    cell = Cell(name, ports=[top] + list(groups) + [dummy])
+    for j in range(ny):
+        for i in range(nx):
+            net = owner[(i, j)]
+            is_dummy = net == dummy
+            r, c = rows - 1 - (j - ring), i - ring
+            dev_name = f"CD{j}_{i}" if is_dummy else f"C{r}_{c}"
+            cell.devices.append(Device(dev_name, "cmim", {"w": unit_side, "l": unit_side},
+                                       {"top": dummy if is_dummy else top, "bottom": net},
+                                       x=i * pitch, y=j * pitch, dummy=is_dummy))
+    sheet = _sheet(owner, nx, ny, ring, geom, pitch)
+    cell.shape("TopMetal1", sheet, top)
+    frame = _dummy_frame(nx, ny, ring, geom, pitch)
+    for box in frame:
+        cell.shape("TopMetal1", box, dummy)
+    for is_dummy, box in _m5_joins(owner, nx, ny, geom, pitch, dummy):
+        if is_dummy:
+            cell.shape("Metal5", box, dummy)
+    for v in _dummy_vias(owner, geom, pitch, dummy):
+        pad = v.grown(TV1_M5_ENC + (M5_JOIN_OVERLAP - TV1_M5_ENC) // 2)
+        cell.shape("Metal5", pad, dummy)
+        cell.shape("TopVia1", v, dummy)
+    # bottom plates: Via4 to a Metal4 square under each active plate, Via3
+    # to a Metal3 square under that, Metal3 bridges between plates of one
+    # group; a Metal4 shield on the dummy net under every gap between plates
+    first = {}
+    for (i, j), net in sorted(owner.items()):
+        if net == dummy:
+            continue
+        cx, cy = _plate_centre(i, j, geom, pitch)
+        m4 = _centred(cx, cy, M4_SQUARE)
+        cell.shape("Via4", _centred(cx, cy, V4), net)
+        cell.shape("Metal4", m4, net)
+        cell.shape("Via3", _centred(cx, cy, V4), net)
+        cell.shape("Metal3", _centred(cx, cy, M4_SQUARE), net)
+        first.setdefault(net, m4)
+        h = M3_BRIDGE // 2
+        for di, dj in ((1, 0), (0, 1)):
+            if owner.get((i + di, j + dj)) == net:
+                ox, oy = _plate_centre(i + di, j + dj, geom, pitch)
+                if di:
+                    cell.shape("Metal3", Box(cx, cy - h, ox, cy - h + M3_BRIDGE), net)
+                else:
+                    cell.shape("Metal3", Box(cx - h, cy, cx - h + M3_BRIDGE, oy), net)
+    for box in _shield(nx, ny, geom, pitch):
+        cell.shape("Metal4", box, dummy)
+    # under each dummy plate, Metal4 over its whole window (windows of
+    # neighbouring dummies abut) joins the shield to the dummy plate through
+    # a Via4
+    for (i, j), net in owner.items():
+        if net == dummy:
+            cx, cy = _plate_centre(i, j, geom, pitch)
+            cell.shape("Via4", _centred(cx, cy, V4), dummy)
+            cell.shape("Metal4", Box(cx - pitch // 2, cy - pitch // 2, cx - pitch // 2 + pitch,
+                                     cy - pitch // 2 + pitch), dummy)
+    cell.pin("TopMetal1", sheet, top)
+    cell.pin("TopMetal1", frame[0], dummy)
+    for net in groups:
+        cell.pin("Metal4", first[net], net)
+    return cell
+
+
+def example_common_top(name="cap_array_common_top"):
+    """4 x 4 active units in bottom-plate groups of 1, 1, 2, 4 and 8 units
+    (c0 to c4) under one top plate x, each group holding its share of edge
+    and corner positions, in a one-unit dummy ring (6 x 6)."""
+    sizes = {"c0": 1, "c1": 1, "c2": 2, "c3": 4, "c4": 8}
+    return cap_array_common_top(name, assignment=assignment_from_sizes(sizes, 4, 4, name))
+
+
 def example(name="cap_array"):
     """4 x 4 active units in 5 groups (1, 1, 2, 4, 8 units), each holding its
     share of edge and corner positions, in a one-unit dummy ring (6 x 6)."""
     sizes = {"c0": 1, "c1": 1, "c2": 2, "c3": 4, "c4": 8}
     return cap_array(name, assignment=assignment_from_sizes(sizes, 4, 4, name))
+
+
+EXAMPLES = {"cap_array": example, "cap_array_common_top": example_common_top}

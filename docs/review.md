@@ -30,12 +30,12 @@ hand-over views and datasheet.
 | B1 | carry error budget per corner: offset <= 0.3 mV, last-step settling <= 0.05 LSB, kickback <= 0.1 LSB, total <= 0.35 LSB; code centres from measured weights | step 3: systematic offset with no mismatch per corner in docs/comparator.md. Step 4: the offset bench's 50 ps steps leave a numerical offset of up to 0.2 mV (study offset_step, row T1), so the systematic offset is now read from the decision bench's flip at 10 ps: -0.19 / -0.15 mV at tt, -0.22 / -0.13 at ss_cold, -0.41 / -0.40 at ss_hot, +0.07 / +0.11 at ff_hot (0.3 V / 0.6 V) (CI run at d21fd1c); the kickback bench (`sar/benches/kickback.sp`, on a cap_array top-plate load at C_X about 2.4 pF) prints kick_lsb (row kickback, at most 0.5 LSB: 0.131 to 0.159 LSB over the four corners, met) and the part left at the next decision, kick_left_lsb, at most 0.001 LSB against 0.1 LSB; `test_kickback_matches_the_charge_estimate` holds the kick's sign and size within 30 % of the hand charge estimate | offset: not met at ss_hot (systematic offset over 0.3 mV); kickback left at the next decision: within budget on the stand-in load; settling and the total: conv bench, step 7 |
 | B2 | unit side 1.6 um; every bit group holds its share of edge and corner positions; each group's extracted fringe against the hand value | step 2: `ouray_tiles/cells/cap_array.py` (unit side a parameter, 1.6 um by default; `edge_corner_shares` splits corners and edges by largest remainder, `assignment_from_sizes` makes a map that gives each group exactly its share as one connected region). Tests in tests/test_cap_array.py: `test_shares_of_unequal_groups_do_not_depend_on_their_order`, `test_example_shares_and_map`, `test_fringe_model_of_a_lone_unit_matches_the_hand_sum` (the second calculation against a hand sum for one unit, 161.6 aF), `test_each_groups_extracted_fringe_is_within_10_percent_of_the_model` (`signoff extract` of the example array against the second calculation from the coefficients of the kit's Magic extract rules, section topmetal1->metal5: c0 176.4 / 176.4 aF, c1 191.2 / 191.2, c2 439.5 / 439.5, c3 1095.7 / 1095.7, c4 2364.7 / 2380.7 (-0.7 %); run `python3 -m pytest -s tests/test_cap_array.py` at commit 5afe2fc). Layout check on the drawn GDS (full rectangle, dummy ring free of top-plate nets): `test_array_missing_one_dummy_fails` (corner and edge), `test_array_with_a_dummy_joined_to_an_inner_top_plate_fails`, `test_array_whose_ring_is_tied_to_its_bottom_plates_passes`, `test_array_whose_outer_units_share_a_top_plate_untied_fails` (an array without its ring, at commit bea5b06); fault `dummy_removed` caught in `signoff run` (the run named in docs/cells.md) | covered for cap_array; the CDAC's groups not built yet: step 5. Found in step 2, see below |
 | S1 | offset that changes with input common mode can remove a code that no row sees: the threshold of 767/768 is decided at 0.3 V, that of 766/767 at about 0.6 V; 8 mV at 0.6 V and 5 mV at 0.3 V leave code 767 1 - 1.28 LSB wide while every row passes | the offset bench (`sar/benches/offset.sp`) searches each sample at 0.3 V and 0.6 V, prints the larger magnitude as offset_mv and the difference as offset_cm_delta_mv; the locked row `offset_cm_delta` (1.17 mV, mean and 3 sigma, at the offset row's corners) is met in the sign-off of the CI run at 495d52e, with the least margin at ss_cold (docs/comparator.md gives why: the tail's current falls at 0.6 V there); the search's windows and its choice of the larger magnitude in both orders are tested on a stand-in comparator (tests/test_comparator.py) | covered |
-| B4 | an array whose bit groups are top-plate nets cannot serve the CDAC: TopMetal1 bridges give a per-unit fringe of 176.4 to 295.6 aF that grows with same-group neighbours (up to 2.9 % of a unit), and TM1.b sets a 3.28 um pitch | the CDAC's cap_array with one common TopMetal1 sheet over every active unit, bit groups as bottom-plate nets joined below their Metal5 plates, and a group-uniformity test (per-unit difference <= 0.04 %, group against group from extraction); the linearity rows | not built yet: step 5. The library's cap_array of step 2 is the top-plate-group array that the finding measured (see "Found while building cap_array" below) |
+| B4 | an array whose bit groups are top-plate nets cannot serve the CDAC: TopMetal1 bridges give a per-unit fringe of 176.4 to 295.6 aF that grows with same-group neighbours (up to 2.9 % of a unit), and TM1.b sets a 3.28 um pitch | the library's `cap_array_common_top` (ouray_tiles/cells/cap_array.py, the step-5 start): one TopMetal1 sheet over every active unit, bit groups as bottom-plate nets (Via4 to a Metal4 square, Via3 to Metal3, Metal3 bridges between plates of one group), a Metal4 shield on the dummy net under every gap between plates, a 3.04 um pitch set by Metal5 (example 6 x 6: 324 um2 against 368.64 um2 at 3.28 um). Its extracted coupling of each group to the top plate follows the kit's Magic coefficients on the drawn TopMetal1 and Metal5 within 0.01 % and the groups' corner, edge and interior positions within 0.02 aF (c3 938.91 against 938.91 aF, c4 1877.82 against 1877.82 aF predicted from c0, c1 and c2; corner 189.4, edge 235.8, interior 277.9 aF a unit): `test_common_top_groups_follow_their_positions_and_the_model`, with record tests `test_common_top_*` (tests/test_cap_array.py), DRC, LVS and pex in `signoff run` (the cell is listed). Found on the way: with Metal4 bridges under the gaps instead of the shield, an exploratory extraction gave c3 and c4 12 and 33 aF more than their positions predict, about 3 aF per join of two units | covered for the array (uniformity by position, measured on the example); the CDAC's groups, its common centroid and its per-unit group difference against 0.04 %: step 5. The position effect in this orientation: an edge unit carries 42 aF less wiring coupling than an interior one and a corner unit 89 aF less, about 1.0 % and 2.2 % of a 4.1 fF unit, near finding B2's 1.1 % and 2.3 %; the groups' edge and corner shares must carry it |
 | D1 | a matched pair drawn unequally is seen by no check: the review's layout draw (seed 9109) removed one of the two gate contacts on the poly head of a two-finger unit of diffpair_interdigitated, and DRC, LVS and the layout check passed | the record declares each row's matched sets (`record.MatchedSet` on `DeviceRow.matched`: a row's units, and its two end dummies with the right one mirrored; the 2-D pair's sets span both rows); the drawer tags every PCell instance with its name and set (GDS properties `tech.PROP_UNIT`, `tech.PROP_MATCHED`); `ouray_tiles/layout_check.py` item 4 compares each unit's gate, source and drain contacts (count and place in the unit's own frame) and its gate fingers with the set's other units, and fails a declared unit that is not drawn, a row that declares no set and a garbled tag. Tests in tests/test_layout_check.py: `test_unit_with_a_gate_contact_fewer_fails` (on MA, then on MB), `test_unit_of_a_larger_set_is_named_against_the_norm` (first and last declared unit), `test_source_contact_missing_fails`, `test_pair_equal_up_to_mirroring` (passes mirrored, fails undeclared), `test_declared_unit_not_drawn_fails`, `test_row_declaring_no_matched_set_fails`, `test_garbled_matched_tag_fails`, `test_units_disagreeing_on_their_set_fail`, `test_listed_cells_as_built_pass`; record tests `test_bad_matched_sets_fail` and others in tests/test_record.py. Fault `gate_contact_removed` (tests/faults/gate_contact_removed.patch, the draw's case: MA1's second gate contact left out) caught in `signoff run` of `.ci/run` on a clean clone of 826622f (faults 4 of 4 caught; `make check-layout` exits 2 and prints "matched units MA1 and MB1 differ: gate contacts 1 against 2"); on a copy patched with it, `signoff run --only drc,lvs` passed both (7 of 7 cells each), as in the draw | covered (record, GDS check, fault). Not compared: Metal1 beyond the contacts (each net's strips rise to its own Metal2 track and a mirror's reference has its diode risers, so routing differs between matched units on purpose): a Metal1 strip narrowed on one unit only is seen by no check |
 | S2 | a dynamic preamplifier's .noise at a frozen bias uses the static gain (gm ro) and a settled pole, where the real stage reaches only gm t_int / C when the latch decides: with gains 20 and 5 the printed 0.20 mV is really 0.67 mV | the comparator's preamplifier is static (docs/comparator.md, with why), so its gain is the .ac gain at its bias; the latch, which is dynamic, is integrated over its own window 1 / (2 t_int) with t_int from a transient, at both common-mode ends | covered for the design as built; a dynamic preamplifier would need the transient gain |
 | T1 | found in step 4: the offset bench's 50 ps steps leave a numerical offset: its search's flip at 0.3 V, no mismatch, moves from -0.009 mV at 50 ps to -0.189 at 10 ps and -0.211 at 2 ps at tt (ss_hot: -0.383, -0.407, -0.415 mV), so the systematic offsets read with it were off by up to 0.2 mV | study `offset_step` (sar/studies/offset_step.sp; table in docs/comparator.md, run at 64d325d); the decision bench takes 10 ps steps in every transient and its flip stands for the systematic offset in row B1 and centres the S-curve of the noise cross-check | covered for the systematic offset; the offset rows keep 50 ps for run time over 120 samples, their margins (12 mV and 1.17 mV against 6.8 and 0.99 mV) far above 0.2 mV |
 | K1 | found in step 4: the comparator's inputs are coupled unequally to the preamplifier's outputs in the extracted layout (inp to on 2.59 fF, inn to op 0.69 fF, 0.05 and 0.08 fF across), so the common-mode fall of on and op (about 0.2 V) when the latch resets kicks the top plates differentially: -0.152 LSB at tt, most of it from that difference | kickback bench and `test_kickback_matches_the_charge_estimate` (the estimate with the extracted couplings matches the bench within 30 %, sign included); docs/comparator.md | open: the kick is within row kickback (0.5 LSB) and what is left at the next decision is within the 0.1 LSB of B1 on the stand-in load, but the core's layout (step 7) should give inp and inn equal coupling to on and op |
-| N2 | found in step 4: the ngspice here (ngspice-45) does not seed trnoise from .option seed: the same trnoise deck run twice gave different draws (the static deck, then still on trnoise, printed a ratio of 1.059 and then 1.064 at 0.3 V), while trrandom follows the seed | the noise cross-check's source is trrandom type 2 (Gaussian samples held for NT), sized as trnoise (2 NA^2 NT; its sinc^2 shaping in the static check); decks' headers and docs/noise_crosscheck.md say so; `test_the_studys_source_gives_the_same_draws_on_every_run` and `test_trnoise_is_not_seeded_by_the_seed_option` (tests/test_noise_crosscheck.py, one-source decks in tests/cases/) run each kind twice | covered for the cross-check; the loop (step 6) must take the same source to keep its seeds fixed |
+| N2 | found in step 4: the ngspice here (ngspice-45) does not seed trnoise from .option seed: the same trnoise deck run twice gave different draws (the static deck, then still on trnoise, printed a ratio of 1.059 and then 1.064 at 0.3 V), while trrandom follows the seed | the noise cross-check's source is trrandom type 2 (Gaussian samples held for NT), sized as trnoise (2 NA^2 NT; its sinc^2 shaping in the static check); decks' headers and docs/noise_crosscheck.md say so; `test_the_studys_source_gives_the_same_draws_on_every_run` and `test_trnoise_is_not_seeded_by_the_seed_option` (tests/test_noise_crosscheck.py, one-source decks in tests/cases/) run each kind twice; `signoff help spec` says the same ("trrandom repeats; trnoise does not") | covered for the cross-check; the loop (step 6) must take the same source to keep its seeds fixed |
 | N3 | found in step 4: signoff gives every run without mismatch samples the same seed (`.option seed=1` in its run.sp, also with `--seed`) and refuses a seed in a deck, so the S-curve's nine inputs see the same noise draws: its counts are the distribution of 200 draws read at nine inputs, not 1,800 independent trials | docs/noise_crosscheck.md gives the fit's scatter as that of 200 draws (sigma / sqrt(2 N)) beside it | stated; the S-curve checks the source's sizing only |
 | P1 | found in step 4: the comparator's threshold in periodic clocking (5 ns period, 2.4 ns high) lies about 0.06 mV below that of a first decision from the DC state, which is what the offset and decision benches time: at tt and 0.3 V, the S-curve's fitted centre is -0.256 mV against the decision bench's flip of -0.189 mV, and an exploratory run of the S-curve deck without noise decided 200 of 200 above at -0.19 mV, 199 at -0.23 mV and none at -0.27 mV | docs/noise_crosscheck.md (run at aed1dc9) and the exploratory run's command in docs/comparator.md ("Periodic clocking shifts the threshold") | open: the systematic offset of B1 should be read in periodic clocking at every corner; not done (the conv bench of step 7 clocks the comparator as the SAR does) |
 
