@@ -81,3 +81,96 @@ def node_ff(caps, net, doubled=()):
     if not found:
         raise ExtractedError(f"no extracted capacitor touches net {net}")
     return total * 1e15
+
+
+# the kit's MIM capacitors, for the hand sum of the bit weights
+
+_PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*([0-9.eE+\-*]+)\s*$", re.I)
+
+
+def _um(text, where):
+    """A length given in um ("1.6u")."""
+    try:
+        if not text.endswith("u"):
+            raise ValueError
+        return float(text[:-1])
+    except ValueError:
+        raise ExtractedError(f"{where}: length {text!r} is not a number of um (a u suffix)") from None
+
+
+def read_mims(path, cell):
+    """[(plus, minus, w_um, l_um)] of the cap_cmim instances of subcircuit
+    cell (lines "Xname plus minus cap_cmim ... w=Wu l=Lu")."""
+    if not os.path.isfile(path):
+        raise ExtractedError(f"{path}: no such netlist")
+    out, inside, seen = [], False, False
+    with open(path) as f:
+        for number, line in enumerate(f, 1):
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            head = words[0].lower()
+            if head == ".subckt":
+                inside = len(words) > 1 and words[1] == cell
+                seen = seen or inside
+                continue
+            if head == ".ends":
+                inside = False
+                continue
+            if inside and head.startswith("x") and "cap_cmim" in words:
+                where = f"{path}:{number}"
+                k = words.index("cap_cmim")
+                if k != 3:
+                    raise ExtractedError(f"{where}: a cap_cmim line with {k - 1} nets, not 2")
+                params = dict(w.split("=", 1) for w in words[4:] if "=" in w)
+                for n in ("w", "l"):
+                    if n not in params:
+                        raise ExtractedError(f"{where}: a cap_cmim line with no {n}=")
+                out.append((words[1], words[2], _um(params["w"], where), _um(params["l"], where)))
+    if not seen:
+        raise ExtractedError(f"{path}: no subcircuit {cell}")
+    return out
+
+
+def cmim_model(models_dir, section="cap_typ"):
+    """The kit's cap_cmim model: cap_carea of the corner section (cornerCAP.lib)
+    and CJSW, TC1, TC2, TNOM of the cmim_core model (capacitors_mod.lib), as
+    {carea, cjsw, tc1, tc2, tnom}: C = (carea w l + cjsw 2 (w + l)) (1 + tc1 dT
+    + tc2 dT^2), w and l in um, dT = temp - tnom."""
+    corner = os.path.join(models_dir, "cornerCAP.lib")
+    model = os.path.join(models_dir, "capacitors_mod.lib")
+    for path in (corner, model):
+        if not os.path.isfile(path):
+            raise ExtractedError(f"{path}: no such model file")
+    out, inside = {}, False
+    with open(corner) as f:
+        for line in f:
+            words = line.split()
+            if words[:1] and words[0].lower() == ".lib":
+                inside = len(words) > 1 and words[1] == section
+            elif words[:1] and words[0].lower() == ".endl":
+                inside = False
+            elif inside:
+                m = _PARAM.match(line)
+                if m and m.group(1) == "cap_carea":
+                    out["carea"] = float(m.group(2))
+    if "carea" not in out:
+        raise ExtractedError(f"{corner}: no cap_carea in section {section}")
+    text = open(model).read()
+    m = re.search(r"^\.model\s+cmim_core\s+C\s*\(([^)]*)\)", text, re.M | re.I)
+    if not m:
+        raise ExtractedError(f"{model}: no .model cmim_core")
+    fields = dict(kv.split("=", 1) for kv in m.group(1).split() if "=" in kv)
+    for key, name in (("cjsw", "CJSW"), ("tc1", "TC1"), ("tc2", "TC2"), ("tnom", "TNOM")):
+        try:
+            out[key] = float(fields[name])
+        except (KeyError, ValueError):
+            raise ExtractedError(f"{model}: cmim_core has no number {name}") from None
+    return out
+
+
+def cmim_ff(model, w_um, l_um, temp=27.0):
+    """One cap_cmim's capacitance (fF) from cmim_model()."""
+    dt = temp - model["tnom"]
+    area = model["carea"] * w_um * l_um + model["cjsw"] * 2 * (w_um + l_um)
+    return area * (1 + model["tc1"] * dt + model["tc2"] * dt * dt) * 1e15

@@ -1,0 +1,203 @@
+"""The switchback SAR conversion (architecture section 3.1) from capacitor
+weights, and its DNL and INL by the end-point method.
+
+Each side (p and n) has a top plate X of total capacitance C_X (everything on
+the top plate: the DAC's bit capacitors, the sampling capacitor Cs whose
+bottom plate stays on VSS, parasitics) and an (N-1)-bit reference DAC of bit
+weights W[1] .. W[N-1] (farads as seen at the top plate; W[N-1] is the MSB,
+nominally 2^(N-2) units, W[1] one unit). N runs from 6 to 10. A side's
+weights are a list, index 0 = W[1], the LSB capacitor.
+
+Top-plate sampling: the differential input Vin = V(X_p) - V(X_n) is sampled
+with every DAC bottom plate preset, the MSB to Vrefp and all others to Vrefn
+(Vref = Vrefp - Vrefn). Comparison 1 is made with nothing switched. After it
+the MSB capacitor of the higher side switches back from Vrefp to Vrefn (that
+top plate falls by Vref W[N-1] / C_X). After each later comparison k
+(k = 2 .. N-1) one capacitor of the lower side switches from Vrefn up to
+Vrefp (that top plate rises by Vref W[N-k] / C_X), so the capacitors switch in
+the order W[N-2], W[N-3], .., W[1]. N comparisons, N-1 switchings; the code is
+D1 D2 .. DN read as a binary number, D1 the most significant bit. Every
+comparison decides D = 1 if the running differential V = V(X_p) - V(X_n) is
+above zero, D = 0 at or below it.
+
+With ideal weights (W[k] = 2^(k-1) C, C_X = 2^(N-1) C: Cs = 1 C, no
+parasitic) the transitions are those of an ideal N-bit ADC over -Vref..+Vref:
+T(m) = (m - 2^(N-1)) LSB, LSB = 2 Vref / 2^N.
+
+A switching's shift does not depend on Vin, so the binary search never makes
+the code fall as Vin rises; a transition list from transitions() that
+decreases means that thresholds have crossed and codes are missing from the
+conversion. dnl_inl() reports that as a DNL below -1 and does not reorder.
+Beside such a crossing a code's DNL is not its width in the conversion:
+codes whose DNL is above -1 can be missing too.
+
+Anything that is not a finite number, a weight or C_X not above zero, a C_X
+below the sum of its side's weights, sides of unequal length, an N outside
+6 .. 10, fails with SwitchbackError; nothing is read as zero or skipped.
+"""
+
+import math
+import numbers
+import os
+import re
+
+N_MIN = 6
+N_MAX = 10
+VREF_V = 1.2
+
+
+class SwitchbackError(ValueError):
+    """Weights, an input or a transition list that the conversion cannot take."""
+
+
+def _number(x, what):
+    if isinstance(x, bool) or not isinstance(x, numbers.Real) or not math.isfinite(x):
+        raise SwitchbackError(f"{what} is {x!r}, not a finite number")
+    return float(x)
+
+
+def _side(w, cx, name):
+    """One side's weights and C_X as floats, checked."""
+    if not isinstance(w, (list, tuple)):
+        raise SwitchbackError(f"weights of side {name} are {type(w).__name__}, not a list")
+    w = [_number(x, f"weight {k} of side {name}") for k, x in enumerate(w, 1)]
+    for k, x in enumerate(w, 1):
+        if x <= 0:
+            raise SwitchbackError(f"weight {k} of side {name} is {x!r} F, not above zero")
+    cx = _number(cx, f"C_X of side {name}")
+    if cx <= 0:
+        raise SwitchbackError(f"C_X of side {name} is {cx!r} F, not above zero")
+    total = math.fsum(w)
+    if cx < total:
+        # C_X holds every bit capacitor and more (Cs, parasitics), never less
+        raise SwitchbackError(f"C_X of side {name} is {cx!r} F, below the sum of its weights {total!r} F")
+    return w, cx
+
+
+def _sides(wp, wn, cxp, cxn, vref):
+    wp, cxp = _side(wp, cxp, "p")
+    wn, cxn = _side(wn, cxn, "n")
+    if len(wp) != len(wn):
+        raise SwitchbackError(f"side p has {len(wp)} weights, side n {len(wn)}")
+    n = len(wp) + 1
+    if not N_MIN <= n <= N_MAX:
+        raise SwitchbackError(f"{len(wp)} weights a side make N = {n} bits, not {N_MIN} .. {N_MAX}")
+    vref = _number(vref, "Vref")
+    if vref <= 0:
+        raise SwitchbackError(f"Vref is {vref!r} V, not above zero")
+    return wp, wn, cxp, cxn, vref, n
+
+
+def _shift_v(k, d, n, wp, wn, cxp, cxn, vref):
+    """The change of V = V(X_p) - V(X_n) by the switching after comparison k
+    with decision d: the capacitor W[N-k] of the higher side switches down
+    after comparison 1, of the lower side up after the later ones."""
+    b = n - k - 1                          # list index of W[N-k]
+    if k == 1:
+        return -vref * wp[b] / cxp if d else vref * wn[b] / cxn
+    return -vref * wn[b] / cxn if d else vref * wp[b] / cxp
+
+
+def convert(vin, wp, wn, cxp, cxn, vref=VREF_V):
+    """The code (0 .. 2^N - 1) for a differential input vin (V)."""
+    wp, wn, cxp, cxn, vref, n = _sides(wp, wn, cxp, cxn, vref)
+    v = _number(vin, "Vin")
+    code = 0
+    for k in range(1, n + 1):
+        d = 1 if v > 0 else 0              # zero decides 0
+        code = 2 * code + d
+        if k < n:
+            v += _shift_v(k, d, n, wp, wn, cxp, cxn, vref)
+    return code
+
+
+def transitions(wp, wn, cxp, cxn, vref=VREF_V):
+    """[T(1), .., T(2^N - 1)] (V), T(m) the input between codes m-1 and m.
+
+    Codes m-1 and m share the decisions before comparison k, the most
+    significant bit where they differ (m has a 1 there); T(m) is the input at
+    which V at comparison k is zero: minus the sum of the shifts of the
+    switchings along that shared prefix."""
+    wp, wn, cxp, cxn, vref, n = _sides(wp, wn, cxp, cxn, vref)
+    out = []
+    for m in range(1, 2 ** n):
+        b = (m & -m).bit_length() - 1      # the bit position where m-1 and m first differ
+        k = n - b                          # its comparison
+        prefix = [(m >> (n - j)) & 1 for j in range(1, k)]
+        shifts = [_shift_v(j, d, n, wp, wn, cxp, cxn, vref) for j, d in enumerate(prefix, 1)]
+        out.append(-math.fsum(shifts))
+    return out
+
+
+def dnl_inl(t):
+    """DNL and INL (LSB) of a transition list t = [T(1), .., T(M)] (V), end-point method.
+
+    LSB = (T(M) - T(1)) / (M - 1); DNL of code m (1 .. M-1) = (T(m+1) - T(m)) / LSB - 1;
+    INL at T(m) (m = 1 .. M) = (T(m) - T(1)) / LSB - (m - 1). Returns a dict:
+    lsb_v, dnl_lsb {code: DNL}, inl_lsb {m: INL}, dnl_max_lsb, dnl_max_code,
+    dnl_min_lsb, dnl_min_code, inl_max_lsb, inl_max_code, inl_min_lsb,
+    inl_min_code; where an extreme is shared, the lowest code is named."""
+    if not isinstance(t, (list, tuple)):
+        raise SwitchbackError(f"transitions are {type(t).__name__}, not a list")
+    if len(t) < 3:
+        raise SwitchbackError(f"{len(t)} transitions; the end-point method needs at least 3")
+    t = [_number(x, f"T({m})") for m, x in enumerate(t, 1)]
+    lsb = (t[-1] - t[0]) / (len(t) - 1)
+    if not lsb > 0:
+        raise SwitchbackError(f"end-point LSB is {lsb!r} V (T(1) = {t[0]!r}, T({len(t)}) = {t[-1]!r}), not above zero")
+    dnl = {m: (t[m] - t[m - 1]) / lsb - 1 for m in range(1, len(t))}
+    inl = {m: (t[m - 1] - t[0]) / lsb - (m - 1) for m in range(1, len(t) + 1)}
+    out = {"lsb_v": lsb, "dnl_lsb": dnl, "inl_lsb": inl}
+    for name, values in (("dnl", dnl), ("inl", inl)):
+        hi = max(values, key=lambda m: (values[m], -m))
+        lo = min(values, key=lambda m: (values[m], m))
+        out.update({f"{name}_max_lsb": values[hi], f"{name}_max_code": hi,
+                    f"{name}_min_lsb": values[lo], f"{name}_min_code": lo})
+    return out
+
+
+_OURS = re.compile(r"^(w_[pn]_|cx_[pn])", re.I)
+_LINE = re.compile(r"^(?:w_([pn])_([1-9][0-9]*)_ff|cx_([pn])_ff) = (\S+)\s*$", re.I)
+
+
+def read_weights(path):
+    """(wp, wn, cxp, cxn) in farads from the figures a bench prints.
+
+    The lines are "w_p_K_ff = x" and "w_n_K_ff = x" (weight W[K] of a side,
+    fF, K = 1 .. N-1) and "cx_p_ff = x", "cx_n_ff = x" (C_X, fF). Other lines
+    (the simulator's own) are passed over; a line that starts as one of these
+    names and does not read so, a name given twice, a missing C_X, a side
+    without weights or with a gap in its bit numbers fails, as does every
+    check of convert()."""
+    if not os.path.isfile(path):
+        raise SwitchbackError(f"{path}: no such file of weights")
+    seen = {}
+    with open(path) as f:
+        for number, line in enumerate(f, 1):
+            if not _OURS.match(line):
+                continue
+            m = _LINE.match(line)
+            if not m:
+                raise SwitchbackError(f"{path}:{number}: {line.strip()!r} is no line 'w_p_K_ff = x' or 'cx_p_ff = x'")
+            key = ("w", m.group(1).lower(), int(m.group(2))) if m.group(1) else ("cx", m.group(3).lower(), 0)
+            if key in seen:
+                raise SwitchbackError(f"{path}:{number}: {line.split()[0]} given a second time")
+            try:
+                value = float(m.group(4))
+            except ValueError:
+                raise SwitchbackError(f"{path}:{number}: {m.group(4)!r} is not a number") from None
+            seen[key] = _number(value, f"{path}:{number}: {line.split()[0]}") * 1e-15
+    sides = {}
+    for s in "pn":
+        if ("cx", s, 0) not in seen:
+            raise SwitchbackError(f"{path}: no line cx_{s}_ff")
+        bits = sorted(k for kind, side, k in seen if kind == "w" and side == s)
+        if not bits:
+            raise SwitchbackError(f"{path}: no weight of side {s}")
+        if bits != list(range(1, len(bits) + 1)):
+            missing = sorted(set(range(1, bits[-1] + 1)) - set(bits))
+            raise SwitchbackError(f"{path}: side {s} has no w_{s}_{missing[0]}_ff")
+        sides[s] = ([seen[("w", s, k)] for k in bits], seen[("cx", s, 0)])
+    (wp, cxp), (wn, cxn) = sides["p"], sides["n"]
+    _sides(wp, wn, cxp, cxn, VREF_V)
+    return wp, wn, cxp, cxn
