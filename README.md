@@ -54,6 +54,14 @@ patch under `tests/faults/`) must break the offset row. `opoint` prints the
 operating point for the hand calculations
 (`signoff sim signoff/sar_core.toml opoint --schematic --corner tt`), and
 `offset_step` the offset search's flip against the time step.
+
+The library's `cap_array_common_top` is the CDAC's array orientation: one
+TopMetal1 sheet over every active unit and the bit groups as bottom-plate
+nets joined on Metal3 under a Metal4 shield (ouray_tiles/cells/cap_array.py).
+The study bench `weights` takes each group's weight as the charge into its
+held top plate (the linearity bench's method), and `sar/switchback.py` gives
+the switchback conversion's transitions, DNL and INL from such weights; the
+CDAC cells and the linearity bench that will use them are not built yet.
 `python3 -m sar.studies.decision_plot build/signoff/sar_core/spec` draws
 docs/decision_time.png and its table from a sign-off's decision runs.
 
@@ -91,9 +99,11 @@ that failed is listed in `signoff/pending`, the one list of unmet items;
                           benches/ (offset.sp, noise.sp, decision.sp, kickback.sp: the sign-off's
                           benches of the comparator), studies/ (comparator_op.sp, the opoint bench;
                           comparator_hand.py, the hand calculations of docs/comparator.md;
-                          offset_step.sp; noise_crosscheck*.sp and .py; mc500.py; decision_plot.py),
+                          offset_step.sp; noise_crosscheck*.sp and .py; mc500.py; decision_plot.py;
+                          weights.sp),
+                          switchback.py (the conversion from weights, DNL and INL),
                           figures.py (reads benches' figures), extracted.py (reads an extracted
-                          netlist's capacitors)
+                          netlist's capacitors and cap_cmim units, and the kit's cmim model)
     scripts/build.py      draws every listed cell and writes its GDS and SPICE
     scripts/area_report.py  each cell's footprint beside its bare PCells
     signoff/              sar_core.toml, the locked sar_core.limits.toml, pending
