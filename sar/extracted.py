@@ -30,11 +30,12 @@ def _farads(text, where):
     return value * _SCALE.get(m.group(2), 1.0)
 
 
-def read_capacitors(path, cell):
-    """[(net_a, net_b, farads)] of the capacitors of subcircuit cell."""
+def _lines_of(path, cell):
+    """(where, words) of each element line inside ".subckt cell ... .ends";
+    a missing file or subcircuit fails."""
     if not os.path.isfile(path):
         raise ExtractedError(f"{path}: no such netlist")
-    caps, inside, seen = [], False, False
+    out, inside, seen = [], False, False
     with open(path) as f:
         for number, line in enumerate(f, 1):
             words = line.split()
@@ -44,17 +45,23 @@ def read_capacitors(path, cell):
             if head == ".subckt":
                 inside = len(words) > 1 and words[1] == cell
                 seen = seen or inside
-                continue
-            if head == ".ends":
+            elif head == ".ends":
                 inside = False
-                continue
-            if inside and head.startswith("c"):
-                where = f"{path}:{number}"
-                if len(words) != 4:
-                    raise ExtractedError(f"{where}: a capacitor line of {len(words)} fields, not 4")
-                caps.append((words[1], words[2], _farads(words[3], where)))
+            elif inside:
+                out.append((f"{path}:{number}", words))
     if not seen:
         raise ExtractedError(f"{path}: no subcircuit {cell}")
+    return out
+
+
+def read_capacitors(path, cell):
+    """[(net_a, net_b, farads)] of the capacitors of subcircuit cell."""
+    caps = []
+    for where, words in _lines_of(path, cell):
+        if words[0].lower().startswith("c"):
+            if len(words) != 4:
+                raise ExtractedError(f"{where}: a capacitor line of {len(words)} fields, not 4")
+            caps.append((words[1], words[2], _farads(words[3], where)))
     return caps
 
 
@@ -101,34 +108,17 @@ def _um(text, where):
 def read_mims(path, cell):
     """[(plus, minus, w_um, l_um)] of the cap_cmim instances of subcircuit
     cell (lines "Xname plus minus cap_cmim ... w=Wu l=Lu")."""
-    if not os.path.isfile(path):
-        raise ExtractedError(f"{path}: no such netlist")
-    out, inside, seen = [], False, False
-    with open(path) as f:
-        for number, line in enumerate(f, 1):
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            head = words[0].lower()
-            if head == ".subckt":
-                inside = len(words) > 1 and words[1] == cell
-                seen = seen or inside
-                continue
-            if head == ".ends":
-                inside = False
-                continue
-            if inside and head.startswith("x") and "cap_cmim" in words:
-                where = f"{path}:{number}"
-                k = words.index("cap_cmim")
-                if k != 3:
-                    raise ExtractedError(f"{where}: a cap_cmim line with {k - 1} nets, not 2")
-                params = dict(w.split("=", 1) for w in words[4:] if "=" in w)
-                for n in ("w", "l"):
-                    if n not in params:
-                        raise ExtractedError(f"{where}: a cap_cmim line with no {n}=")
-                out.append((words[1], words[2], _um(params["w"], where), _um(params["l"], where)))
-    if not seen:
-        raise ExtractedError(f"{path}: no subcircuit {cell}")
+    out = []
+    for where, words in _lines_of(path, cell):
+        if words[0].lower().startswith("x") and "cap_cmim" in words:
+            k = words.index("cap_cmim")
+            if k != 3:
+                raise ExtractedError(f"{where}: a cap_cmim line with {k - 1} nets, not 2")
+            params = dict(w.split("=", 1) for w in words[4:] if "=" in w)
+            for n in ("w", "l"):
+                if n not in params:
+                    raise ExtractedError(f"{where}: a cap_cmim line with no {n}=")
+            out.append((words[1], words[2], _um(params["w"], where), _um(params["l"], where)))
     return out
 
 

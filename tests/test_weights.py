@@ -15,7 +15,7 @@ from sar import extracted, figures
 
 CELL = "cap_array_common_top"
 GROUPS = ("c0", "c1", "c2", "c3", "c4")
-MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
+MODELS = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", "models")
 TOL = 1e-4                  # of the largest weight (architecture section 5.2)
 
 
@@ -37,6 +37,12 @@ def hand_cx_ff(mims, caps, model, top, temp=27.0):
 def apart(got, hand, ref, tol=TOL):
     """The figures that differ from their hand values by more than tol x ref."""
     return {k: (got[k], hand[k]) for k in hand if abs(got[k] - hand[k]) > tol * ref}
+
+
+@pytest.fixture(scope="module", autouse=True)
+def kit():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set: the kit's cmim model cannot be read")
 
 
 @pytest.fixture(scope="module")

@@ -401,21 +401,35 @@ def _dummy_vias(owner, geom, pitch, dummy):
     return out
 
 
-def cap_array(name="cap_array", unit_side=UNIT_SIDE, assignment=None, ring=1, bottom="bot", dummy="VSS",
-              pitch_nm=None):
-    """The record. assignment: rows x cols of group names (first row on top);
-    ring: the dummy ring's width in units; pitch_nm: None for the smallest
-    the rules allow (min_pitch_nm), or a larger value on the grid."""
+def _place_units(cell, owner, nx, ny, rows, ring, unit_side, pitch, dummy, nets_of):
+    """One cmim a grid position: a dummy (CDj_i) with both plates on the
+    dummy net, an active unit (Cr_c, r and c in the map) with nets_of(its
+    group)."""
+    for j in range(ny):
+        for i in range(nx):
+            net = owner[(i, j)]
+            is_dummy = net == dummy
+            r, c = rows - 1 - (j - ring), i - ring
+            cell.devices.append(Device(f"CD{j}_{i}" if is_dummy else f"C{r}_{c}", "cmim",
+                                       {"w": unit_side, "l": unit_side},
+                                       {"top": dummy, "bottom": dummy} if is_dummy else nets_of(net),
+                                       x=i * pitch, y=j * pitch, dummy=is_dummy))
+
+
+def _checked(name, unit_side, assignment, ring, plate, plate_what, dummy, pitch_nm, least_pitch):
+    """The checks both array records share: (rows, cols, groups, geom,
+    pitch). plate is the common plate's net (bottom or top), least_pitch the
+    function that gives the smallest pitch for the unit."""
     if assignment is None:
         raise RecordError(f"cell {name}: no assignment map is given")
-    for net, what in ((bottom, "bottom"), (dummy, "dummy")):
+    for net, what in ((plate, plate_what), (dummy, "dummy")):
         if not isinstance(net, str) or not _NAME.match(net):
             raise RecordError(f"cell {name}: the {what} net {net!r} is no plain identifier")
-    if bottom == dummy:
-        raise RecordError(f"cell {name}: the bottom and the dummy net must differ")
+    if plate == dummy:
+        raise RecordError(f"cell {name}: the {plate_what} and the dummy net must differ")
     if not isinstance(ring, int) or ring < 1:
         raise RecordError(f"cell {name}: the dummy ring must be a whole number of at least 1 unit, got {ring!r}")
-    rows, cols, groups = check_assignment(assignment, bottom, dummy, name)
+    rows, cols, groups = check_assignment(assignment, plate, dummy, name)
     try:
         side_nm = si_to_nm(unit_side)
     except ValueError as e:
@@ -423,23 +437,25 @@ def cap_array(name="cap_array", unit_side=UNIT_SIDE, assignment=None, ring=1, bo
     if side_nm < tech.MIM_SIDE_MIN_NM:
         raise RecordError(f"cell {name}: a unit side of {side_nm} nm is under MIM.a ({tech.MIM_SIDE_MIN_NM} nm)")
     geom = unit_geometry(unit_side)
-    least = min_pitch_nm(unit_side, geom)
+    least = least_pitch(unit_side, geom)
     pitch = least if pitch_nm is None else pitch_nm
     if pitch < least or pitch % tech.GRID_NM:
         raise RecordError(f"cell {name}: pitch {pitch} nm is under the least {least} nm or off the grid")
+    return rows, cols, groups, geom, pitch
+
+
+def cap_array(name="cap_array", unit_side=UNIT_SIDE, assignment=None, ring=1, bottom="bot", dummy="VSS",
+              pitch_nm=None):
+    """The record. assignment: rows x cols of group names (first row on top);
+    ring: the dummy ring's width in units; pitch_nm: None for the smallest
+    the rules allow (min_pitch_nm), or a larger value on the grid."""
+    rows, cols, groups, geom, pitch = _checked(name, unit_side, assignment, ring, bottom, "bottom", dummy,
+                                               pitch_nm, min_pitch_nm)
     owner, nx, ny = _grid_owner(assignment, ring, dummy)
 
     cell = Cell(name, ports=list(groups) + [bottom, dummy])
-    side = unit_side
-    for j in range(ny):
-        for i in range(nx):
-            net = owner[(i, j)]
-            is_dummy = net == dummy
-            r, c = rows - 1 - (j - ring), i - ring
-            dev_name = f"CD{j}_{i}" if is_dummy else f"C{r}_{c}"
-            cell.devices.append(Device(dev_name, "cmim", {"w": side, "l": side},
-                                       {"top": net, "bottom": dummy if is_dummy else bottom},
-                                       x=i * pitch, y=j * pitch, dummy=is_dummy))
+    _place_units(cell, owner, nx, ny, rows, ring, unit_side, pitch, dummy,
+                 lambda net: {"top": net, "bottom": bottom})
     tm1 = _tm1_boxes(owner, pitch, geom)
     for net, box in tm1:
         cell.shape("TopMetal1", box, net)
@@ -549,39 +565,13 @@ def cap_array_common_top(name="cap_array_common_top", unit_side=UNIT_SIDE, assig
     TopMetal1 a frame TM1.b and more from the sheet, their Metal5 joined at
     the crossings of dummy plates, and TopMetal1 to Metal5 by a TopVia1 in
     each gap between two dummy MIMs."""
-    if assignment is None:
-        raise RecordError(f"cell {name}: no assignment map is given")
-    for net, what in ((top, "top"), (dummy, "dummy")):
-        if not isinstance(net, str) or not _NAME.match(net):
-            raise RecordError(f"cell {name}: the {what} net {net!r} is no plain identifier")
-    if top == dummy:
-        raise RecordError(f"cell {name}: the top and the dummy net must differ")
-    if not isinstance(ring, int) or ring < 1:
-        raise RecordError(f"cell {name}: the dummy ring must be a whole number of at least 1 unit, got {ring!r}")
-    rows, cols, groups = check_assignment(assignment, top, dummy, name)
-    try:
-        side_nm = si_to_nm(unit_side)
-    except ValueError as e:
-        raise RecordError(f"cell {name}: unit side: {e}") from None
-    if side_nm < tech.MIM_SIDE_MIN_NM:
-        raise RecordError(f"cell {name}: a unit side of {side_nm} nm is under MIM.a ({tech.MIM_SIDE_MIN_NM} nm)")
-    geom = unit_geometry(unit_side)
-    least = common_top_pitch_nm(unit_side, geom)
-    pitch = least if pitch_nm is None else pitch_nm
-    if pitch < least or pitch % tech.GRID_NM:
-        raise RecordError(f"cell {name}: pitch {pitch} nm is under the least {least} nm or off the grid")
+    rows, cols, groups, geom, pitch = _checked(name, unit_side, assignment, ring, top, "top", dummy,
+                                               pitch_nm, common_top_pitch_nm)
     owner, nx, ny = _grid_owner(assignment, ring, dummy)
 
     cell = Cell(name, ports=[top] + list(groups) + [dummy])
-    for j in range(ny):
-        for i in range(nx):
-            net = owner[(i, j)]
-            is_dummy = net == dummy
-            r, c = rows - 1 - (j - ring), i - ring
-            dev_name = f"CD{j}_{i}" if is_dummy else f"C{r}_{c}"
-            cell.devices.append(Device(dev_name, "cmim", {"w": unit_side, "l": unit_side},
-                                       {"top": dummy if is_dummy else top, "bottom": net},
-                                       x=i * pitch, y=j * pitch, dummy=is_dummy))
+    _place_units(cell, owner, nx, ny, rows, ring, unit_side, pitch, dummy,
+                 lambda net: {"top": top, "bottom": net})
     sheet = _sheet(owner, nx, ny, ring, geom, pitch)
     cell.shape("TopMetal1", sheet, top)
     frame = _dummy_frame(nx, ny, ring, geom, pitch)
