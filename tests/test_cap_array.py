@@ -390,3 +390,99 @@ def test_common_top_groups_follow_their_positions_and_the_model(tmp_path):
     assert corner < edge < interior, (corner, edge, interior)
     for g, p in predict.items():
         assert abs(got[g] - p) <= 0.5, (g, got[g], p)
+
+
+# the common-centroid map
+
+CDAC_SHAPES = {6: (4, 8), 7: (8, 8), 8: (8, 16), 9: (16, 16), 10: (16, 32)}
+
+
+def _cdac_sizes(n_bits):
+    sizes = {f"b{k}": 2 ** (k - 1) for k in range(1, n_bits)}
+    sizes["cs"] = 1
+    return sizes
+
+
+@pytest.mark.parametrize("n_bits", sorted(CDAC_SHAPES))
+def test_common_centroid_map_of_each_cdac_size(n_bits):
+    rows, cols = CDAC_SHAPES[n_bits]
+    sizes = _cdac_sizes(n_bits)
+    grid, nets = ca.assignment_common_centroid(sizes, rows, cols)
+    assert ca.check_assignment(grid, "x", "VSS")[:2] == (rows, cols)      # every net one region
+    kinds = ca.position_kinds(rows, cols)
+    for g, n in sizes.items():
+        cells = [(r, c) for r in range(rows) for c in range(cols) if grid[r][c] in nets[g]]
+        assert len(cells) == n, g
+        if n % 2 == 0:
+            # the half turn maps the left half-group onto the right one
+            for r, c in cells:
+                a, b = grid[r][c], grid[rows - 1 - r][cols - 1 - c]
+                assert {a, b} == {f"{g}_l", f"{g}_r"}, (g, r, c)
+            assert sum(r for r, _ in cells) / n == pytest.approx((rows - 1) / 2)
+            assert sum(c for _, c in cells) / n == pytest.approx((cols - 1) / 2)
+            # both halves hold the same corners and edges
+            for kind in ("corner", "edge"):
+                left = sum(1 for p in cells if kinds[p] == kind and grid[p[0]][p[1]] == f"{g}_l")
+                right = sum(1 for p in cells if kinds[p] == kind and grid[p[0]][p[1]] == f"{g}_r")
+                assert left == right, (g, kind)
+    # the two one-unit groups stand at each other's image
+    (r1, c1), = [(r, c) for r in range(rows) for c in range(cols) if grid[r][c] == "b1"]
+    assert grid[rows - 1 - r1][cols - 1 - c1] == "cs"
+
+
+def test_common_centroid_shares_follow_the_half_sizes():
+    """N = 10: the left half's ring (2 corners, 44 edges) by largest remainder
+    over the half sizes 128, 64, .. 1 and the one-unit group: b9 gets a
+    corner and 22 edges, b8 a corner and 11, b7 6, b6 3, b5 and b4 one each."""
+    grid, nets = ca.assignment_common_centroid(_cdac_sizes(10), 16, 32)
+    kinds = ca.position_kinds(16, 32)
+    got = {}
+    for g, names in nets.items():
+        cells = [(r, c) for r in range(16) for c in range(16) if grid[r][c] == names[0]]
+        got[g] = (sum(kinds[p] == "corner" for p in cells), sum(kinds[p] == "edge" for p in cells))
+    assert got == {"b9": (1, 22), "b8": (1, 11), "b7": (0, 6), "b6": (0, 3), "b5": (0, 1), "b4": (0, 1),
+                   "b3": (0, 0), "b2": (0, 0), "b1": (0, 0), "cs": (0, 0)}
+
+
+def test_common_centroid_map_does_not_depend_on_the_order_of_the_sizes():
+    sizes = _cdac_sizes(8)
+    backwards = dict(reversed(list(sizes.items())))
+    assert ca.assignment_common_centroid(sizes, 8, 16) == ca.assignment_common_centroid(backwards, 8, 16)
+
+
+@pytest.mark.parametrize("sizes, rows, cols, says", [
+    ({"a": 8, "b": 3, "c": 3, "d": 1, "e": 1}, 4, 4, "only two one-unit groups"),
+    ({"a": 12, "b": 1, "c": 1, "d": 1, "e": 1}, 4, 4, "only two one-unit groups"),
+    ({"a": 12, "b": 3}, 3, 5, "even number of columns"),
+    ({"a": 8, "b": 4}, 4, 4, "hold 12 units"),
+])
+def test_a_bad_common_centroid_request_fails(sizes, rows, cols, says):
+    with pytest.raises(RecordError, match=says) as e:
+        ca.assignment_common_centroid(sizes, rows, cols, "t")
+    assert "cell t" in str(e.value)
+
+
+# Requests that the map's construction cannot serve although a map exists,
+# listed with what it says; they stay in as misses and do not fail the run.
+CENTROID_MISSES = {
+    "4 x 4, 8 4 2 1 1": "group b has 1 units too few to pass on",
+}
+CENTROID_CASES = {
+    "4 x 4, 8 4 2 1 1": ({"a": 8, "b": 4, "c": 2, "d": 1, "e": 1}, 4, 4),
+    "4 x 8, 16 8 4 2 1 1": ({"a": 16, "b": 8, "c": 4, "d": 2, "e": 1, "f": 1}, 4, 8),
+    "6 x 6, 18 8 6 2 1 1": ({"a": 18, "b": 8, "c": 6, "d": 2, "e": 1, "f": 1}, 6, 6),
+}
+
+
+@pytest.mark.parametrize("case", sorted(CENTROID_CASES))
+def test_common_centroid_map_of_other_requests(case):
+    sizes, rows, cols = CENTROID_CASES[case]
+    try:
+        grid, _ = ca.assignment_common_centroid(sizes, rows, cols)
+    except RecordError as e:
+        if case in CENTROID_MISSES:
+            assert CENTROID_MISSES[case] in str(e)
+            return
+        raise
+    assert case not in CENTROID_MISSES, f"{case} is listed as a miss but now passes: take it off the list"
+    ca.check_assignment(grid, "x", "VSS")

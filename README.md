@@ -60,8 +60,10 @@ TopMetal1 sheet over every active unit and the bit groups as bottom-plate
 nets joined on Metal3 under a Metal4 shield (ouray_tiles/cells/cap_array.py).
 The study bench `weights` takes each group's weight as the charge into its
 held top plate (the linearity bench's method), and `sar/switchback.py` gives
-the switchback conversion's transitions, DNL and INL from such weights; the
-CDAC cells and the linearity bench that will use them are not built yet.
+the switchback conversion's transitions, DNL and INL from such weights.
+`sar/cdac.py` draws one side's CDAC array on a common-centroid map
+(`cdac10_array` in the sign-off); the drivers, the cells cdac6 .. cdac10 and
+the linearity bench are not built yet.
 `python3 -m sar.studies.decision_plot build/signoff/sar_core/spec` draws
 docs/decision_time.png and its table from a sign-off's decision runs.
 
@@ -95,6 +97,7 @@ that failed is listed in `signoff/pending`, the one list of unmet items;
     ouray_tiles/channel.py  a column of cells joined by Metal3 trunks (over the column or in a channel)
     ouray_tiles/cells/    one file per primitive cell, each with its example instance
     sar/                  the SAR core built with the library: comparator.py (cell comparator),
+                          cdac.py (one side's CDAC array, cdac10_array),
                           topplate_load.py (the kickback bench's load),
                           benches/ (offset.sp, noise.sp, decision.sp, kickback.sp: the sign-off's
                           benches of the comparator), studies/ (comparator_op.sp, the opoint bench;
