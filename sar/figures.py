@@ -44,23 +44,29 @@ def read_figures(path):
     return out
 
 
-def run_logs(bench, corner, samples=None, root=ROOT):
-    """The run logs that signoff sim leaves for a bench at a corner."""
+def run_logs(bench, corner, samples=None, root=ROOT, log_name="run.log"):
+    """The run logs that signoff sim leaves for a bench at a corner (a deck's
+    run.log; a command bench's is command.log)."""
     base = os.path.join(root, "build", "signoff", "sar_core.sim." + bench, "spec", bench)
     if not samples:
-        return [os.path.join(base, corner, "run.log")]
-    return [os.path.join(base, f"{corner}_sample_{k}", "run.log") for k in range(1, samples + 1)]
+        return [os.path.join(base, corner, log_name)]
+    return [os.path.join(base, f"{corner}_sample_{k}", log_name) for k in range(1, samples + 1)]
 
 
-def sim(bench, corner, schematic=False, samples=None, root=ROOT):
-    """Run a bench with signoff sim and return the figures of each run."""
+def sim(bench, corner, schematic=False, samples=None, root=ROOT, log_name="run.log", rows_may_miss=False):
+    """Run a bench with signoff sim and return the figures of each run.
+    signoff sim exits 1 where a row is missed; with rows_may_miss (a fault's
+    run, which must miss) that exit is taken where every line it prints of
+    a row says met or missed, and the logs are read as always."""
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples or 0)]
     if schematic:
         cmd.append("--schematic")
     done = subprocess.run(cmd, cwd=root, capture_output=True, text=True)
-    if done.returncode != 0:
+    rows = re.findall(r"^row \S+, (\w+)", done.stdout, re.M)
+    missed_only = done.returncode == 1 and "missed" in rows and set(rows) <= {"met", "missed"}
+    if done.returncode != 0 and not (rows_may_miss and missed_only):
         raise FigureError(f"{' '.join(cmd)} failed ({done.returncode}):\n{done.stdout}{done.stderr}")
-    return [read_figures(p) for p in run_logs(bench, corner, samples, root)]
+    return [read_figures(p) for p in run_logs(bench, corner, samples, root, log_name)]
 
 
 def commit_name(root=ROOT):

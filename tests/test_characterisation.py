@@ -264,3 +264,28 @@ def test_commit_name_marks_uncommitted_changes(tmp_path):
 def test_commit_name_outside_a_repository_fails(tmp_path):
     with pytest.raises(figures.FigureError, match="cannot be named"):
         figures.commit_name(str(tmp_path))
+
+
+def test_sim_takes_a_missed_row_only_where_asked(tmp_path, monkeypatch):
+    """figures.sim on a stand-in signoff: exit 1 with a missed row passes only
+    with rows_may_miss; an exit 1 with an error line, or exit 2, never does."""
+    import subprocess as sp
+
+    class Done:
+        def __init__(self, rc, out):
+            self.returncode, self.stdout, self.stderr = rc, out, ""
+
+    log = tmp_path / "build" / "signoff" / "sar_core.sim.b" / "spec" / "b" / "tt"
+    log.mkdir(parents=True)
+    (log / "run.log").write_text("x_mv = 1.5\n")
+    for rc, out, ok in [(1, "row r, missed: 1 (at most 0)\n", True), (1, "row r, met: 1\n", False),
+                        (1, "row r, missed: 1\nrow s, void: crash\n", False), (2, "row r, missed: 1\n", False)]:
+        monkeypatch.setattr(sp, "run", lambda *a, **k: Done(rc, out))
+        if ok:
+            assert figures.sim("b", "tt", root=str(tmp_path), rows_may_miss=True) == [{"x_mv": 1.5}]
+        else:
+            with pytest.raises(figures.FigureError):
+                figures.sim("b", "tt", root=str(tmp_path), rows_may_miss=True)
+        if rc == 1 and ok:
+            with pytest.raises(figures.FigureError):
+                figures.sim("b", "tt", root=str(tmp_path))

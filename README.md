@@ -62,8 +62,10 @@ The study bench `weights` takes each group's weight as the charge into its
 held top plate (the linearity bench's method), and `sar/switchback.py` gives
 the switchback conversion's transitions, DNL and INL from such weights.
 `sar/cdac.py` draws one side's CDAC array on a common-centroid map
-(`cdac10_array` in the sign-off); the drivers, the cells cdac6 .. cdac10 and
-the linearity bench are not built yet.
+(`cdac10_array` in the sign-off), and the command bench `linearity`
+(sar/benches/linearity.py) takes the DNL and INL rows from its extracted
+weights, the array instantiated once a side; the fault `msb_unit` must break
+the DNL row. The drivers and the cells cdac6 .. cdac10 are not built yet.
 `python3 -m sar.studies.decision_plot build/signoff/sar_core/spec` draws
 docs/decision_time.png and its table from a sign-off's decision runs.
 
@@ -100,7 +102,7 @@ that failed is listed in `signoff/pending`, the one list of unmet items;
                           cdac.py (one side's CDAC array, cdac10_array),
                           topplate_load.py (the kickback bench's load),
                           benches/ (offset.sp, noise.sp, decision.sp, kickback.sp: the sign-off's
-                          benches of the comparator), studies/ (comparator_op.sp, the opoint bench;
+                          benches of the comparator; linearity.py, the CDAC's command bench), studies/ (comparator_op.sp, the opoint bench;
                           comparator_hand.py, the hand calculations of docs/comparator.md;
                           offset_step.sp; noise_crosscheck*.sp and .py; mc500.py; decision_plot.py;
                           weights.sp),
