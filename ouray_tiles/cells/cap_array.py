@@ -718,18 +718,20 @@ def _centred(cx, cy, size):
 
 def _shield(nx, ny, geom, pitch):
     """The Metal4 shield on the dummy net: a line under each gap between two
-    plates of the grid, from the grid's one side to the other (each
-    plate's window is a pitch wide, centred on its plate); each active
+    plates of the grid, across the grid's Metal5 outline (each plate's
+    window is a pitch wide, centred on its plate); each active
     plate's own Metal4 square sits alone inside its window. The shield keeps
     the top plate's field through the gaps off the groups' Metal3 joins
     below, so that a group's coupling to the top plate does not grow with
     its joins."""
     cx0, cy0 = _plate_centre(0, 0, geom, pitch)
+    m5 = geom["metal5"]
     h, half = SHIELD // 2, pitch // 2
-    x1, y1 = cx0 - half, cy0 - half
-    x2, y2 = x1 + nx * pitch, y1 + ny * pitch
-    out = [Box(x1 + i * pitch - h, y1, x1 + i * pitch + h, y2) for i in range(1, nx)]
-    out += [Box(x1, y1 + j * pitch - h, x2, y1 + j * pitch + h) for j in range(1, ny)]
+    gx, gy = cx0 - half, cy0 - half                      # the first window's corner
+    x1, y1 = m5.x1, m5.y1                                # the grid's Metal5 outline
+    x2, y2 = m5.x2 + (nx - 1) * pitch, m5.y2 + (ny - 1) * pitch
+    out = [Box(gx + i * pitch - h, y1, gx + i * pitch + h, y2) for i in range(1, nx)]
+    out += [Box(x1, gy + j * pitch - h, x2, gy + j * pitch + h) for j in range(1, ny)]
     return out
 
 
@@ -800,14 +802,18 @@ def cap_array_common_top(name="cap_array_common_top", unit_side=UNIT_SIDE, assig
     for box in _shield(nx, ny, geom, pitch):
         cell.shape("Metal4", box, dummy)
     # under each dummy plate, Metal4 over its whole window (windows of
-    # neighbouring dummies abut) joins the shield to the dummy plate through
-    # a Via4
+    # neighbouring dummies abut), cut back to the grid's Metal5 outline so
+    # that it adds nothing to the cell's area, joins the shield to the dummy
+    # plate through a Via4
+    m5 = geom["metal5"]
+    outline = Box(m5.x1, m5.y1, m5.x2 + (nx - 1) * pitch, m5.y2 + (ny - 1) * pitch)
     for (i, j), net in owner.items():
         if net == dummy:
             cx, cy = _plate_centre(i, j, geom, pitch)
             cell.shape("Via4", _centred(cx, cy, V4), dummy)
-            cell.shape("Metal4", Box(cx - pitch // 2, cy - pitch // 2, cx - pitch // 2 + pitch,
-                                     cy - pitch // 2 + pitch), dummy)
+            cell.shape("Metal4", Box(max(cx - pitch // 2, outline.x1), max(cy - pitch // 2, outline.y1),
+                                     min(cx - pitch // 2 + pitch, outline.x2),
+                                     min(cy - pitch // 2 + pitch, outline.y2)), dummy)
     cell.pin("TopMetal1", sheet, top)
     cell.pin("TopMetal1", frame[0], dummy)
     for net in groups:
