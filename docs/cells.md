@@ -21,18 +21,20 @@ each on signoff/pending). The figures are read from that run's report.json.
 | current_mirror | NMOS mirror 1:2, units of 1u/0.5u in 2 fingers, diode reference in the middle, end dummy fingers, p+ ring | 21.218 | 3.6579 | pass | pass, 5 devices, 3 ports |
 | cap_array | 4 x 4 cap_cmim units of 1.6 um side in groups of 1, 1, 2, 4 and 8 units (c0 to c4) on a 3.28 um pitch, in a one-unit ring of 20 dummies on VSS | 368.64 | 23.784 | pass | pass, 36 devices, 7 ports |
 
-## Blocks of the SAR core
+## Blocks of the SAR core, and the library's common-top array
 
-Run: `.ci/run` on a clean clone of commit d21fd1c (289 tests passed; `signoff
-run` whole, SIGNOFF OPEN: drc, lvs, pex pass for all 9 listed cells, faults 5
-of 5 caught, the spec rows of blocks not built yet open on signoff/pending).
-Figures from that run's report.json; the comparator's are those of the run at
-495d52e too.
+Run: `.ci/run` on a clean clone of commit ce54de1 (394 tests passed; `signoff
+run` whole, SIGNOFF OPEN: drc, lvs, pex pass for all 11 listed cells, faults 6
+of 6 caught, the spec rows of blocks not built yet open on signoff/pending).
+Figures from that run's report.json; the comparator's are those of the runs
+at 495d52e and d21fd1c too.
 
-| block | what is drawn | area_um2 | wiring_fF | drc | lvs |
+| cell | what is drawn | area_um2 | wiring_fF | drc | lvs |
 |---|---|---|---|---|---|
 | comparator | PMOS-input preamplifier (current-source tail, triode loads), PMOS-input StrongARM latch, output inverters and valid NAND, one column of ringed rows (sar/comparator.py; docs/comparator.md) | 1320.08 | 153.05 | pass | pass |
 | topplate_load | one side's DAC top plate as the kickback bench's load until the core exists: cap_array of 16 x 32 units of 1.6 um, top plates joined (x), bottom plates on one net (b), dummy ring on VSS (sar/topplate_load.py) | 6502.50 | 327.97 | pass | pass |
+| cap_array_common_top | library example: 4 x 4 cap_cmim units of 1.6 um under one TopMetal1 sheet (x), bottom-plate groups of 1, 1, 2, 4 and 8 units on Metal3 under a Metal4 shield, 3.04 um pitch, one-unit dummy ring (ouray_tiles/cells/cap_array.py) | 324.00 | 51.06 | pass | pass |
+| cdac10_array | one side of the 10-bit CDAC: 16 x 32 units on the common-centroid map (b9 .. b1 in halves, cs), common top plate x, dummy ring (sar/cdac.py; docs/cdac.md) | 5617.98 | 955.14 | pass | pass |
 
 The example instances are built by `example()` (or `EXAMPLES`) in each cell's
 file under `ouray_tiles/cells/`.
