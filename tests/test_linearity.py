@@ -1,5 +1,6 @@
 """The linearity command bench (sar/benches/linearity.py): its readers and
-deck on written inputs; its weights on the extracted cdac10_array at tt
+deck on written inputs; the extracted netlist's MIM readers and the kit's
+cmim model (sar.extracted) on written and missing input; its weights on the extracted cdac10_array at tt
 against a hand sum over the same netlist (the kit's cap_cmim model plus every
 extracted capacitor between a bit's nets and the top plate), to 1e-4 of the
 MSB weight (architecture section 5.2); and the fault msb_unit's DNL against
@@ -18,6 +19,24 @@ from sar.benches import linearity as lin
 
 CELL = "cdac10_array"
 MODELS = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", "models")
+TOL = 1e-4                  # of the MSB weight (architecture section 5.2)
+
+
+def hand_weight_ff(mims, caps, model, top, nets, temp=27.0):
+    """A bit's weight at the top plate: the MIM units between the top plate
+    and the bit's nets at the kit's cap_cmim value, and every extracted
+    capacitor between them (fF)."""
+    units = [extracted.cmim_ff(model, w, l, temp) for a, b, w, l in mims
+             if (a == top and b in nets) or (b == top and a in nets)]
+    if not units:
+        raise extracted.ExtractedError(f"no cap_cmim between {top} and {nets}")
+    wiring = sum(c for a, b, c in caps if (a == top and b in nets) or (b == top and a in nets))
+    return sum(units) + wiring * 1e15
+
+
+def apart(got, hand, ref, tol=TOL):
+    """The figures that differ from their hand values by more than tol x ref."""
+    return {k: (got[k], hand[k]) for k in hand if abs(got[k] - hand[k]) > tol * ref}
 
 
 def _write(tmp_path, text, name="n.spice"):
@@ -85,16 +104,13 @@ def test_weights_match_the_hand_sum_to_1e4_of_the_msb():
     bits, _ = lin.bits_of(ports)
     mims, caps = extracted.read_mims(path, CELL), extracted.read_capacitors(path, CELL)
     model = extracted.cmim_model(MODELS)
-    hand = {}
+    hand = {k: hand_weight_ff(mims, caps, model, "x", nets) for k, nets in bits.items()}
     for k, nets in bits.items():
-        units = [extracted.cmim_ff(model, w, l) for a, b, w, l in mims if a == "x" and b in nets]
-        wiring = sum(c for a, b, c in caps if (a == "x" and b in nets) or (b == "x" and a in nets))
-        hand[k] = sum(units) + wiring * 1e15
-        assert len(units) == 2 ** (k - 1), (k, len(units))
+        units = sum(1 for a, b, w, l in mims if a == "x" and b in nets)
+        assert units == 2 ** (k - 1), (k, units)
     msb = max(hand.values())
     for s in "pn":
-        apart = {k: (run[f"w_{s}_{k}_ff"], hand[k]) for k in bits if abs(run[f"w_{s}_{k}_ff"] - hand[k]) > 1e-4 * msb}
-        assert apart == {}, (s, apart)
+        assert apart({k: run[f"w_{s}_{k}_ff"] for k in bits}, hand, msb) == {}, s
 
 
 def test_msb_unit_fault_gives_the_hand_dnl_at_the_carry(tmp_path):
@@ -106,3 +122,76 @@ def test_msb_unit_fault_gives_the_hand_dnl_at_the_carry(tmp_path):
     run, _ = _bench(str(copy), rows_may_miss=True)
     assert run["dnl_min_lsb"] == pytest.approx(-1.0, abs=0.05), run["dnl_min_lsb"]
     assert run["dnl_min_code"] in (511, 512)
+
+
+# the extracted netlist's MIM units and the kit's cmim model
+
+def test_apart_just_inside_and_just_past_in_both_senses():
+    hand = {"a": 100.0, "b": 50.0}
+    assert apart({"a": 100.0099, "b": 49.9901}, hand, 100.0) == {}
+    assert apart({"a": 100.0101, "b": 49.9899}, hand, 100.0) == {"a": (100.0101, 100.0), "b": (49.9899, 50.0)}
+
+
+NETLIST = """* a netlist written for the test
+.subckt arr x a b VSS
+X0 x a cap_cmim l=1.6u w=1.6u
+X1 x b cap_cmim l=1.6u w=2u
+Cw0 x a 1e-16
+.ends
+"""
+
+
+def test_mims_are_read_with_their_sizes(tmp_path):
+    assert extracted.read_mims(_write(tmp_path, NETLIST), "arr") == [("x", "a", 1.6, 1.6), ("x", "b", 2.0, 1.6)]
+
+
+@pytest.mark.parametrize("line, says", [
+    ("X1 x b cap_cmim l=1.6u w=2", "not a number of um"),
+    ("X1 x b cap_cmim l=1.6u", "no w="),
+    ("X1 x b c cap_cmim l=1.6u w=2u", "3 nets"),
+    ("X1 x b cap_cmim l=abcu w=2u", "not a number of um"),
+])
+def test_a_garbled_mim_line_fails(tmp_path, line, says):
+    text = NETLIST.replace("X1 x b cap_cmim l=1.6u w=2u", line)
+    with pytest.raises(extracted.ExtractedError, match=says):
+        extracted.read_mims(_write(tmp_path, text), "arr")
+
+
+def test_a_missing_netlist_or_cell_fails(tmp_path):
+    with pytest.raises(extracted.ExtractedError, match="no such netlist"):
+        extracted.read_mims(str(tmp_path / "none.spice"), "arr")
+    with pytest.raises(extracted.ExtractedError, match="no subcircuit"):
+        extracted.read_mims(_write(tmp_path, NETLIST), "other")
+
+
+def test_hand_weight_of_a_net_with_no_mim_fails(tmp_path):
+    path = _write(tmp_path, NETLIST)
+    model = {"carea": 1.5e-15, "cjsw": 40e-18, "tc1": 0.0, "tc2": 0.0, "tnom": 27.0}
+    mims, caps = extracted.read_mims(path, "arr"), extracted.read_capacitors(path, "arr")
+    assert hand_weight_ff(mims, caps, model, "x", ["a"]) == pytest.approx(4.096 + 0.1)
+    with pytest.raises(extracted.ExtractedError, match="no cap_cmim"):
+        hand_weight_ff(mims, caps, model, "x", ["VSS"])
+
+
+def test_cmim_model_of_the_kit_and_its_hand_value():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set: the kit's cmim model cannot be read")
+    model = extracted.cmim_model(MODELS)
+    # 1.5 fF/um2 x 2.56 um2 + 40 aF/um x 6.4 um at 27 C
+    assert extracted.cmim_ff(model, 1.6, 1.6) == pytest.approx(4.096, rel=1e-9)
+    # 85 C: (1 + 3.6e-6 x 58 + 2e-9 x 58^2)
+    assert extracted.cmim_ff(model, 1.6, 1.6, 85.0) == pytest.approx(4.096 * (1 + 3.6e-6 * 58 + 2e-9 * 58 ** 2))
+
+
+def test_cmim_model_with_a_missing_section_or_file_fails(tmp_path):
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set: the kit's cmim model cannot be read")
+    with pytest.raises(extracted.ExtractedError, match="no cap_carea in section nokit"):
+        extracted.cmim_model(MODELS, section="nokit")
+    with pytest.raises(extracted.ExtractedError, match="no such model file"):
+        extracted.cmim_model(str(tmp_path))
+
+
+def test_the_command_without_its_cell_fails():
+    with pytest.raises(lin.LinearityError, match="one argument"):
+        lin.main([])

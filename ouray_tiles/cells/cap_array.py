@@ -294,7 +294,7 @@ def check_assignment(assignment, bottom="bot", dummy="VSS", name="cap_array"):
             stack += [q for q in _neighbours(p, rows, cols) if q in cells]
         if seen != cells:
             raise RecordError(f"cell {name}: group {g} is not one connected region, so its plates cannot be joined "
-                              f"(on TopMetal1, or on Metal4 under a common top plate)")
+                              f"(on TopMetal1, or on Metal3 under a common top plate)")
     return rows, cols, groups
 
 

@@ -1,7 +1,7 @@
 """linearity: the CDAC's DNL and INL from its extracted capacitor weights
 (the sign-off's command bench; architecture section 5.1, finding L1).
 
-    command = "python3 -m sar.benches.linearity"   (signoff runs it once a corner and sample)
+    command = "python3 -m sar.benches.linearity CELL"   (signoff runs it once a corner and sample)
 
 The cell is one side's CDAC array (cdac10_array until the CDAC with its
 drivers exists). The deck written here instantiates the extracted array twice,
@@ -129,12 +129,14 @@ def figures_of(log, bits):
     return wp, wn, got["cx_p_ff"], got["cx_n_ff"]
 
 
-def main():
+def main(argv):
+    if len(argv) != 1:
+        raise LinearityError("give the cell, the bench's cell in signoff/sar_core.toml, as the one argument")
+    cell = argv[0]
     env = {k: os.environ.get(k) for k in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD")}
     missing = [k for k, v in env.items() if not v]
     if missing:
         raise LinearityError(f"not set: {', '.join(missing)}")
-    cell = os.environ.get("SIGNOFF_CELL", "cdac10_array")
     vref = float(env["SIGNOFF_VDD"])
     ports = subckt_ports(env["SIGNOFF_NETLIST"], cell)
     bits, _ = bits_of(ports)
@@ -160,7 +162,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (LinearityError, switchback.SwitchbackError, OSError, ValueError) as e:
         print(f"linearity: {e}", file=sys.stderr)
         sys.exit(1)

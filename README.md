@@ -58,9 +58,8 @@ operating point for the hand calculations
 The library's `cap_array_common_top` is the CDAC's array orientation: one
 TopMetal1 sheet over every active unit and the bit groups as bottom-plate
 nets joined on Metal3 under a Metal4 shield (ouray_tiles/cells/cap_array.py).
-The study bench `weights` takes each group's weight as the charge into its
-held top plate (the linearity bench's method), and `sar/switchback.py` gives
-the switchback conversion's transitions, DNL and INL from such weights.
+`sar/switchback.py` gives the switchback conversion's transitions, DNL and
+INL from capacitor weights.
 `sar/cdac.py` draws one side's CDAC array on a common-centroid map
 (`cdac10_array` in the sign-off), and the command bench `linearity`
 (sar/benches/linearity.py) takes the DNL and INL rows from its extracted
@@ -104,8 +103,7 @@ that failed is listed in `signoff/pending`, the one list of unmet items;
                           benches/ (offset.sp, noise.sp, decision.sp, kickback.sp: the sign-off's
                           benches of the comparator; linearity.py, the CDAC's command bench), studies/ (comparator_op.sp, the opoint bench;
                           comparator_hand.py, the hand calculations of docs/comparator.md;
-                          offset_step.sp; noise_crosscheck*.sp and .py; mc500.py; decision_plot.py;
-                          weights.sp),
+                          offset_step.sp; noise_crosscheck*.sp and .py; mc500.py; decision_plot.py),
                           switchback.py (the conversion from weights, DNL and INL),
                           figures.py (reads benches' figures), extracted.py (reads an extracted
                           netlist's capacitors and cap_cmim units, and the kit's cmim model)

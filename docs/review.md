@@ -22,7 +22,7 @@ hand-over views and datasheet.
 | O3 | the Verilog-A model must hold its state in internal nodes, not events, and be run against the transistor-level codes | views bench against conv | not built yet: step 8 |
 | O4, B3 | the loop's sine at -0.5 dBFS of the range the measured weights give; an input beyond full scale is an error | loop command and its test at 1.01 x full scale | not built yet: step 5 (loop code and tests), step 7 (sndr on the core) |
 | O5 | energy in two windows (conversion; sampling-phase reset) | energy study and its tests | not built yet: step 6 |
-| L1 | weights are the charge of ideal sources holding both top plates, so the comparator's C(V) cannot pose as DAC error; hand sum to 1e-4 of the MSB weight | step 5: the sign-off's command bench `linearity` (sar/benches/linearity.py) instantiates the extracted one-side array cdac10_array twice (sides p and n, each drawing its own mismatch), holds both top plates at 0.6 V, takes each bit's weight as the charge into the held plate when the bit's nets step by Vref, C_X from a 10 mV step of the held plate, and gives DNL and INL through the switchback transfer (sar/switchback.py, end-point method); `test_weights_match_the_hand_sum_to_1e4_of_the_msb` (tests/test_linearity.py) holds every weight of both sides within 1e-4 of the MSB weight of a hand sum over the same extracted netlist (the kit's cap_cmim model plus every extracted capacitor between the bit's nets and the top plate); the method was first tried on the library's common-top example (study bench `weights`, tests/test_weights.py). Rows dnl_max, dnl_min, inl_max, inl_min and their _mismatch rows met: DNL -0.043 to +0.003 LSB and INL +-0.055 LSB at worst over the corners (ff_hot), and with 40 samples at tt mean and 3 sigma DNL -0.34 to +0.38 LSB, INL -0.34 to +0.34 LSB (the sign-off of the clean-clone CI run at ce54de1); fault `msb_unit` (tests/faults/msb_unit.patch: the MSB's corner unit moved to a net that no bit drives) reads DNL -0.98 LSB at code 511 against the hand value -1 (`test_msb_unit_fault_gives_the_hand_dnl_at_the_carry`) and fails dnl_min | covered on one side's array instantiated twice; the bench moves to cdac10 (with its drivers) and then to sar_core when they exist |
+| L1 | weights are the charge of ideal sources holding both top plates, so the comparator's C(V) cannot pose as DAC error; hand sum to 1e-4 of the MSB weight | step 5: the sign-off's command bench `linearity` (sar/benches/linearity.py) instantiates the extracted one-side array cdac10_array twice (sides p and n, each drawing its own mismatch), holds both top plates at 0.6 V, takes each bit's weight as the charge into the held plate when the bit's nets step by Vref, C_X from a 10 mV step of the held plate, and gives DNL and INL through the switchback transfer (sar/switchback.py, end-point method); `test_weights_match_the_hand_sum_to_1e4_of_the_msb` (tests/test_linearity.py) holds every weight of both sides within 1e-4 of the MSB weight of a hand sum over the same extracted netlist (the kit's cap_cmim model plus every extracted capacitor between the bit's nets and the top plate); a study bench `weights` that first tried the method on the library's common-top example was taken out in the read-through of step 4 and 5's change, as the linearity bench and its test do the same on the CDAC's array. Rows dnl_max, dnl_min, inl_max, inl_min and their _mismatch rows met: DNL -0.043 to +0.003 LSB and INL +-0.055 LSB at worst over the corners (ff_hot), and with 40 samples at tt mean and 3 sigma DNL -0.34 to +0.38 LSB, INL -0.34 to +0.34 LSB (the sign-off of the clean-clone CI run at ce54de1); fault `msb_unit` (tests/faults/msb_unit.patch: the MSB's corner unit moved to a net that no bit drives) reads DNL -0.98 LSB at code 511 against the hand value -1 (`test_msb_unit_fault_gives_the_hand_dnl_at_the_carry`) and fails dnl_min | covered on one side's array instantiated twice; the bench moves to cdac10 (with its drivers) and then to sar_core when they exist |
 | L2 | latch_finger lowers ng of one instance so mismatch draws stay paired; expected shift shown against the margin before layout | step 3: the latch input devices MA1 and MB1 of cmp_latch_pair are single instances of two fingers; fault `latch_finger` (tests/faults/latch_finger.patch) draws and netlists MA1 with one finger, the instance list unchanged; docs/comparator.md gives the square-law shift Vov (sqrt(2) - 1) / A1 per corner beside the fault's offset with no mismatch (tt 51.7 against 50.6 mV) and `test_latch_finger_shift_matches_the_square_law` holds it within 25 % at tt; the fault is caught by spec:offset in the sign-off of the CI run at 495d52e | covered |
 | L3 | comparator and 10 ns cycle sized at ss_cold; offset Monte Carlo at tt, ss_cold, ff_hot | locked corners (the sign-off's spec check prints `corners: tt, ss_cold, ss_hot, ff_hot` as passed); step 3: the comparator's headroom at ss_cold is in docs/comparator.md (tail 96 mV at 0.6 V input, its current 14 % down); offset and offset_cm_delta rows at tt, ss_cold and ff_hot with 40 samples, noise at all four corners, met in the sign-off of the CI run at 495d52e (ss_cold is the worst corner of all three rows) | comparator covered (step 3); the 10 ns cycle: step 7 |
 | L4 | MOS end dummies must be declared in the record and found in the GDS | step 1: `record.DeviceRow` declares a row's end dummies and `Cell.validate` refuses a row whose declared dummies are not its first and last devices. Step 2: `ouray_tiles/layout_check.py` (`make check-layout`, run by `make` before the sign-off) reads the drawn GDS and fails a declared row without a tied-off finger at both ends; tests in tests/test_layout_check.py: `test_row_with_both_end_dummies_passes`, `test_row_with_an_end_dummy_on_one_end_only_fails` (each end), `test_row_whose_end_dummy_is_not_tied_fails`, `test_turned_row_is_read_along_its_axis`, `test_listed_cells_as_built_pass`, `test_missing_gds_fails`, `test_garbled_gds_fails`; fault `mos_dummy_removed` (tests/faults/mos_dummy_removed.patch drops MDR of diffpair_interdigitated) caught in `signoff run`, the run named in docs/cells.md (`make check-layout` exits 2 and prints 'dummy') | covered (record, GDS check, fault) |
