@@ -12,7 +12,14 @@ Active array: 4 x 8 units at 6 bits, 8 x 8 at 7, 8 x 16 at 8, 16 x 16 at 9 and
 16 x 32 at 10, in a one-unit dummy ring.
 """
 
-from ouray_tiles.cells.cap_array import assignment_common_centroid, cap_array_common_top
+import re
+
+from ouray_tiles import tech
+from ouray_tiles.cells.cap_array import TAP_WIDTH, assignment_common_centroid, cap_array_common_top
+from ouray_tiles.cells.inverter_bank import Inverter, inverter_bank
+from ouray_tiles.record import Box, Cell, Instance, RecordError, place_box
+
+V2 = tech.CUTS["Via2"]["size"]
 
 SHAPES = {6: (4, 8), 7: (8, 8), 8: (8, 16), 9: (16, 16), 10: (16, 32)}
 
@@ -26,13 +33,142 @@ def group_sizes(n_bits):
     return sizes
 
 
-def cdac_array(n_bits, name=None):
+def cdac_array(n_bits, name=None, taps=False):
     """The record of one side's array; its nets: x, every half-group (and b1,
-    cs), VSS (the dummies)."""
+    cs), VSS (the dummies). With taps (the CDAC's own array), every group
+    that is no bit (cs) has its bottom plate on VSS, and each bit net is
+    brought out on a Metal2 line at the bottom edge."""
     rows, cols = SHAPES.get(n_bits, (None, None))
     name = name or f"cdac{n_bits}_array"
     grid, _ = assignment_common_centroid(group_sizes(n_bits), rows, cols, name)
-    return cap_array_common_top(name, assignment=grid, top="x", dummy="VSS")
+    if not taps:
+        return cap_array_common_top(name, assignment=grid, top="x", dummy="VSS")
+    tied = sorted({g for row in grid for g in row if not _BIT_NET.match(g)})
+    return cap_array_common_top(name, assignment=grid, top="x", dummy="VSS", tied=tied, taps=True)
+
+
+# Bottom-plate drivers: (NMOS width, PMOS width) of a half-group's inverter by
+# the units it drives (ng = 1). After comparison 1 the MSB switches from
+# Vrefp to Vrefn (its NMOS sets the settling) and every later bit from Vrefn
+# to Vrefp (its PMOS); the other device only resets the plate while sampling.
+# Widths from ngspice on one half-group's inverter into its capacitors in
+# series with the rest of C_X (4.8 fF a unit, 20 % more on the plate), at
+# ss_cold and ss_hot: every conversion step settles to under 0.004 LSB in
+# 3 ns, every reset to under 0.01 LSB in 10 ns with x held (docs/cdac.md).
+DRIVE_MSB = {128: ("2u", "2u"), 64: ("1u", "1u")}
+DRIVE_BIT = {64: ("1u", "3u"), 32: ("1u", "1.5u"), 16: ("0.6u", "1u")}
+DRIVE_LEAST = ("0.6u", "0.6u")
+GAP_NM = 400                 # bank top to array bottom
+SIDE_GAP_NM = 2000           # between the two sides
+_BIT_NET = re.compile(r"^b([1-9][0-9]*)(?:_[lr])?$")
+
+
+def driver_widths(units, msb):
+    """(wn, wp) of the inverter that drives a half-group of units."""
+    table = DRIVE_MSB if msb else DRIVE_BIT
+    for least in sorted(table, reverse=True):
+        if units >= least:
+            return table[least]
+    return DRIVE_LEAST
+
+
+def _pin_box(rec, net, layer):
+    for s in rec.shapes:
+        if s.pin and s.net == net and s.layer == layer:
+            return s.box
+    raise RecordError(f"cell {rec.name}: no {layer} pin of {net}")
+
+
+def cdac_side(n_bits, name=None):
+    """One side: the array (cdacN_caps) and its drivers (cdacN_drivers)
+    below it, each bit net's Metal2 line met by its inverter's output line.
+    Ports: x, d1 .. d(N-1) (the drivers' inputs, low = the bit's plates at
+    Vrefp), vrefp, vrefn, VDD, VSS."""
+    name = name or f"cdac{n_bits}_side"
+    sizes = group_sizes(n_bits)
+    arr = cdac_array(n_bits, f"cdac{n_bits}_caps", taps=True)
+    invs = []
+    for net in arr.ports:
+        m = _BIT_NET.match(net)
+        if not m:
+            continue
+        k = int(m.group(1))
+        units = sizes[f"b{k}"] // (2 if net != f"b{k}" else 1)
+        wn, wp = driver_widths(units, k == n_bits - 1)
+        invs.append(Inverter(net, f"d{k}", net, _pin_box(arr, net, "Metal2").cx, wn, wp))
+    vss_x = _pin_box(arr, "VSS", "Metal3").cx
+    bank = inverter_bank(f"cdac{n_bits}_drivers", invs, lo="vrefn", hi="vrefp", nbulk="VSS", pbulk="VDD",
+                         nbulk_up=(vss_x,))
+    arr_bottom = min(s.box.y1 for s in arr.shapes if s.pin and s.layer in ("Metal2", "Metal3"))
+    bank_top = max(s.box.y2 for s in bank.shapes)
+    dy = arr_bottom - GAP_NM - bank_top
+    inputs = [f"d{k}" for k in range(1, n_bits)]
+    cell = Cell(name, ports=["x"] + inputs + ["vrefp", "vrefn", "VDD", "VSS"])
+    cell.add_net(*[v.out for v in invs])
+    cell.instances.append(Instance("caps", arr, {p: p for p in arr.ports}))
+    cell.instances.append(Instance("drivers", bank, {p: p for p in bank.ports}, 0, dy))
+    half = V2 // 2
+    for v in invs:
+        y = bank_top + dy - 300
+        cell.via("Metal2", "Metal3", Box(v.x - half, y - half, v.x - half + V2, y - half + V2), v.out,
+                 Metal2="y", Metal3="y")
+        cell.shape("Metal2", Box(v.x - TAP_WIDTH // 2, y - half - 50, v.x - TAP_WIDTH // 2 + TAP_WIDTH,
+                                 arr_bottom + 600), v.out)
+    cell.shape("Metal3", Box(vss_x - TAP_WIDTH // 2, bank_top + dy - 600, vss_x - TAP_WIDTH // 2 + TAP_WIDTH,
+                             arr_bottom + 600), "VSS")
+    # each port labelled where a child brings it (the record asks a shape of it here)
+    cell.pin("TopMetal1", _pin_box(arr, "x", "TopMetal1"), "x")
+    for net in inputs:
+        cell.pin("Metal4", _pin_box(bank, net, "Metal4").moved(0, dy), net)
+    for net in ("vrefp", "vrefn"):
+        cell.pin("Metal2", _pin_box(bank, net, "Metal2").moved(0, dy), net)
+    for ring in bank.rings:
+        cell.pin("Metal1", ring.sides()[3].moved(0, dy), ring.net)
+    return cell
+
+
+def _moved(box, orient, x, y):
+    return place_box(box, orient, x, y)
+
+
+def cdac(n_bits, name=None):
+    """Both sides: p at the left, n its mirror image at the right, their
+    rails and rings joined across the gap. Ports: xp, xn, dp1 .. dp(N-1),
+    dn1 .. dn(N-1), vrefp, vrefn, VDD, VSS."""
+    name = name or f"cdac{n_bits}"
+    side = cdac_side(n_bits)
+    arr = side.instances[0].cell
+    bank_inst = side.instances[1]
+    bank = bank_inst.cell
+    x2 = max(_extent_x2(arr), _extent_x2(bank))
+    x_off = 2 * x2 + SIDE_GAP_NM
+    inputs = range(1, n_bits)
+    cell = Cell(name, ports=["xp", "xn"] + [f"dp{k}" for k in inputs] + [f"dn{k}" for k in inputs]
+                + ["vrefp", "vrefn", "VDD", "VSS"])
+    for s, orient, x in (("p", "R0", 0), ("n", "MY", x_off)):
+        nets = {"x": f"x{s}", "vrefp": "vrefp", "vrefn": "vrefn", "VDD": "VDD", "VSS": "VSS"}
+        nets.update({f"d{k}": f"d{s}{k}" for k in inputs})
+        cell.instances.append(Instance(f"side_{s}", side, nets, x, 0, orient))
+        cell.pin("TopMetal1", _moved(_pin_box(arr, "x", "TopMetal1"), orient, x, 0), f"x{s}")
+        for k in inputs:
+            bus = _pin_box(bank, f"d{k}", "Metal4").moved(0, bank_inst.y)
+            cell.pin("Metal4", _moved(bus, orient, x, 0), f"d{s}{k}")
+    # rails (Metal2, from each bank's right edge) and rings (Metal1) joined
+    for net in ("vrefn", "vrefp"):
+        rail = _pin_box(bank, net, "Metal2").moved(0, bank_inst.y)
+        cell.pin("Metal2", Box(rail.x2 - 300, rail.y1, x_off - rail.x2 + 300, rail.y2), net)
+    for ring in bank.rings:
+        right = ring.sides()[3].moved(0, bank_inst.y)
+        cy = (right.y1 + right.y2) // 2
+        cell.pin("Metal1", Box(right.x1, cy - 150, x_off - right.x1, cy + 150), ring.net)
+    return cell
+
+
+def _extent_x2(rec):
+    """The rightmost x of a record's metals, rings (with their well) and devices' places."""
+    xs = [s.box.x2 for s in rec.shapes] + [r.extent().x2 for r in rec.rings]
+    return max(xs)
 
 
 EXAMPLES = {"cdac10_array": lambda: cdac_array(10)}
+EXAMPLES.update({f"cdac{n}": (lambda n=n: cdac(n)) for n in sorted(SHAPES)})

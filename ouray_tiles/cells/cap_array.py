@@ -736,7 +736,7 @@ def _shield(nx, ny, geom, pitch):
 
 
 def cap_array_common_top(name="cap_array_common_top", unit_side=UNIT_SIDE, assignment=None, ring=1, top="x",
-                         dummy="VSS", pitch_nm=None):
+                         dummy="VSS", pitch_nm=None, tied=(), taps=False):
     """The record of an array whose top plate is one net and whose groups
     are bottom-plate nets (the CDAC's array, finding B4 of the design
     review). assignment: rows x cols of bottom-plate group names (first row
@@ -757,14 +757,26 @@ def cap_array_common_top(name="cap_array_common_top", unit_side=UNIT_SIDE, assig
     does not follow its unit count. Dummies: both plates on the dummy net, their
     TopMetal1 a frame TM1.b and more from the sheet, their Metal5 joined at
     the crossings of dummy plates, and TopMetal1 to Metal5 by a TopVia1 in
-    each gap between two dummy MIMs."""
+    each gap between two dummy MIMs.
+
+    tied: groups whose bottom plates are the dummy net (a sampling
+    capacitor's bottom plate on VSS): drawn as active units under the sheet,
+    their Metal4 square joined to the shield beside it, and no port.
+    taps: every port group brought out at the array's bottom edge on a
+    Metal2 line of its own (bottom_taps), and the dummy net on a Metal3 line
+    in a lane no group takes; each line's end on the bottom edge is its pin."""
     rows, cols, groups, geom, pitch = _checked(name, unit_side, assignment, ring, top, "top", dummy,
                                                pitch_nm, common_top_pitch_nm)
     owner, nx, ny = _grid_owner(assignment, ring, dummy)
+    unknown = [g for g in tied if g not in groups]
+    if unknown:
+        raise RecordError(f"cell {name}: tied group(s) {', '.join(unknown)} are not in the map")
+    ported = [g for g in groups if g not in tied]
+    bottom_of = {g: (dummy if g in tied else g) for g in groups}
 
-    cell = Cell(name, ports=[top] + list(groups) + [dummy])
+    cell = Cell(name, ports=[top] + ported + [dummy])
     _place_units(cell, owner, nx, ny, rows, ring, unit_side, pitch, dummy,
-                 lambda net: {"top": top, "bottom": net})
+                 lambda net: {"top": top, "bottom": bottom_of[net]})
     sheet = _sheet(owner, nx, ny, ring, geom, pitch)
     cell.shape("TopMetal1", sheet, top)
     frame = _dummy_frame(nx, ny, ring, geom, pitch)
@@ -786,6 +798,12 @@ def cap_array_common_top(name="cap_array_common_top", unit_side=UNIT_SIDE, assig
             continue
         cx, cy = _plate_centre(i, j, geom, pitch)
         m4 = _centred(cx, cy, M4_SQUARE)
+        if net in tied:
+            # the plate's own Metal4 square joined to the shield line on its
+            # right, under its own plate (the top plate does not see it)
+            h = M3_BRIDGE // 2
+            cell.shape("Metal4", Box(cx, cy - h, cx + pitch // 2, cy - h + M3_BRIDGE), dummy)
+        net = bottom_of[net]
         cell.shape("Via4", _centred(cx, cy, V4), net)
         cell.shape("Metal4", m4, net)
         cell.shape("Via3", _centred(cx, cy, V4), net)
@@ -816,9 +834,124 @@ def cap_array_common_top(name="cap_array_common_top", unit_side=UNIT_SIDE, assig
                                      min(cy - pitch // 2 + pitch, outline.y2)), dummy)
     cell.pin("TopMetal1", sheet, top)
     cell.pin("TopMetal1", frame[0], dummy)
-    for net in groups:
-        cell.pin("Metal4", first[net], net)
+    if taps:
+        bottom_y = min(m5.y1, frame[0].y1)
+        _draw_bottom_taps(cell, owner, nx, ring, geom, pitch, ported, dummy, bottom_y, name)
+    else:
+        for net in ported:
+            cell.pin("Metal4", first[net], net)
     return cell
+
+
+TAP_LANE = 760          # a tap line's offset from its column's centre: two lanes a column, 1.52 um apart
+TAP_WIDTH = 300         # Metal2 (and Metal3) width of a tap line
+V2 = tech.CUTS["Via2"]["size"]
+TAP_STUB = TAP_WIDTH    # height of the Metal3 stub from a plate's square to its lane
+
+
+def tap_lanes(owner, nx, ring):
+    """Every lane of the active columns: (column i, side -1 | +1)."""
+    return [(i, side) for i in range(ring, nx - ring) for side in (-1, 1)]
+
+
+def bottom_taps(owner, nx, ring, nets, name="cap_array_common_top"):
+    """{net: (i, j, via_lane, lane)}: for each net a tap plate (column i, row
+    j, its lowest unit in that column), the lane (column, side) of the Via2
+    under it (one of its own column's two) and the lane its line runs down
+    in: the same, or the next lane beyond it in the neighbouring column,
+    reached on a Metal2 jog at the tap's row. No two nets share a line's
+    lane; a lane that a jog's via stands in may carry another net's line
+    only from a tap lower down. Nets with fewest choices are placed first,
+    straight lines and low taps before jogs (a search with backtracking).
+    Fails, naming the cell, where no placement exists."""
+    cand = {}
+    for net in nets:
+        lowest = {}
+        for (i, j), n in owner.items():
+            if n == net and (i not in lowest or j < lowest[i]):
+                lowest[i] = j
+        if not lowest:
+            raise RecordError(f"cell {name}: net {net} has no unit to tap")
+        opts = []
+        for i, j in lowest.items():
+            for side in (-1, 1):
+                opts.append((0, j, i, (i, side), (i, side)))
+                beyond = (i + side, -side)
+                if ring <= beyond[0] < nx - ring:
+                    opts.append((1, j, i, (i, side), beyond))
+        cand[net] = sorted(opts)
+    order = sorted(nets, key=lambda n: (len(cand[n]), nets.index(n)))
+    line_of, jogs, out = {}, {}, {}
+
+    def fits(j, via, lane):
+        if lane in line_of:
+            return False
+        if via != lane:
+            holder = line_of.get(via)
+            if holder is not None and out[holder][1] >= j:
+                return False
+        # a jog already standing in this line's lane must be above its tap
+        return all(jj > j for jj in jogs.get(lane, []))
+
+    def place(k):
+        if k == len(order):
+            return True
+        net = order[k]
+        for _, j, i, via, lane in cand[net]:
+            if not fits(j, via, lane):
+                continue
+            line_of[lane] = net
+            out[net] = (i, j, via, lane)
+            if via != lane:
+                jogs.setdefault(via, []).append(j)
+            if place(k + 1):
+                return True
+            del line_of[lane], out[net]
+            if via != lane:
+                jogs[via].remove(j)
+        return False
+
+    if not place(0):
+        raise RecordError(f"cell {name}: the columns give no lane of its own to every net ({', '.join(nets)})")
+    return out
+
+
+def _lane_x(lane, geom, pitch):
+    i, side = lane
+    return _plate_centre(i, 0, geom, pitch)[0] + side * TAP_LANE
+
+
+def _draw_bottom_taps(cell, owner, nx, ring, geom, pitch, nets, dummy, bottom_y, name):
+    """Each net's Metal3 stub from its tap plate's square to its lane, a
+    Via2, and a Metal2 line down to bottom_y; the dummy net's Via3 on the
+    Metal4 window of the bottom dummy row in the free lane nearest the
+    middle, and a Metal3 line down. Each line's last 600 nm is its pin."""
+    taps = bottom_taps(owner, nx, ring, nets, name)
+    h = TAP_WIDTH // 2
+    for net, (i, j, via_lane, lane) in sorted(taps.items()):
+        cx, cy = _plate_centre(i, j, geom, pitch)
+        vx, lx = _lane_x(via_lane, geom, pitch), _lane_x(lane, geom, pitch)
+        side = via_lane[1]
+        via = _centred(vx, cy, V2)
+        stub_end = vx + side * (V2 // 2 + tech.ENCLOSURE[("Metal3", "Via2")][1])
+        cell.shape("Metal3", Box(min(cx, stub_end), cy - h, max(cx, stub_end), cy - h + TAP_STUB), net)
+        cell.via("Metal2", "Metal3", via, net, Metal2="y", Metal3="x")
+        if lx != vx:
+            cell.shape("Metal2", Box(min(vx, lx) - h, cy - h, max(vx, lx) + h, cy + h), net)
+        cell.shape("Metal2", Box(lx - h, bottom_y, lx - h + TAP_WIDTH, max(via.y2 + 50, cy + h)), net)
+        cell.pin("Metal2", Box(lx - h, bottom_y, lx - h + TAP_WIDTH, bottom_y + 600), net)
+    used = {lane for _, _, _, lane in taps.values()}
+    free = [lane for lane in tap_lanes(owner, nx, ring) if lane not in used]
+    if not free:
+        raise RecordError(f"cell {name}: no lane is left for the dummy net's tap")
+    mid = nx / 2 - 0.5
+    i, side = min(free, key=lambda lane: (abs(lane[0] + 0.25 * lane[1] - mid), lane))
+    cx, cy = _plate_centre(i, 0, geom, pitch)
+    lx = cx + side * TAP_LANE
+    via = _centred(lx, cy, V2)
+    cell.via("Metal3", "Metal4", via, dummy, Metal3="y", Metal4="y")
+    cell.shape("Metal3", Box(lx - h, bottom_y, lx - h + TAP_WIDTH, via.y2 + 50), dummy)
+    cell.pin("Metal3", Box(lx - h, bottom_y, lx - h + TAP_WIDTH, bottom_y + 600), dummy)
 
 
 def example_common_top(name="cap_array_common_top"):
