@@ -12,6 +12,7 @@ Active array: 4 x 8 units at 6 bits, 8 x 8 at 7, 8 x 16 at 8, 16 x 16 at 9 and
 16 x 32 at 10, in a one-unit dummy ring.
 """
 
+import math
 import re
 
 from ouray_tiles import tech
@@ -47,29 +48,55 @@ def cdac_array(n_bits, name=None, taps=False):
     return cap_array_common_top(name, assignment=grid, top="x", dummy="VSS", tied=tied, taps=True)
 
 
-# Bottom-plate drivers: (NMOS width, PMOS width) of a half-group's inverter by
-# the units it drives (ng = 1). After comparison 1 the MSB switches from
-# Vrefp to Vrefn (its NMOS sets the settling) and every later bit from Vrefn
-# to Vrefp (its PMOS); the other device only resets the plate while sampling.
-# Widths from ngspice on one half-group's inverter into its capacitors in
-# series with the rest of C_X (4.8 fF a unit, 20 % more on the plate), at
-# ss_cold and ss_hot: every conversion step settles to under 0.004 LSB in
-# 3 ns, every reset to under 0.01 LSB in 10 ns with x held (docs/cdac.md).
-DRIVE_MSB = {128: ("2u", "2u"), 64: ("1u", "1u")}
-DRIVE_BIT = {64: ("1u", "3u"), 32: ("1u", "1.5u"), 16: ("0.6u", "1u")}
-DRIVE_LEAST = ("0.6u", "0.6u")
+# Bottom-plate drivers: one inverter (ng = 1) a half-group. After comparison 1
+# the MSB switches from Vrefp to Vrefn (its NMOS sets that step's settling)
+# and every later bit from Vrefn to Vrefp (its PMOS). Every step moves the top
+# plate, which kicks every other plate of the side by as much; each driver
+# then holds its plates against the kick, so both devices of every driver
+# must be fast: R_on x C_half <= HOLD_TAU_S. From ngspice at ss_hot (the
+# slower corner at Vgs = 1.2 V), Vds = 50 mV, one finger of 1 um: NMOS 869
+# ohm, PMOS 2448 ohm (R_N_OHM_UM, R_P_OHM_UM); C_half from 4.8 fF a unit
+# (cap wcs and the plate's wiring, with room). The switching device is at
+# least as wide as SWITCH_W gives: ngspice on one half-group's inverter into
+# its capacitors in series with the rest of C_X settled each step to under
+# 0.004 LSB in 3 ns at ss_cold and ss_hot with these widths (docs/cdac.md).
+HOLD_TAU_S = 0.3e-9
+UNIT_F = 4.8e-15
+R_N_OHM_UM, R_P_OHM_UM = 870.0, 2450.0
+W_MIN_UM = 0.6
+SWITCH_W_MSB = {128: 2.0, 64: 1.0}                # NMOS of the MSB, by units a half
+SWITCH_W_BIT = {64: 3.0, 32: 1.5, 16: 1.0}        # PMOS of every other bit
 GAP_NM = 400                 # bank top to array bottom
-SIDE_GAP_NM = 2000           # between the two sides
+SIDE_GAP_NM = 2400           # between the two sides: their MIMs 3.6 um apart, more than a unit side and TM1.b, so that each array is read as one
 _BIT_NET = re.compile(r"^b([1-9][0-9]*)(?:_[lr])?$")
+
+
+def _hold_um(r_ohm_um, units):
+    """The least width (um, to 0.1 um, at least W_MIN_UM) whose on-resistance
+    times the half-group's capacitance is HOLD_TAU_S."""
+    w = r_ohm_um * units * UNIT_F / HOLD_TAU_S
+    return max(W_MIN_UM, math.ceil(round(w * 10, 6)) / 10)
+
+
+def _table_um(table, units):
+    for least in sorted(table, reverse=True):
+        if units >= least:
+            return table[least]
+    return W_MIN_UM
+
+
+def _si(um):
+    return f"{um:g}u"
 
 
 def driver_widths(units, msb):
     """(wn, wp) of the inverter that drives a half-group of units."""
-    table = DRIVE_MSB if msb else DRIVE_BIT
-    for least in sorted(table, reverse=True):
-        if units >= least:
-            return table[least]
-    return DRIVE_LEAST
+    wn, wp = _hold_um(R_N_OHM_UM, units), _hold_um(R_P_OHM_UM, units)
+    if msb:
+        wn = max(wn, _table_um(SWITCH_W_MSB, units))
+    else:
+        wp = max(wp, _table_um(SWITCH_W_BIT, units))
+    return _si(wn), _si(wp)
 
 
 def _pin_box(rec, net, layer):

@@ -164,3 +164,38 @@ def cmim_ff(model, w_um, l_um, temp=27.0):
     dt = temp - model["tnom"]
     area = model["carea"] * w_um * l_um + model["cjsw"] * 2 * (w_um + l_um)
     return area * (1 + model["tc1"] * dt + model["tc2"] * dt * dt) * 1e15
+
+
+# the drivers' MOS devices, to find the nets each input drives
+
+def read_mos(path, cell):
+    """[(d, g, s, b, model)] of the MOS instances of subcircuit cell (lines
+    "Xname d g s b sg13_lv_nmos|sg13_lv_pmos ...")."""
+    out = []
+    for where, words in _lines_of(path, cell):
+        models = [w for w in words if w in ("sg13_lv_nmos", "sg13_lv_pmos")]
+        if words[0].lower().startswith("x") and models:
+            k = words.index(models[0])
+            if k != 5:
+                raise ExtractedError(f"{where}: a MOS line with {k - 1} terminals, not 4")
+            out.append(tuple(words[1:6]))
+    return out
+
+
+def driven_nets(mos, gate, rails):
+    """The nets that the devices with this gate net drive: each such
+    device's drain or source that is not one of rails. Fails where no device
+    has this gate, or where one has neither terminal on a rail."""
+    nets = set()
+    found = False
+    for d, g, s, b, model in mos:
+        if g != gate:
+            continue
+        found = True
+        ends = [n for n in (d, s) if n not in rails]
+        if len(ends) != 1:
+            raise ExtractedError(f"a {model} with gate {gate} between {d} and {s}: not one end on a rail")
+        nets.add(ends[0])
+    if not found:
+        raise ExtractedError(f"no MOS has its gate on {gate}")
+    return nets

@@ -1,9 +1,10 @@
 """The linearity command bench (sar/benches/linearity.py): its readers and
-deck on written inputs; the extracted netlist's MIM readers and the kit's
-cmim model (sar.extracted) on written and missing input; its weights on the extracted cdac10_array at tt
-against a hand sum over the same netlist (the kit's cap_cmim model plus every
-extracted capacitor between a bit's nets and the top plate), to 1e-4 of the
-MSB weight (architecture section 5.2); and the fault msb_unit's DNL against
+deck on written inputs; the extracted netlist's MIM and MOS readers and the
+kit's cmim model (sar.extracted) on written and missing input; its weights on
+the extracted cdac10 at tt against a hand sum over the same netlist (the
+kit's cap_cmim model plus every extracted capacitor between the nets a bit's
+drivers drive and the top plate, less the one to the bit's input, which falls
+as the plates rise), to 1e-4 of the MSB weight (architecture section 5.2); and the fault msb_unit's DNL against
 its hand value, -1 LSB at the carry (codes 511 and 512 lose their width when
 the MSB weighs what the bits below it weigh)."""
 
@@ -17,7 +18,7 @@ from conftest import ROOT
 from sar import extracted, figures
 from sar.benches import linearity as lin
 
-CELL = "cdac10_array"
+CELL = "cdac10"
 MODELS = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", "models")
 TOL = 1e-4                  # of the MSB weight (architecture section 5.2)
 
@@ -46,40 +47,45 @@ def _write(tmp_path, text, name="n.spice"):
 
 
 def test_ports_are_read_across_continuation_lines(tmp_path):
-    path = _write(tmp_path, "* t\n.subckt other a b\n.ends\n.subckt arr x b2_l\n+ b1 cs b2_r VSS\nC0 x b1 1f\n.ends\n")
-    assert lin.subckt_ports(path, "arr") == ["x", "b2_l", "b1", "cs", "b2_r", "VSS"]
+    path = _write(tmp_path, "* t\n.subckt other a b\n.ends\n.subckt arr xp xn dp1\n+ dn1 vrefp vrefn VDD VSS\n"
+                            "C0 xp dp1 1f\n.ends\n")
+    assert lin.subckt_ports(path, "arr") == ["xp", "xn", "dp1", "dn1", "vrefp", "vrefn", "VDD", "VSS"]
     with pytest.raises(lin.LinearityError, match="no subcircuit"):
         lin.subckt_ports(path, "nokit_cell")
     with pytest.raises(lin.LinearityError, match="no such netlist"):
         lin.subckt_ports(str(tmp_path / "none.spice"), "arr")
 
 
-def test_bits_and_held_nets_of_a_port_list():
-    bits, held = lin.bits_of(["x", "b2_l", "b1", "cs", "b2_r", "spare", "VSS"])
-    assert bits == {1: ["b1"], 2: ["b2_l", "b2_r"]} and held == ["cs", "spare", "VSS"]
+PORTS = ["xp", "xn", "dp1", "dp2", "dn1", "dn2", "vrefp", "vrefn", "VDD", "VSS"]
+
+
+def test_bits_of_a_port_list_and_a_gap_a_stray_or_a_missing_port_fails():
+    assert lin.bits_of(PORTS) == [1, 2]
     with pytest.raises(lin.LinearityError, match="without a gap"):
-        lin.bits_of(["x", "b1", "b3", "VSS"])
-    with pytest.raises(lin.LinearityError, match="no top plate"):
-        lin.bits_of(["b1", "b2", "VSS"])
+        lin.bits_of([p for p in PORTS if p != "dn1"])
+    with pytest.raises(lin.LinearityError, match="without a gap"):
+        lin.bits_of(["xp", "xn", "dp1", "dp3", "dn1", "dn3", "vrefp", "vrefn", "VDD", "VSS"])
+    with pytest.raises(lin.LinearityError, match="neither a driver input"):
+        lin.bits_of(PORTS + ["spare"])
+    with pytest.raises(lin.LinearityError, match="lack xn"):
+        lin.bits_of([p for p in PORTS if p != "xn"])
 
 
-def test_deck_holds_two_sides_and_steps_each_bit_once_a_side():
-    ports = ["x", "b2_l", "b1", "cs", "b2_r", "VSS"]
-    bits, _ = lin.bits_of(ports)
-    text = lin.deck("h.spice", "n.spice", "arr", ports, bits, 1.2)
-    assert "xpdut xp p_b2_l p_b1 p_cs p_b2_r 0 arr" in text and "xndut xn n_b2_l n_b1 n_cs n_b2_r 0 arr" in text
+def test_deck_holds_the_cell_and_steps_each_input_once():
+    text = lin.deck("h.spice", "n.spice", "arr", PORTS, [1, 2], 1.2)
+    assert "xdut xp xn dp1 dp2 dn1 dn2 vrefp 0 vrefp 0 arr" in text
     for s in "pn":
-        for net in ("b1", "b2_l", "b2_r"):
-            assert text.count(f"alter @v{s}_{net}[pwl] = [ 0 0 1n 0 1.1n 1.2 ]") == 1
+        for k in (1, 2):
+            assert text.count(f"alter @vd{s}{k}[pwl] = [ 0 1.2 1n 1.2 1.1n 0 ]") == 1
         assert text.count(f'echo "cx_{s}_ff = $&w"') == 1
-    assert "cs[pwl] = [ 0 0 1n 0 1.1n 1.2 ]" not in text
+        assert f"fq{s} 0 q{s} vx{s} 1e15" in text and f"cq{s} q{s} 0 1" in text
 
 
 LOG = "w_p_1_ff = 4.37\nw_p_2_ff = 8.75\ncx_p_ff = 20\nw_n_1_ff = 4.37\nw_n_2_ff = 8.75\ncx_n_ff = 20\n"
 
 
 def test_printed_figures_are_read_and_a_missing_twice_or_garbled_one_fails():
-    bits = {1: ["b1"], 2: ["b2"]}
+    bits = [1, 2]
     wp, wn, cxp, cxn = lin.figures_of(LOG, bits)
     assert wp == pytest.approx([4.37e-15, 8.75e-15]) and cxn == pytest.approx(20e-15)
     with pytest.raises(lin.LinearityError, match="no w_n_2_ff"):
@@ -100,16 +106,19 @@ def test_weights_match_the_hand_sum_to_1e4_of_the_msb():
         pytest.fail("PDK_ROOT is not set: the kit's cmim model cannot be read")
     run, base = _bench()
     path = os.path.join(base, "netlists", f"{CELL}.spice")
-    ports = lin.subckt_ports(path, CELL)
-    bits, _ = lin.bits_of(ports)
+    bits = lin.bits_of(lin.subckt_ports(path, CELL))
     mims, caps = extracted.read_mims(path, CELL), extracted.read_capacitors(path, CELL)
+    mos = extracted.read_mos(path, CELL)
     model = extracted.cmim_model(MODELS)
-    hand = {k: hand_weight_ff(mims, caps, model, "x", nets) for k, nets in bits.items()}
-    for k, nets in bits.items():
-        units = sum(1 for a, b, w, l in mims if a == "x" and b in nets)
-        assert units == 2 ** (k - 1), (k, units)
-    msb = max(hand.values())
     for s in "pn":
+        hand = {}
+        for k in bits:
+            nets = extracted.driven_nets(mos, f"d{s}{k}", ("vrefp", "vrefn"))
+            units = sum(1 for a, b, w, l in mims if a == f"x{s}" and b in nets)
+            assert units == 2 ** (k - 1), (s, k, units)
+            into_input = sum(c for a, b, c in caps if {a, b} == {f"x{s}", f"d{s}{k}"}) * 1e15
+            hand[k] = hand_weight_ff(mims, caps, model, f"x{s}", nets) - into_input
+        msb = max(hand.values())
         assert apart({k: run[f"w_{s}_{k}_ff"] for k in bits}, hand, msb) == {}, s
 
 
@@ -190,6 +199,33 @@ def test_cmim_model_with_a_missing_section_or_file_fails(tmp_path):
         extracted.cmim_model(MODELS, section="nokit")
     with pytest.raises(extracted.ExtractedError, match="no such model file"):
         extracted.cmim_model(str(tmp_path))
+
+
+MOS = """* drivers written for the test
+.subckt drv d1 d2 vrefp vrefn VDD VSS
+X0 o1 d1 vrefn VSS sg13_lv_nmos w=0.6u l=0.13u
+X1 vrefp d1 o1 VDD sg13_lv_pmos w=0.6u l=0.13u
+X2 o2 d2 vrefn VSS sg13_lv_nmos w=0.6u l=0.13u
+X3 vrefp d2 o3 VDD sg13_lv_pmos w=0.6u l=0.13u
+C0 o1 d1 1f
+.ends
+"""
+
+
+def test_driven_nets_of_an_input_whichever_end_is_the_rail(tmp_path):
+    mos = extracted.read_mos(_write(tmp_path, MOS), "drv")
+    assert len(mos) == 4 and mos[1] == ("vrefp", "d1", "o1", "VDD", "sg13_lv_pmos")
+    assert extracted.driven_nets(mos, "d1", ("vrefp", "vrefn")) == {"o1"}
+    assert extracted.driven_nets(mos, "d2", ("vrefp", "vrefn")) == {"o2", "o3"}
+    with pytest.raises(extracted.ExtractedError, match="no MOS has its gate on d3"):
+        extracted.driven_nets(mos, "d3", ("vrefp", "vrefn"))
+    with pytest.raises(extracted.ExtractedError, match="not one end on a rail"):
+        extracted.driven_nets(mos, "d1", ("vrefn",))
+
+
+def test_a_garbled_mos_line_fails(tmp_path):
+    with pytest.raises(extracted.ExtractedError, match="3 terminals"):
+        extracted.read_mos(_write(tmp_path, MOS.replace("X0 o1 d1 vrefn VSS", "X0 o1 d1 VSS")), "drv")
 
 
 def test_the_command_without_its_cell_fails():

@@ -6,7 +6,7 @@ import pytest
 from ouray_tiles.cells.current_mirror import current_mirror, mirror_order
 from ouray_tiles.cells.diffpair_common_centroid import diffpair_common_centroid, row_pattern
 from ouray_tiles.draw import mos_access
-from ouray_tiles.record import si_to_nm
+from ouray_tiles.record import RecordError, si_to_nm
 
 
 def centre_of(dev):
@@ -135,3 +135,44 @@ def test_mirror_bad_parameters_fail(kwargs, words):
     with pytest.raises(ValueError) as e:
         current_mirror(**kwargs)
     assert "cell current_mirror" in str(e.value) and words in str(e.value)
+
+
+# inverter bank
+
+from ouray_tiles.cells import inverter_bank as ib  # noqa: E402
+
+
+def test_inverter_bank_example_shares_one_input_track_and_brings_each_output_to_the_top():
+    cell = ib.example()
+    cell.validate()
+    assert cell.ports == ["a", "b", "y0", "y1", "y2", "lo", "hi", "VSS", "VDD"]
+    bus = [s for s in cell.shapes if s.layer == "Metal4" and s.net == "a" and not s.pin]
+    assert len(bus) == 1
+    in_lines = [s.box for s in cell.shapes if s.layer == "Metal3" and s.net == "a"]
+    assert len(in_lines) == 2 and all(bus[0].box.x1 <= b.x1 and b.x2 <= bus[0].box.x2 for b in in_lines)
+    top = max(s.box.y2 for s in cell.shapes)
+    for y in ("y0", "y1", "y2"):
+        line = [s.box for s in cell.shapes if s.layer == "Metal3" and s.net == y and not s.pin]
+        assert len(line) == 1 and line[0].y2 == top
+    widths = {(d.kind, d.nets["d"]): d.params["w"] for d in cell.devices}
+    assert widths[("nmos", "y1")] == "1u" and widths[("pmos", "y1")] == "2u" and widths[("pmos", "y0")] == "0.6u"
+
+
+def test_inverter_bank_just_under_and_at_the_least_pitch():
+    near = [ib.Inverter("0", "a", "y0", 0, "0.6u", "0.6u"),
+            ib.Inverter("1", "a", "y1", ib.LINE_PITCH_MIN - 5, "0.6u", "0.6u")]
+    with pytest.raises(RecordError, match="apart"):
+        ib.inverter_bank("t", near)
+    near[1].x = ib.LINE_PITCH_MIN
+    ib.inverter_bank("t", near).validate()
+
+
+def test_inverter_bank_refuses_no_inverters_a_shared_output_and_a_stray_bulk_line():
+    with pytest.raises(RecordError, match="at least one"):
+        ib.inverter_bank("t", [])
+    twice = [ib.Inverter("0", "a", "y", 0, "0.6u", "0.6u"), ib.Inverter("1", "b", "y", 3040, "0.6u", "0.6u")]
+    with pytest.raises(RecordError, match="share a name or an output"):
+        ib.inverter_bank("t", twice)
+    one = [ib.Inverter("0", "a", "y", 0, "0.6u", "0.6u")]
+    with pytest.raises(RecordError, match="inside the rings"):
+        ib.inverter_bank("t", one, nbulk_up=(500,))

@@ -31,7 +31,7 @@ OUT_FROM_DRAIN = 250                                # output line right of the d
 IN_FROM_GATE = -250                                 # input line left of the gate's centre
 BUS_W = 200                                         # M4.a
 BUS_PITCH = BUS_W + 220                             # M4.b 210 nm, on the 5 nm grid with room
-LINE_PITCH_MIN = 1300                               # two inverters' output lines at least this far apart
+LINE_PITCH_MIN = 1300   # least distance of two output lines: Activ, Metal1 and Metal3 spaces of the drawn units (the CDAC uses 1,520; 1,300 was not run through DRC)
 
 
 @dataclass

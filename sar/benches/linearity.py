@@ -3,24 +3,26 @@
 
     command = "python3 -m sar.benches.linearity CELL"   (signoff runs it once a corner and sample)
 
-The cell is one side's CDAC array (cdac10_array until the CDAC with its
-drivers exists). The deck written here instantiates the extracted array twice,
-side p and side n, so that with mismatch samples each side draws its own
-capacitors. Both top plates are held at 0.6 V by ideal sources. Each bit's
-nets (b<k>, or its halves b<k>_l and b<k>_r) are driven by ideal sources;
-every other port (cs, VSS and any net that is no bit) stays at 0 V, so that
-its capacitors count in C_X and never switch. One bit of one side at a time
-steps by Vref (SIGNOFF_VDD: the references are tied to the supplies) with a
-100 ps ramp, and the charge that side's top-plate source delivers from 0.5 ns
-to 3 ns, over Vref, is that bit's weight; with the top plate held, nothing
-that hangs on it can pose as a weight. A 10 mV step of the top-plate source
-with every bit held gives C_X. The weights go through the switchback
-conversion (sar/switchback.py) and DNL and INL by the end-point method.
+The cell is the CDAC with both sides and their drivers (cdac10 until the core
+exists): ports xp, xn, dp1 .. dp(N-1), dn1 .. dn(N-1), vrefp, vrefn, VDD, VSS.
+Both top plates are held at 0.6 V by ideal sources; vrefp and VDD are at
+SIGNOFF_VDD (the references tied to the supplies), vrefn and VSS at 0 V.
+Every driver input starts high, so every bottom plate starts at vrefn. One
+bit of one side at a time has its input fall with a 100 ps ramp, so that
+its drivers lift its plates to vrefp, and the charge that side's top-plate
+source delivers from 0.5 ns to 20 ns, over Vref, is that bit's weight: the
+weakest device that lifts a plate (the MSB's PMOS, which only resets it
+while sampling) settles it to far below 1e-4 of its step in that time. With
+the top plate held, nothing that hangs on it can pose as a weight. A 10 mV
+step of the top-plate source with every bit held gives C_X. The weights go
+through the switchback conversion (sar/switchback.py) and DNL and INL by
+the end-point method.
 
 Prints w_p_K_ff, w_n_K_ff (K = 1 .. N-1), cx_p_ff, cx_n_ff, dnl_max_lsb,
 dnl_min_lsb, inl_max_lsb, inl_min_lsb and the codes where they fall. A
-missing file, a port list without the bits 1 .. N-1, an ngspice that fails
-or a weight that is not printed exits non-zero.
+missing file, a port list without xp, xn, the references, the supplies and
+the inputs dp1 .. dp(N-1), dn1 .. dn(N-1), an ngspice that fails or a
+weight that is not printed exits non-zero.
 """
 
 import os
@@ -32,7 +34,9 @@ from sar import switchback
 
 HOLD_V = 0.6
 CX_STEP_V = 0.01
-_BIT = re.compile(r"^b([1-9][0-9]*)(?:_[lr])?$")
+T_FROM, T_TO, T_STEP = "0.5n", "20n", "50p"
+FIXED = ("xp", "xn", "vrefp", "vrefn", "VDD", "VSS")
+_INPUT = re.compile(r"^d([pn])([1-9][0-9]*)$")
 
 
 class LinearityError(RuntimeError):
@@ -57,53 +61,54 @@ def subckt_ports(netlist, cell):
 
 
 def bits_of(ports):
-    """{bit number: [its nets]} and the held nets, from the port list; the
-    top plate is x. The bits must run 1 .. N-1 without a gap."""
-    if "x" not in ports:
-        raise LinearityError(f"the ports {ports} have no top plate x")
-    bits, held = {}, []
+    """The bits 1 .. N-1 whose inputs dp<k> and dn<k> are ports; every port
+    of FIXED must be there, and nothing else."""
+    missing = [p for p in FIXED if p not in ports]
+    if missing:
+        raise LinearityError(f"the ports {ports} lack {', '.join(missing)}")
+    bits = {"p": set(), "n": set()}
     for p in ports:
-        if p == "x":
+        if p in FIXED:
             continue
-        m = _BIT.match(p)
-        if m:
-            bits.setdefault(int(m.group(1)), []).append(p)
-        else:
-            held.append(p)
-    if not bits or sorted(bits) != list(range(1, max(bits) + 1)):
-        raise LinearityError(f"the ports {ports} do not hold bits b1 .. bN-1 without a gap")
-    return bits, held
+        m = _INPUT.match(p)
+        if not m:
+            raise LinearityError(f"port {p} is neither a driver input nor one of {', '.join(FIXED)}")
+        bits[m.group(1)].add(int(m.group(2)))
+    want = list(range(1, max(bits["p"] | bits["n"] | {0}) + 1))
+    if not want or sorted(bits["p"]) != want or sorted(bits["n"]) != want:
+        raise LinearityError(f"the ports {ports} do not hold inputs dp1 .. dpN-1 and dn1 .. dnN-1 without a gap")
+    return want
 
 
 def deck(header, netlist, cell, ports, bits, vref):
-    """The ngspice deck: two instances, every port held, one step a run."""
+    """The ngspice deck: the cell once, every port held, one step a run. The
+    charge each top-plate source delivers is integrated by the simulator
+    itself: a current-controlled source copies the source's current (x 1e15)
+    into a 1 F capacitor, so its voltage is the charge in fC, stepped with the
+    same integration as the array's capacitors (a meas integ over the saved
+    points missed 1e-2 fF of a 4.4 fF step where the drivers' edges are fast)."""
+    supply = {"xp": "xp", "xn": "xn", "vrefp": "vrefp", "vrefn": "0", "VDD": "vrefp", "VSS": "0"}
     out = [f"* linearity: weights of {cell} as the charge into its held top plates (written by sar/benches/linearity.py)",
-           f".include {header}", f".include {netlist}"]
+           f".include {header}", f".include {netlist}", f"vrefp vrefp 0 {vref}"]
     for s in "pn":
-        out.append(f"vx{s} x{s} 0 pwl(0 {HOLD_V} 1n {HOLD_V} 1.1n {HOLD_V})")
-        nets = []
-        for p in ports:
-            if p == "x":
-                nets.append(f"x{s}")
-            elif p.upper() == "VSS":
-                nets.append("0")
-            else:
-                nets.append(f"{s}_{p}")
-                out.append(f"v{s}_{p} {s}_{p} 0 pwl(0 0 1n 0 1.1n 0)")
-        out.append(f"x{s}dut {' '.join(nets)} {cell}")
-    out += [".control", "set num_threads=1", "let q = 0", "let w = 0"]
+        out += [f"vx{s} x{s} 0 pwl(0 {HOLD_V} 1n {HOLD_V} 1.1n {HOLD_V})",
+                f"fq{s} 0 q{s} vx{s} 1e15", f"cq{s} q{s} 0 1", f".ic v(q{s})=0"]
+        for k in bits:
+            out.append(f"vd{s}{k} d{s}{k} 0 pwl(0 {vref} 1n {vref} 1.1n {vref})")
+    out.append(f"xdut {' '.join(supply.get(p, p) for p in ports)} {cell}")
+    out += [".control", "set num_threads=1", "let w = 0"]
+
+    def charge(s, scale):
+        return [f"tran {T_STEP} {T_TO}", f"meas tran qa find v(q{s}) at={T_FROM}",
+                f"meas tran qb find v(q{s}) at={T_TO}", f"let w = (qb - qa) * {scale}"]
+
     for s in "pn":
-        for k in sorted(bits):
-            for p in bits[k]:
-                out.append(f"alter @v{s}_{p}[pwl] = [ 0 0 1n 0 1.1n {vref} ]")
-            out += ["tran 2p 3n", f"meas tran q integ i(vx{s}) from=0.5n to=3n",
-                    f"let w = q / {vref} * 1e15", f'echo "w_{s}_{k}_ff = $&w"']
-            for p in bits[k]:
-                out.append(f"alter @v{s}_{p}[pwl] = [ 0 0 1n 0 1.1n 0 ]")
-        out += [f"alter @vx{s}[pwl] = [ 0 {HOLD_V} 1n {HOLD_V} 1.1n {HOLD_V + CX_STEP_V} ]",
-                "tran 2p 3n", f"meas tran q integ i(vx{s}) from=0.5n to=3n",
-                f"let w = -q / {CX_STEP_V} * 1e15", f'echo "cx_{s}_ff = $&w"',
-                f"alter @vx{s}[pwl] = [ 0 {HOLD_V} 1n {HOLD_V} 1.1n {HOLD_V} ]"]
+        for k in bits:
+            out += [f"alter @vd{s}{k}[pwl] = [ 0 {vref} 1n {vref} 1.1n 0 ]"] + charge(s, f"{1 / vref!r}") + \
+                   [f'echo "w_{s}_{k}_ff = $&w"', f"alter @vd{s}{k}[pwl] = [ 0 {vref} 1n {vref} 1.1n {vref} ]"]
+        out += [f"alter @vx{s}[pwl] = [ 0 {HOLD_V} 1n {HOLD_V} 1.1n {HOLD_V + CX_STEP_V} ]"] + \
+            charge(s, f"{-1 / CX_STEP_V!r}") + \
+            [f'echo "cx_{s}_ff = $&w"', f"alter @vx{s}[pwl] = [ 0 {HOLD_V} 1n {HOLD_V} 1.1n {HOLD_V} ]"]
     out += [".endc", ".end"]
     return "\n".join(out) + "\n"
 
@@ -120,12 +125,12 @@ def figures_of(log, bits):
                 got[m.group(1)] = float(m.group(2)) * 1e-15
             except ValueError:
                 raise LinearityError(f"{m.group(1)} = {m.group(2)!r} is not a number") from None
-    names = [f"w_{s}_{k}_ff" for s in "pn" for k in sorted(bits)] + ["cx_p_ff", "cx_n_ff"]
+    names = [f"w_{s}_{k}_ff" for s in "pn" for k in bits] + ["cx_p_ff", "cx_n_ff"]
     missing = [n for n in names if n not in got]
     if missing:
         raise LinearityError(f"the deck printed no {', '.join(missing)}")
-    wp = [got[f"w_p_{k}_ff"] for k in sorted(bits)]
-    wn = [got[f"w_n_{k}_ff"] for k in sorted(bits)]
+    wp = [got[f"w_p_{k}_ff"] for k in bits]
+    wn = [got[f"w_n_{k}_ff"] for k in bits]
     return wp, wn, got["cx_p_ff"], got["cx_n_ff"]
 
 
@@ -139,7 +144,7 @@ def main(argv):
         raise LinearityError(f"not set: {', '.join(missing)}")
     vref = float(env["SIGNOFF_VDD"])
     ports = subckt_ports(env["SIGNOFF_NETLIST"], cell)
-    bits, _ = bits_of(ports)
+    bits = bits_of(ports)
     path = os.path.join(env["SIGNOFF_DIR"], "linearity.sp")
     with open(path, "w") as f:
         f.write(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], cell, ports, bits, vref))
