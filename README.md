@@ -60,11 +60,16 @@ TopMetal1 sheet over every active unit and the bit groups as bottom-plate
 nets joined on Metal3 under a Metal4 shield (ouray_tiles/cells/cap_array.py).
 `sar/switchback.py` gives the switchback conversion's transitions, DNL and
 INL from capacitor weights.
-`sar/cdac.py` draws one side's CDAC array on a common-centroid map
-(`cdac10_array` in the sign-off), and the command bench `linearity`
-(sar/benches/linearity.py) takes the DNL and INL rows from its extracted
-weights, the array instantiated once a side; the fault `msb_unit` must break
-the DNL row. The drivers and the cells cdac6 .. cdac10 are not built yet.
+`sar/cdac.py` draws the switchback CDAC for 6 to 10 bits (cells `cdac6` ..
+`cdac10`): each side an array on a common-centroid map with its bit nets
+tapped at the bottom edge, a bank of bottom-plate drivers under it (the
+library's `inverter_bank`), the N side the mirror image of the P side; and
+`cdac10_array`, one side's array alone. The command bench `linearity`
+(sar/benches/linearity.py) takes the DNL and INL rows from cdac10's extracted
+weights, stepped through its own drivers; the fault `msb_unit` must break
+the DNL row. `signoff sim signoff/sar_core.toml settling --corner ss_hot`
+runs sar/studies/settling.sp, each bit's step at the top plate 3 ns after
+its driver switches (no row judges it; docs/cdac.md).
 `python3 -m sar.studies.decision_plot build/signoff/sar_core/spec` draws
 docs/decision_time.png and its table from a sign-off's decision runs.
 
@@ -98,15 +103,15 @@ that failed is listed in `signoff/pending`, the one list of unmet items;
     ouray_tiles/channel.py  a column of cells joined by Metal3 trunks (over the column or in a channel)
     ouray_tiles/cells/    one file per primitive cell, each with its example instance
     sar/                  the SAR core built with the library: comparator.py (cell comparator),
-                          cdac.py (one side's CDAC array, cdac10_array),
+                          cdac.py (the CDAC cells cdac6 .. cdac10 and one side's array, cdac10_array),
                           topplate_load.py (the kickback bench's load),
                           benches/ (offset.sp, noise.sp, decision.sp, kickback.sp: the sign-off's
                           benches of the comparator; linearity.py, the CDAC's command bench), studies/ (comparator_op.sp, the opoint bench;
                           comparator_hand.py, the hand calculations of docs/comparator.md;
-                          offset_step.sp; noise_crosscheck*.sp and .py; mc500.py; decision_plot.py),
+                          offset_step.sp; settling.sp, the CDAC's steps; noise_crosscheck*.sp and .py; mc500.py; decision_plot.py),
                           switchback.py (the conversion from weights, DNL and INL),
                           figures.py (reads benches' figures), extracted.py (reads an extracted
-                          netlist's capacitors and cap_cmim units, and the kit's cmim model)
+                          netlist's capacitors, cap_cmim units and MOS devices, and the kit's cmim model)
     scripts/build.py      draws every listed cell and writes its GDS and SPICE
     scripts/area_report.py  each cell's footprint beside its bare PCells
     signoff/              sar_core.toml, the locked sar_core.limits.toml, pending
