@@ -27,7 +27,10 @@ Run: `.ci/run` on a clean clone of commit ce54de1 (394 tests passed; `signoff
 run` whole, SIGNOFF OPEN: drc, lvs, pex pass for all 11 listed cells, faults 6
 of 6 caught, the spec rows of blocks not built yet open on signoff/pending).
 Figures from that run's report.json; the comparator's are those of the runs
-at 495d52e and d21fd1c too.
+at 495d52e and d21fd1c too. The rows marked 952be42 are from `.ci/run` on a
+clean clone of commit 952be42 (414 tests passed; `signoff run` whole, SIGNOFF
+OPEN: drc, lvs, pex pass for all 17 listed cells, faults 6 of 6 caught),
+where the rows above read the same figures.
 
 | cell | what is drawn | area_um2 | wiring_fF | drc | lvs |
 |---|---|---|---|---|---|
@@ -35,6 +38,12 @@ at 495d52e and d21fd1c too.
 | topplate_load | one side's DAC top plate as the kickback bench's load until the core exists: cap_array of 16 x 32 units of 1.6 um, top plates joined (x), bottom plates on one net (b), dummy ring on VSS (sar/topplate_load.py) | 6502.50 | 327.97 | pass | pass |
 | cap_array_common_top | library example: 4 x 4 cap_cmim units of 1.6 um under one TopMetal1 sheet (x), bottom-plate groups of 1, 1, 2, 4 and 8 units on Metal3 under a Metal4 shield, 3.04 um pitch, one-unit dummy ring (ouray_tiles/cells/cap_array.py) | 324.00 | 51.06 | pass | pass |
 | cdac10_array | one side of the 10-bit CDAC: 16 x 32 units on the common-centroid map (b9 .. b1 in halves, cs), common top plate x, dummy ring (sar/cdac.py; docs/cdac.md) | 5617.98 | 955.14 | pass | pass |
+| inverter_bank | library example: three single-finger inverters between rails lo and hi, two sharing input a (NMOS 0.6u and 1u, PMOS 0.6u and 2u), p+ ring under n+ ring, Metal3 lines, Metal4 input bus (ouray_tiles/cells/inverter_bank.py); 952be42 | 46.37 | 11.51 | pass | pass |
+| cdac6 | the 6-bit CDAC: both sides of 2 x 16 units (b5 .. b1 in halves, cs tied to VSS) with their bottom-edge taps and driver banks, the N side mirrored (sar/cdac.py; docs/cdac.md); 952be42 | 1464.51 | 248.91 | pass | pass |
+| cdac7 | the same at 7 bits, 4 x 16 units a side; 952be42 | 2233.46 | 409.85 | pass | pass |
+| cdac8 | the same at 8 bits, 8 x 16 units a side; 952be42 | 4032.35 | 717.79 | pass | pass |
+| cdac9 | the same at 9 bits, 16 x 16 units a side; 952be42 | 6929.93 | 1214.06 | pass | pass |
+| cdac10 | the same at 10 bits, 16 x 32 units a side; the linearity bench's cell; 952be42 | 13713.91 | 2223.48 | pass | pass |
 
 The example instances are built by `example()` (or `EXAMPLES`) in each cell's
 file under `ouray_tiles/cells/`.
