@@ -1,15 +1,20 @@
-"""The switchback CDAC (architecture sections 3.1 and 3.3), so far one side's
-capacitor array: for N bits, an (N-1)-bit reference DAC of groups b1 .. b(N-1)
-of 1, 2, .. 2^(N-2) units and the sampling capacitor cs of one unit, 2^(N-1)
-units in all, in the library's common-top array (cap_array_common_top: the top
-plate x one TopMetal1 sheet, each group a bottom-plate net) on a
+"""The switchback CDAC (architecture sections 3.1 and 3.3) for 6 to 10 bits:
+cells cdac6 .. cdac10, each both sides with their bottom-plate drivers.
+
+One side (cdac_side): an (N-1)-bit reference DAC of groups b1 .. b(N-1) of
+1, 2, .. 2^(N-2) units and the sampling capacitor cs of one unit, 2^(N-1)
+units in all, in the library's common-top array (cap_array_common_top: the
+top plate x one TopMetal1 sheet, each group a bottom-plate net) on a
 common-centroid map (assignment_common_centroid: each group of two or more
 units in two halves, GROUP_l and GROUP_r, that a half turn about the array's
-centre maps onto each other; b1 and cs at each other's image). The drivers,
-the N side and the cells cdac6 .. cdac10 are not built yet.
+centre maps onto each other; b1 and cs at each other's image). cs's bottom
+plate is VSS; every bit net is tapped at the array's bottom edge and driven
+by its own inverter of the bank below (inverter_bank), between vrefn and
+vrefp. The cell (cdac) puts the N side, mirrored, beside the P side.
 
-Active array: 4 x 8 units at 6 bits, 8 x 8 at 7, 8 x 16 at 8, 16 x 16 at 9 and
-16 x 32 at 10, in a one-unit dummy ring.
+Active array: 2 x 16 units at 6 bits, 4 x 16 at 7, 8 x 16 at 8, 16 x 16 at 9
+and 16 x 32 at 10, in a one-unit dummy ring. cdac_array(10) alone, without
+taps, is the listed cell cdac10_array.
 """
 
 import math
@@ -154,10 +159,6 @@ def cdac_side(n_bits, name=None):
     return cell
 
 
-def _moved(box, orient, x, y):
-    return place_box(box, orient, x, y)
-
-
 def cdac(n_bits, name=None):
     """Both sides: p at the left, n its mirror image at the right, their
     rails and rings joined across the gap. Ports: xp, xn, dp1 .. dp(N-1),
@@ -176,10 +177,10 @@ def cdac(n_bits, name=None):
         nets = {"x": f"x{s}", "vrefp": "vrefp", "vrefn": "vrefn", "VDD": "VDD", "VSS": "VSS"}
         nets.update({f"d{k}": f"d{s}{k}" for k in inputs})
         cell.instances.append(Instance(f"side_{s}", side, nets, x, 0, orient))
-        cell.pin("TopMetal1", _moved(_pin_box(arr, "x", "TopMetal1"), orient, x, 0), f"x{s}")
+        cell.pin("TopMetal1", place_box(_pin_box(arr, "x", "TopMetal1"), orient, x, 0), f"x{s}")
         for k in inputs:
             bus = _pin_box(bank, f"d{k}", "Metal4").moved(0, bank_inst.y)
-            cell.pin("Metal4", _moved(bus, orient, x, 0), f"d{s}{k}")
+            cell.pin("Metal4", place_box(bus, orient, x, 0), f"d{s}{k}")
     # rails (Metal2, from each bank's right edge) and rings (Metal1) joined
     for net in ("vrefn", "vrefp"):
         rail = _pin_box(bank, net, "Metal2").moved(0, bank_inst.y)
@@ -192,7 +193,7 @@ def cdac(n_bits, name=None):
 
 
 def _extent_x2(rec):
-    """The rightmost x of a record's metals, rings (with their well) and devices' places."""
+    """The rightmost x of a record's shapes and rings (with their implant or well)."""
     xs = [s.box.x2 for s in rec.shapes] + [r.extent().x2 for r in rec.rings]
     return max(xs)
 
