@@ -849,7 +849,7 @@ V2 = tech.CUTS["Via2"]["size"]
 TAP_STUB = TAP_WIDTH    # height of the Metal3 stub from a plate's square to its lane
 
 
-def tap_lanes(owner, nx, ring):
+def tap_lanes(nx, ring):
     """Every lane of the active columns: (column i, side -1 | +1)."""
     return [(i, side) for i in range(ring, nx - ring) for side in (-1, 1)]
 
@@ -941,7 +941,7 @@ def _draw_bottom_taps(cell, owner, nx, ring, geom, pitch, nets, dummy, bottom_y,
         cell.shape("Metal2", Box(lx - h, bottom_y, lx - h + TAP_WIDTH, max(via.y2 + 50, cy + h)), net)
         cell.pin("Metal2", Box(lx - h, bottom_y, lx - h + TAP_WIDTH, bottom_y + 600), net)
     used = {lane for _, _, _, lane in taps.values()}
-    free = [lane for lane in tap_lanes(owner, nx, ring) if lane not in used]
+    free = [lane for lane in tap_lanes(nx, ring) if lane not in used]
     if not free:
         raise RecordError(f"cell {name}: no lane is left for the dummy net's tap")
     mid = nx / 2 - 0.5

@@ -66,11 +66,10 @@ def _reach(rec, track, net, x):
 
 
 def inverter_bank(name, inverters, lo="lo", hi="hi", nbulk="VSS", pbulk="VDD", l=L_DEFAULT, access=None,
-                  span=None, nbulk_up=()):
-    """The bank's record. inverters: a list of Inverter, any order; span:
-    (x1, x2) that the rings must at least cover; nbulk_up: x of each
-    Metal3 line that takes the p+ ring's net from its top side up to the
-    bank's top edge (where the caller's VSS comes down to it)."""
+                  nbulk_up=()):
+    """The bank's record. inverters: a list of Inverter, any order;
+    nbulk_up: x of each Metal3 line that takes the p+ ring's net from its top
+    side up to the bank's top edge (where the caller's VSS comes down to it)."""
     if access is None:
         from ouray_tiles.draw import mos_access as access
     if not inverters:
@@ -102,8 +101,6 @@ def inverter_bank(name, inverters, lo="lo", hi="hi", nbulk="VSS", pbulk="VDD", l
             row.sd_tracks[v.out] = _reach(rec, row.sd_tracks[v.out], v.out, v.x)
             rows.append((v, rec, row, x_in))
         inner = bounding([ring_inner(r, kind) for _, _, r, _ in rows])
-        if span is not None:
-            inner = Box(min(inner.x1, span[0]), inner.y1, max(inner.x2, span[1]), inner.y2)
         parts[kind] = (rows, inner)
 
     n_rows, n_inner = parts["nmos"]
