@@ -38,8 +38,6 @@ below the sum of its side's weights, sides of unequal length, an N outside
 
 import math
 import numbers
-import os
-import re
 
 N_MIN = 6
 N_MAX = 10
@@ -154,50 +152,3 @@ def dnl_inl(t):
         out.update({f"{name}_max_lsb": values[hi], f"{name}_max_code": hi,
                     f"{name}_min_lsb": values[lo], f"{name}_min_code": lo})
     return out
-
-
-_OURS = re.compile(r"^(w_[pn]_|cx_[pn])", re.I)
-_LINE = re.compile(r"^(?:w_([pn])_([1-9][0-9]*)_ff|cx_([pn])_ff) = (\S+)\s*$", re.I)
-
-
-def read_weights(path):
-    """(wp, wn, cxp, cxn) in farads from the figures a bench prints.
-
-    The lines are "w_p_K_ff = x" and "w_n_K_ff = x" (weight W[K] of a side,
-    fF, K = 1 .. N-1) and "cx_p_ff = x", "cx_n_ff = x" (C_X, fF). Other lines
-    (the simulator's own) are passed over; a line that starts as one of these
-    names and does not read so, a name given twice, a missing C_X, a side
-    without weights or with a gap in its bit numbers fails, as does every
-    check of convert()."""
-    if not os.path.isfile(path):
-        raise SwitchbackError(f"{path}: no such file of weights")
-    seen = {}
-    with open(path) as f:
-        for number, line in enumerate(f, 1):
-            if not _OURS.match(line):
-                continue
-            m = _LINE.match(line)
-            if not m:
-                raise SwitchbackError(f"{path}:{number}: {line.strip()!r} is no line 'w_p_K_ff = x' or 'cx_p_ff = x'")
-            key = ("w", m.group(1).lower(), int(m.group(2))) if m.group(1) else ("cx", m.group(3).lower(), 0)
-            if key in seen:
-                raise SwitchbackError(f"{path}:{number}: {line.split()[0]} given a second time")
-            try:
-                value = float(m.group(4))
-            except ValueError:
-                raise SwitchbackError(f"{path}:{number}: {m.group(4)!r} is not a number") from None
-            seen[key] = _number(value, f"{path}:{number}: {line.split()[0]}") * 1e-15
-    sides = {}
-    for s in "pn":
-        if ("cx", s, 0) not in seen:
-            raise SwitchbackError(f"{path}: no line cx_{s}_ff")
-        bits = sorted(k for kind, side, k in seen if kind == "w" and side == s)
-        if not bits:
-            raise SwitchbackError(f"{path}: no weight of side {s}")
-        if bits != list(range(1, len(bits) + 1)):
-            missing = sorted(set(range(1, bits[-1] + 1)) - set(bits))
-            raise SwitchbackError(f"{path}: side {s} has no w_{s}_{missing[0]}_ff")
-        sides[s] = ([seen[("w", s, k)] for k in bits], seen[("cx", s, 0)])
-    (wp, cxp), (wn, cxn) = sides["p"], sides["n"]
-    _sides(wp, wn, cxp, cxn, VREF_V)
-    return wp, wn, cxp, cxn

@@ -15,7 +15,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from sar import extracted, figures
+from sar import extracted, figures, switchback
 from sar.benches import linearity as lin
 
 CELL = "cdac10"
@@ -94,6 +94,13 @@ def test_printed_figures_are_read_and_a_missing_twice_or_garbled_one_fails():
         lin.figures_of(LOG + "cx_p_ff = 21\n", bits)
     with pytest.raises(lin.LinearityError, match="not a number"):
         lin.figures_of(LOG.replace("cx_p_ff = 20", "cx_p_ff = 2o"), bits)
+    # a line with a unit after its number is no figure: the weight is missing
+    with pytest.raises(lin.LinearityError, match="no w_p_2_ff"):
+        lin.figures_of(LOG.replace("w_p_2_ff = 8.75", "w_p_2_ff = 8.75 fF"), bits)
+    # a weight that reads but is no finite positive number fails in the conversion
+    wp, wn, cxp, cxn = lin.figures_of(LOG.replace("w_n_2_ff = 8.75", "w_n_2_ff = nan"), bits)
+    with pytest.raises(switchback.SwitchbackError, match="not a finite number"):
+        switchback.transitions(wp + [4.37e-15] * 3, wn + [4.37e-15] * 3, cxp * 10, cxn * 10)
 
 
 def _bench(root=ROOT, rows_may_miss=False):

@@ -8,7 +8,7 @@ import math
 import pytest
 
 from conftest import ROOT  # noqa: F401  (the project on sys.path)
-from sar.switchback import SwitchbackError, convert, dnl_inl, read_weights, transitions
+from sar.switchback import SwitchbackError, convert, dnl_inl, transitions
 
 # a unit of 2^-48 F (3.55 fF): sums of unit multiples are exact in floating point
 C = 2.0 ** -48
@@ -252,67 +252,3 @@ def test_bad_input_or_reference_fails(vin, vref):
 def test_garbled_transition_list_fails(t):
     with pytest.raises(SwitchbackError):
         dnl_inl(t)
-
-
-def weights_text(skip=(), extra=(), garble=None):
-    """A bench's log of N = 6 weights (unit 4.1 fF, C_X 131.5 fF), with lines
-    left out (skip), added (extra) or one line's text put in place (garble)."""
-    lines = ["Circuit: linearity", "No. of Data Rows : 1"]
-    for s in "pn":
-        for k in range(1, 6):
-            if (s, k) not in skip:
-                lines.append(f"w_{s}_{k}_ff = {2 ** (k - 1) * 4.1:.6g}")
-        lines.append(f"cx_{s}_ff = {32 * 4.1 + 0.3:.6g}")
-    if garble:
-        name, text = garble
-        lines = [text if line.split()[0] == name else line for line in lines]
-    return "\n".join(lines + list(extra)) + "\n"
-
-
-def test_read_weights(tmp_path):
-    p = tmp_path / "weights.log"
-    p.write_text(weights_text())
-    wp, wn, cxp, cxn = read_weights(str(p))
-    assert len(wp) == len(wn) == 5
-    assert abs(wp[4] - 65.6e-15) < 1e-24 and abs(cxn - 131.5e-15) < 1e-24
-    assert len(transitions(wp, wn, cxp, cxn)) == 63
-
-
-def test_read_weights_missing_file_fails(tmp_path):
-    with pytest.raises(SwitchbackError, match="no such file"):
-        read_weights(str(tmp_path / "none.log"))
-
-
-@pytest.mark.parametrize("garble, match", [
-    (("w_p_2_ff", "w_p_2_ff = 8.2 fF"), "is no line"),
-    (("w_p_2_ff", "w_p_x_ff = 8.2"), "is no line"),
-    (("cx_n_ff", "cx_n_ff = abc"), "not a number"),
-    (("w_n_3_ff", "w_n_3_ff = nan"), "not a finite number"),
-    (("w_n_3_ff", "w_n_3_ff = -16.4"), "not above zero"),
-])
-def test_read_weights_garbled_line_fails(tmp_path, garble, match):
-    p = tmp_path / "weights.log"
-    p.write_text(weights_text(garble=garble))
-    with pytest.raises(SwitchbackError, match=match):
-        read_weights(str(p))
-
-
-def test_read_weights_repeated_line_fails(tmp_path):
-    p = tmp_path / "weights.log"
-    p.write_text(weights_text(extra=["w_p_2_ff = 8.2"]))
-    with pytest.raises(SwitchbackError, match="second time"):
-        read_weights(str(p))
-
-
-def test_read_weights_gap_in_the_bits_fails(tmp_path):
-    p = tmp_path / "weights.log"
-    p.write_text(weights_text(skip={("n", 3)}))
-    with pytest.raises(SwitchbackError, match="no w_n_3_ff"):
-        read_weights(str(p))
-
-
-def test_read_weights_missing_cx_fails(tmp_path):
-    p = tmp_path / "weights.log"
-    p.write_text(weights_text().replace("cx_p_ff", "cxx"))
-    with pytest.raises(SwitchbackError, match="no line cx_p_ff"):
-        read_weights(str(p))
