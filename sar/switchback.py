@@ -96,13 +96,21 @@ def _shift_v(k, d, n, wp, wn, cxp, cxn, vref):
     return -vref * wn[b] / cxn if d else vref * wp[b] / cxp
 
 
-def convert(vin, wp, wn, cxp, cxn, vref=VREF_V):
-    """The code (0 .. 2^N - 1) for a differential input vin (V)."""
+def convert(vin, wp, wn, cxp, cxn, vref=VREF_V, noise=None):
+    """The code (0 .. 2^N - 1) for a differential input vin (V). noise, where
+    given, is the comparator's input-referred noise at each of the N
+    comparisons (V, one value a comparison): comparison k decides on
+    V + noise[k-1], and the switchings move V alone."""
     wp, wn, cxp, cxn, vref, n = _sides(wp, wn, cxp, cxn, vref)
     v = _number(vin, "Vin")
+    if noise is None:
+        noise = [0.0] * n
+    if not isinstance(noise, (list, tuple)) or len(noise) != n:
+        raise SwitchbackError(f"noise must be {n} values, one a comparison, not {noise!r}")
+    noise = [_number(x, f"noise at comparison {k}") for k, x in enumerate(noise, 1)]
     code = 0
     for k in range(1, n + 1):
-        d = 1 if v > 0 else 0              # zero decides 0
+        d = 1 if v + noise[k - 1] > 0 else 0   # zero decides 0
         code = 2 * code + d
         if k < n:
             v += _shift_v(k, d, n, wp, wn, cxp, cxn, vref)

@@ -134,10 +134,10 @@ def figures_of(log, bits):
     return wp, wn, got["cx_p_ff"], got["cx_n_ff"]
 
 
-def main(argv):
-    if len(argv) != 1:
-        raise LinearityError("give the cell, the bench's cell in signoff/sar_core.toml, as the one argument")
-    cell = argv[0]
+def measure(cell, name):
+    """Write the deck as $SIGNOFF_DIR/NAME.sp, run ngspice on it (its log in
+    NAME.log) and return (wp, wn, cxp, cxn, vref): the weights and C_X (F) of
+    the cell in $SIGNOFF_NETLIST and Vref (V, $SIGNOFF_VDD)."""
     env = {k: os.environ.get(k) for k in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD")}
     missing = [k for k, v in env.items() if not v]
     if missing:
@@ -145,20 +145,31 @@ def main(argv):
     vref = float(env["SIGNOFF_VDD"])
     ports = subckt_ports(env["SIGNOFF_NETLIST"], cell)
     bits = bits_of(ports)
-    path = os.path.join(env["SIGNOFF_DIR"], "linearity.sp")
+    path = os.path.join(env["SIGNOFF_DIR"], name + ".sp")
     with open(path, "w") as f:
         f.write(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], cell, ports, bits, vref))
     done = subprocess.run(["ngspice", "-b", path], cwd=env["SIGNOFF_DIR"], capture_output=True, text=True)
-    with open(os.path.join(env["SIGNOFF_DIR"], "linearity.log"), "w") as f:
+    with open(os.path.join(env["SIGNOFF_DIR"], name + ".log"), "w") as f:
         f.write(done.stdout + done.stderr)
     text = done.stdout + done.stderr
     if done.returncode != 0 or re.search(r"^Error|error:|failed", text, re.M | re.I):
-        raise LinearityError(f"ngspice failed ({done.returncode}); see {env['SIGNOFF_DIR']}/linearity.log")
+        raise LinearityError(f"ngspice failed ({done.returncode}); see {env['SIGNOFF_DIR']}/{name}.log")
     wp, wn, cxp, cxn = figures_of(done.stdout, bits)
+    return wp, wn, cxp, cxn, vref
+
+
+def print_weights(wp, wn, cxp, cxn):
     for s, w, cx in (("p", wp, cxp), ("n", wn, cxn)):
         for k, x in enumerate(w, 1):
             print(f"w_{s}_{k}_ff = {x * 1e15:.9g}")
         print(f"cx_{s}_ff = {cx * 1e15:.9g}")
+
+
+def main(argv):
+    if len(argv) != 1:
+        raise LinearityError("give the cell, the bench's cell in signoff/sar_core.toml, as the one argument")
+    wp, wn, cxp, cxn, vref = measure(argv[0], "linearity")
+    print_weights(wp, wn, cxp, cxn)
     res = switchback.dnl_inl(switchback.transitions(wp, wn, cxp, cxn, vref))
     for k in ("dnl_max", "dnl_min", "inl_max", "inl_min"):
         print(f"{k}_lsb = {res[k + '_lsb']:.6g}")
