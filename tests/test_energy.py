@@ -116,36 +116,46 @@ def test_apart_finds_a_code_just_past_5_percent_either_way(a, b):
     assert se.apart([(1, 1.049, 1.0, 0.5, 0.0, 0.0)]) == []
 
 
+def _record_without(tmp_path, name, prefix=None, first_of=None):
+    """A copy of the record with every line that starts with prefix left
+    out, or only the first line that starts with first_of."""
+    lines = open(RECORD).read().splitlines()
+    if first_of is not None:
+        k = next(i for i, line in enumerate(lines) if line.startswith(first_of))
+        lines = lines[:k] + lines[k + 1:]
+    else:
+        lines = [line for line in lines if not line.startswith(prefix)]
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("prefix, error, says", [
+    ("q_conv_512_", conv.ConversionsError, "code 512"),
+    ("couplings =", conv.ConversionsError, "no count"),
+    ("qup_n_9", conv.ConversionsError, "qup_n_9_fc"),
+    ("w_p_3_ff", linearity.LinearityError, "w_p_3_ff"),
+    ("vin_767_v", se.EnergyError, "no vin for codes"),
+])
+def test_read_run_fails_on_a_record_that_lacks_a_figure(tmp_path, prefix, error, says):
+    with pytest.raises(error, match=says):
+        se.read_run(_record_without(tmp_path, "cut.log", prefix))
+
+
 def test_read_run_fails_on_missing_or_garbled_records(tmp_path):
     with pytest.raises(se.EnergyError, match="no such run log"):
         se.read_run(str(tmp_path / "none.log"))
     text = open(RECORD).read()
-    cut = tmp_path / "cut.log"
-    cut.write_text("\n".join(line for line in text.splitlines() if not line.startswith("q_conv_512_")))
-    with pytest.raises(conv.ConversionsError, match="code 512"):
-        se.read_run(str(cut))
     bad = tmp_path / "bad.log"
     bad.write_text(text.replace("vin_100_v = ", "vin_100_v = x", 1))
     with pytest.raises(se.EnergyError, match="not a number"):
         se.read_run(str(bad))
-    nocount = tmp_path / "nocount.log"
-    nocount.write_text("\n".join(line for line in text.splitlines() if not line.startswith("couplings =")))
-    with pytest.raises(conv.ConversionsError, match="no count"):
-        se.read_run(str(nocount))
-    lost = tmp_path / "lost.log"
-    lines = text.splitlines()
-    first = next(i for i, line in enumerate(lines) if line.startswith("coupling_"))
-    lost.write_text("\n".join(lines[:first] + lines[first + 1:]))
     with pytest.raises(conv.ConversionsError, match="the count says"):
-        se.read_run(str(lost))
-    noup = tmp_path / "noup.log"
-    noup.write_text("\n".join(line for line in text.splitlines() if not line.startswith("qup_n_9")))
-    with pytest.raises(conv.ConversionsError, match="qup_n_9_fc"):
-        se.read_run(str(noup))
-    noweight = tmp_path / "noweight.log"
-    noweight.write_text("\n".join(line for line in text.splitlines() if not line.startswith("w_p_3_ff")))
-    with pytest.raises(linearity.LinearityError, match="w_p_3_ff"):
-        se.read_run(str(noweight))
+        se.read_run(_record_without(tmp_path, "lost.log", first_of="coupling_"))
+    twice = tmp_path / "twice.log"
+    twice.write_text(text + "couplings = 54\n")
+    with pytest.raises(conv.ConversionsError, match="not one whole number"):
+        se.read_run(str(twice))
 
 
 def test_figures_of_fails_on_twice_or_garbled():

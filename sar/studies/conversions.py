@@ -204,19 +204,27 @@ def bottom_deck(header, netlist, cell, ports, bits, vref):
     return "\n".join(out) + "\n"
 
 
-def bottom_of(log, bits):
-    """{(side, bit): charge (C)} that the bottom-plate deck printed, every one."""
+def _printed(log, pattern):
+    """{groups but the last: the last group as a number} of the lines that
+    match pattern; a line printed twice or a number that does not read fails."""
     got = {}
     for line in log.splitlines():
-        m = re.match(r"^qup_([pn])_([0-9]+)_fc = (\S+)\s*$", line)
-        if m:
-            key = (m.group(1), int(m.group(2)))
-            if key in got:
-                raise ConversionsError(f"qup_{key[0]}_{key[1]}_fc printed twice")
-            try:
-                got[key] = float(m.group(3)) * 1e-15
-            except ValueError:
-                raise ConversionsError(f"{line.strip()!r}: not a number") from None
+        m = re.match(pattern, line)
+        if not m:
+            continue
+        key = m.groups()[:-1]
+        if key in got:
+            raise ConversionsError(f"{line.strip()!r} printed twice")
+        try:
+            got[key] = float(m.groups()[-1])
+        except ValueError:
+            raise ConversionsError(f"{line.strip()!r}: not a number") from None
+    return got
+
+
+def bottom_of(log, bits):
+    """{(side, bit): charge (C)} that the bottom-plate deck printed, every one."""
+    got = {(s, int(k)): q * 1e-15 for (s, k), q in _printed(log, r"^qup_([pn])_([0-9]+)_fc = (\S+)\s*$").items()}
     missing = [f"qup_{s}_{k}_fc" for s in "pn" for k in bits if (s, k) not in got]
     if missing:
         raise ConversionsError(f"no {', '.join(missing)} printed")
@@ -251,27 +259,15 @@ def couplings(netlist, cell, bits):
 def coupling_of(log):
     """The couplings that the bench printed: lines coupling_SK_TJ_ff and the
     count, couplings = N, which must match."""
-    got, count = {}, None
-    for line in log.splitlines():
-        m = re.match(r"^coupling_([pn])([0-9]+)_([pn])([0-9]+)_ff = (\S+)\s*$", line)
-        c = re.match(r"^couplings = (\S+)\s*$", line)
-        if c:
-            if count is not None or not c.group(1).isdigit():
-                raise ConversionsError(f"{line.strip()!r}: a second or garbled count")
-            count = int(c.group(1))
-        if not m:
-            continue
-        key = ((m.group(1), int(m.group(2))), (m.group(3), int(m.group(4))))
-        if key in got:
-            raise ConversionsError(f"{line.strip()!r} printed twice")
-        try:
-            got[key] = float(m.group(5)) * 1e-15
-        except ValueError:
-            raise ConversionsError(f"{line.strip()!r}: not a number") from None
-    if count is None:
+    got = {((s, int(k)), (t, int(j))): c * 1e-15 for (s, k, t, j), c in
+           _printed(log, r"^coupling_([pn])([0-9]+)_([pn])([0-9]+)_ff = (\S+)\s*$").items()}
+    counts = re.findall(r"^couplings = (.*)$", log, re.M)
+    if not counts:
         raise ConversionsError("no count of couplings printed")
-    if count != len(got):
-        raise ConversionsError(f"{len(got)} couplings printed, the count says {count}")
+    if len(counts) > 1 or not counts[0].strip().isdigit():
+        raise ConversionsError(f"count of couplings printed as {counts}: not one whole number")
+    if int(counts[0]) != len(got):
+        raise ConversionsError(f"{len(got)} couplings printed, the count says {counts[0].strip()}")
     return got
 
 
@@ -291,19 +287,10 @@ _FIGURE = re.compile(r"^(q_conv|q_reset)_([0-9]+)_fc = (\S+)\s*$|^(x[pn])_([0-9]
 def figures_of(log, codes, n=N_BITS):
     """{code: {"q_conv_c", "q_reset_c", "xp_v": [..n], "xn_v": [..n]}} from
     the deck's printed lines, every one of them (charges in C)."""
-    got = {}
-    for line in log.splitlines():
-        m = _FIGURE.match(line)
-        if not m:
-            continue
-        key = (m.group(1), int(m.group(2))) if m.group(1) else (m.group(4), int(m.group(5)), int(m.group(6)))
-        text = m.group(3) if m.group(1) else m.group(7)
-        if key in got:
-            raise ConversionsError(f"{key} printed twice")
-        try:
-            got[key] = float(text)
-        except ValueError:
-            raise ConversionsError(f"{line.strip()!r}: not a number") from None
+    q = {(w, int(c)): x for (w, c), x in _printed(log, r"^(q_conv|q_reset)_([0-9]+)_fc = (\S+)\s*$").items()}
+    x = {(s, int(c), int(k)): v for (s, c, k), v in
+         _printed(log, r"^(x[pn])_([0-9]+)_([0-9]+)_v = (\S+)\s*$").items()}
+    got = {**q, **x}
     out = {}
     for c in codes:
         want = [("q_conv", c), ("q_reset", c)] + [(s, c, k) for s in ("xp", "xn") for k in range(1, n + 1)]

@@ -20,6 +20,13 @@ into docs/ (each names the commit it ran at):
     make noise_crosscheck   the trnoise source sized from .noise, its static check and the
                             comparator's S-curve with it: docs/noise_crosscheck.md and its plot
 
+and one of the CDAC:
+
+    make energy             whole switchback conversions of 22 codes on the extracted cdac10 at
+                            tt: the reference energy against the paper's sums and a charge
+                            model (docs/energy.md), the comparator input common mode over the
+                            bit cycles (docs/cm_trajectory.md and its plot)
+
 `make` draws every cell listed in `signoff/sar_core.toml` (the library's
 example cells and the core's blocks, so far the comparator and
 `topplate_load`, one side's DAC top plate drawn with cap_array as the
@@ -67,7 +74,13 @@ library's `inverter_bank`), the N side the mirror image of the P side; and
 `cdac10_array`, one side's array alone. The command bench `linearity`
 (sar/benches/linearity.py) takes the DNL and INL rows from cdac10's extracted
 weights, stepped through its own drivers; the fault `msb_unit` must break
-the DNL row. `signoff sim signoff/sar_core.toml settling --corner ss_hot`
+the DNL row. The command bench `loop` (sar/benches/loop.py) runs the
+behavioural switchback loop on the same weights, with kT/C of the corner and
+comparator noise, and takes the row sndr from a coherently sampled FFT (4096
+points, 1021 cycles) at -0.5 dBFS of the range those weights give; an input
+beyond that range is an error. Until the core exists the comparator noise
+is a stand-in, the specification's largest (0.6 mV rms), and the bench says
+so. docs/loop.md gives its figures. `signoff sim signoff/sar_core.toml settling --corner ss_hot`
 runs sar/studies/settling.sp, each bit's step at the top plate 3 ns after
 its driver switches (no row judges it; docs/cdac.md).
 `python3 -m sar.studies.decision_plot build/signoff/sar_core/spec` draws
