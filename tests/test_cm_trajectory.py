@@ -1,5 +1,5 @@
 """The common-mode trajectory (sar/studies/cm_trajectory.py) on the recorded
-conversions run (tests/cases/conversions_tt.log, written by make energy): it
+conversions run (tests/cases/conversions_tt.txt, written by make energy): it
 falls once and then rises at every later step for every code, and each
 comparison decides the code's own bit; written trajectories that rise at the
 first step, fall or stand still later, or are too short, must fail."""
@@ -13,7 +13,7 @@ from sar.studies import cm_trajectory as ct
 from sar.studies import conversions as conv
 from sar.studies import switching_energy as se
 
-RECORD = os.path.join(ROOT, "tests", "cases", "conversions_tt.log")
+RECORD = os.path.join(ROOT, "tests", "cases", "conversions_tt.txt")
 
 
 @pytest.fixture(scope="module")

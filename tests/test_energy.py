@@ -2,7 +2,7 @@
 conversions bench's readers (sar/studies/conversions.py): the paper's sums
 against their closed forms, exactly; the charge model's means against the
 sums (switchback within 1 %) and its one-step hand values; the ngspice
-conversion-window charge of the recorded run (tests/cases/conversions_tt.log,
+conversion-window charge of the recorded run (tests/cases/conversions_tt.txt,
 written by make energy) against the model for the same codes within 5 %;
 readers on missing and garbled input."""
 
@@ -16,7 +16,7 @@ from sar.benches import linearity
 from sar.studies import conversions as conv
 from sar.studies import switching_energy as se
 
-RECORD = os.path.join(ROOT, "tests", "cases", "conversions_tt.log")
+RECORD = os.path.join(ROOT, "tests", "cases", "conversions_tt.txt")
 VREF = 1.2
 
 
