@@ -69,9 +69,11 @@ def sim(bench, corner, schematic=False, samples=None, root=ROOT, log_name="run.l
     return [read_figures(p) for p in run_logs(bench, corner, samples, root, log_name)]
 
 
-def commit_name(root=ROOT):
+def commit_name(root=ROOT, generated=()):
     """The commit a generated document names: the short hash of HEAD, with
-    "(with uncommitted changes)" where tracked files differ from it. Fails
+    "(with uncommitted changes)" where tracked files differ from it, other
+    than the files in generated (paths from the root: the outputs of the same
+    make target, which an earlier step of it may have rewritten). Fails
     where git cannot name it."""
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=root)
     if done.returncode != 0 or not done.stdout.strip():
@@ -80,7 +82,9 @@ def commit_name(root=ROOT):
                            text=True, cwd=root)
     if dirty.returncode != 0:
         raise FigureError("git status failed: the run cannot be named")
-    return done.stdout.strip() + (" (with uncommitted changes)" if dirty.stdout.strip() else "")
+    changed = [line[3:] for line in dirty.stdout.splitlines() if line.strip()]
+    inputs = [path for path in changed if path not in generated]
+    return done.stdout.strip() + (" (with uncommitted changes)" if inputs else "")
 
 
 def write_doc(docs, name, text):

@@ -259,6 +259,9 @@ def test_commit_name_marks_uncommitted_changes(tmp_path):
     assert len(clean) >= 7 and "uncommitted" not in clean
     (tmp_path / "f.txt").write_text("two\n")
     assert figures.commit_name(str(tmp_path)) == clean + " (with uncommitted changes)"
+    # a file the same target wrote is not an input: only the others count
+    assert figures.commit_name(str(tmp_path), generated=("f.txt",)) == clean
+    assert figures.commit_name(str(tmp_path), generated=("g.txt",)) == clean + " (with uncommitted changes)"
 
 
 def test_commit_name_outside_a_repository_fails(tmp_path):

@@ -128,7 +128,8 @@ def main(argv):
     if len(argv) != 1:
         raise TrajectoryError("give the run folder of the conversions bench (signoff sim ... --out DIR)")
     docs = os.path.join(figures.ROOT, "docs")
-    text, broken = report(argv[0], figures.commit_name(), os.path.join(docs, "cm_trajectory.png"))
+    commit = figures.commit_name(generated=conv.GENERATED)
+    text, broken = report(argv[0], commit, os.path.join(docs, "cm_trajectory.png"))
     figures.write_doc(docs, "cm_trajectory.md", text)
     if broken:
         raise TrajectoryError(f"codes {sorted(broken)} do not fall once and then rise")

@@ -412,7 +412,7 @@ def report(run_dir, commit):
 def main(argv):
     if len(argv) != 1:
         raise EnergyError("give the run folder of the conversions bench (signoff sim ... --out DIR)")
-    text, bad = report(argv[0], figures.commit_name())
+    text, bad = report(argv[0], figures.commit_name(generated=conv.GENERATED))
     figures.write_doc(os.path.join(figures.ROOT, "docs"), "energy.md", text)
     if bad:
         raise EnergyError(f"codes {bad}: ngspice's conversion charge is more than {SPICE_TOL:.0%} from the model's")
