@@ -363,9 +363,10 @@ def report(run_dir, commit):
               "delivers as the bit rises alone with both top plates held, over Vref, less its weight and",
               "less its couplings to the other bits' nets, which the model takes from the extracted netlist",
               f"({len(run['coupling'])} pairs, {sum(run['coupling'].values()) * 1e15:.1f} fF in all) and charges by the "
-              "difference of the two nets' moves. What is left sits on fixed nodes: the Metal5 bottom",
-              "plates over the array's Metal4 shield, the Metal2 tap lines, the drivers' junctions, and the",
-              "drivers' crowbar charge, counted here as a capacitance:", "",
+              "difference of the two nets' moves. What is left sits on fixed nodes: the bottom plates'",
+              "Metal5, Metal4 squares and Metal3 bridges beside and under the dummy plates and the Metal4",
+              "shield (all on VSS), the Metal2 tap lines, the drivers' junctions, and the drivers' crowbar",
+              "charge, counted here as a capacitance:", "",
               "| bit | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |", "|---" * 10 + "|",
               "| side p, bottom-plate parasitic (fF) | " + " | ".join(f"{x * 1e15:.2f}" for x in bp) + " |",
               "| side n, bottom-plate parasitic (fF) | " + " | ".join(f"{x * 1e15:.2f}" for x in bn) + " |",
@@ -401,6 +402,10 @@ def report(run_dir, commit):
               f"({all_reset * 1e12:.3f} pJ), {(all_conv + all_reset) * 1e12:.3f} pJ a conversion in all; the paper's "
               f"sum is {PAPER_10_BIT['switchback']} CVref^2 ({PAPER_10_BIT['switchback'] * cv2 * 1e12:.3f} pJ with this "
               "unit C).", ""]
+    lines += ["The parasitics come from single-bit steps of the same netlist in the same run, so the agreement",
+              "checks the model's sums over each code's sequence (the top-plate terms, the couplings, which",
+              "plates are up when each one moves), not the parasitics on their own; the ideal model's column",
+              "shows how far from the paper's view they put this layout.", ""]
     if bad:
         lines.append(f"Codes whose ngspice conversion charge is more than {SPICE_TOL:.0%} from the model's: {bad}.")
     else:

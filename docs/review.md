@@ -40,7 +40,7 @@ hand-over views and datasheet.
 | P1 | found in step 4: the comparator's threshold in periodic clocking (5 ns period, 2.4 ns high) lies about 0.06 mV below that of a first decision from the DC state, which is what the offset and decision benches time: at tt and 0.3 V, the S-curve's fitted centre is -0.256 mV against the decision bench's flip of -0.189 mV, and an exploratory run of the S-curve deck without noise decided 200 of 200 above at -0.19 mV, 199 at -0.23 mV and none at -0.27 mV | docs/noise_crosscheck.md (run at aed1dc9) and the exploratory run's command in docs/comparator.md ("Periodic clocking shifts the threshold") | open: the systematic offset of B1 should be read in periodic clocking at every corner; not done (the conv bench of step 7 clocks the comparator as the SAR does) |
 | H1 | found in step 5: a CDAC driver sized only for the step it makes leaves the top plate late, as every other driver of that side must hold its plates against the top plate's move | drivers of the first drawing (MSB: 2 um NMOS that switches and a 2 um PMOS that only resets): bit 8's step of side n read 1.30 LSB from its settled value 3 ns after its input switched at ss_hot (0.65 at ss_cold), the top plate overshooting and coming down as the MSB's PMOS pulled its plates back (settling bench on an uncommitted tree, not kept) | both devices of every driver hold R_on x C_half <= 0.3 ns at ss, 85 C (sar/cdac.py `driver_widths`; `test_driver_widths_by_the_hold_rule_just_under_and_past_each_step`, `test_driver_on_resistance_constants_match_ngspice`); the settling bench on the extracted cdac10 reads at most 0.0126 LSB at ss_hot and 0.0033 at ss_cold 3 ns after the input switches (row B1) | covered for the CDAC with ideal input edges and references; in the core: step 7 |
 | I1 | found in step 5: ngspice's `meas integ` over the saved points misreads a charge whose current edge is a few ps | bit 1 of cdac10 stepped through its driver: 4.3645 fF from `meas integ` at a 10 ps step against 4.3748 fF with an ideal source on the same netlist, 0.24 % (runs on the extracted netlist of an uncommitted tree, not kept); at a 1 ps step the two agree | the linearity bench integrates each top-plate source's current in the simulator itself (a current-controlled source into a 1 F capacitor, read at 0.5 ns and 20 ns): 4.37467 fF at a 50 ps step against 4.37483 fF at 1 ps; `test_weights_match_the_hand_sum_to_1e4_of_the_msb` | covered |
-| E1 | found in step 6: the paper's sums, and the charge model of finding O5, leave out what each bit's nets take from the reference beyond the weight: on the extracted cdac10 ngspice's conversion-window charge from vrefp is 1.67 to 3.28 times the model's on the measured weights alone | each bit stepped up alone with both top plates held (the conversions bench): its nets take 0.31 (bit 9) to 1.75 (bit 1) times its weight from vrefp beyond the weight and the couplings to the other bits' nets (54 pairs, 198 fF in all, from the extracted netlist): the Metal5 bottom plates over the array's Metal4 shield, the Metal2 tap lines, the drivers' junctions and crowbar. The model with both, over 22 codes, meets ngspice within 0.5 % in the conversion window and 0.5 % in the reset window; over every code it gives 246.8 CVref^2 (1.55 pJ) in the conversion window and 352.8 CVref^2 (2.22 pJ) in the reset window at tt, against the paper's 127.5 CVref^2 (0.80 pJ with this unit C) (docs/energy.md) | measured and written; no row limits energy (energy_pj is printed only, step 7); a lower-parasitic bottom plate (a shield further down, narrower tap lines) is not studied |
+| E1 | found in step 6: the paper's sums, and the charge model of finding O5, leave out what each bit's nets take from the reference beyond the weight: on the extracted cdac10 ngspice's conversion-window charge from vrefp is 1.67 to 3.28 times the model's on the measured weights alone | each bit stepped up alone with both top plates held (the conversions bench): its nets take 0.31 (bit 9) to 1.75 (bit 1) times its weight from vrefp beyond the weight and the couplings to the other bits' nets (54 pairs, 198 fF in all, from the extracted netlist): the bottom plates' Metal5, Metal4 and Metal3 beside and under the dummy plates and the Metal4 shield (on VSS), the Metal2 tap lines, the drivers' junctions and crowbar. The model with both, over 22 codes, meets ngspice within 0.5 % in the conversion window and 0.5 % in the reset window; over every code it gives 246.8 CVref^2 (1.55 pJ) in the conversion window and 352.8 CVref^2 (2.22 pJ) in the reset window at tt, against the paper's 127.5 CVref^2 (0.80 pJ with this unit C) (docs/energy.md) | measured and written; no row limits energy (energy_pj is printed only, step 7); a lower-parasitic bottom plate (a shield further down, narrower tap lines) is not studied |
 
 Cases S1 and S2 came from reading the plan and the specification; nothing was
 simulated for them here, since the comparator does not exist yet. Both hold
