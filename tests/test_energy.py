@@ -17,7 +17,6 @@ from sar.studies import conversions as conv
 from sar.studies import switching_energy as se
 
 RECORD = os.path.join(ROOT, "tests", "cases", "conversions_tt.txt")
-VREF = 1.2
 
 
 @pytest.mark.parametrize("n", range(3, 17))
@@ -101,7 +100,7 @@ def test_the_model_fails_on_a_garbled_array():
 
 def test_record_spice_against_the_model_within_5_percent():
     run = se.read_run(RECORD)
-    rows = se.spice_against_model(run, VREF)
+    rows = se.spice_against_model(run, se.run_model(run))
     assert [r[0] for r in rows] == list(conv.CODES)
     assert se.apart(rows) == []
     # the model without the bottom-plate parasitics is far below: a factor
@@ -136,6 +135,7 @@ def _record_without(tmp_path, name, prefix=None, first_of=None):
     ("qup_n_9", conv.ConversionsError, "qup_n_9_fc"),
     ("w_p_3_ff", linearity.LinearityError, "w_p_3_ff"),
     ("vin_767_v", se.EnergyError, "no vin for codes"),
+    ("vref_v", se.EnergyError, "vref_v printed 0 times"),
 ])
 def test_read_run_fails_on_a_record_that_lacks_a_figure(tmp_path, prefix, error, says):
     with pytest.raises(error, match=says):

@@ -148,14 +148,22 @@ def measure(cell, name):
     path = os.path.join(env["SIGNOFF_DIR"], name + ".sp")
     with open(path, "w") as f:
         f.write(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], cell, ports, bits, vref))
-    done = subprocess.run(["ngspice", "-b", path], cwd=env["SIGNOFF_DIR"], capture_output=True, text=True)
-    with open(os.path.join(env["SIGNOFF_DIR"], name + ".log"), "w") as f:
-        f.write(done.stdout + done.stderr)
-    text = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"^Error|error:|failed", text, re.M | re.I):
-        raise LinearityError(f"ngspice failed ({done.returncode}); see {env['SIGNOFF_DIR']}/{name}.log")
-    wp, wn, cxp, cxn = figures_of(done.stdout, bits)
+    wp, wn, cxp, cxn = figures_of(run_ngspice(path), bits)
     return wp, wn, cxp, cxn, vref
+
+
+def run_ngspice(path):
+    """Run ngspice on the deck at path in its own folder, its log beside it
+    (the deck's name with .log), and return what it printed; an exit other
+    than 0 or an error line in the log fails."""
+    done = subprocess.run(["ngspice", "-b", path], cwd=os.path.dirname(path), capture_output=True, text=True)
+    log = os.path.splitext(path)[0] + ".log"
+    text = done.stdout + done.stderr
+    with open(log, "w") as f:
+        f.write(text)
+    if done.returncode != 0 or re.search(r"^Error|error:|failed", text, re.M | re.I):
+        raise LinearityError(f"ngspice failed ({done.returncode}); see {log}")
+    return done.stdout
 
 
 def print_weights(wp, wn, cxp, cxn):

@@ -81,7 +81,7 @@ def report(run_dir, commit, png):
     run = se.read_run(log)
     runs = run["runs"]
     sides, samp = se.measured_arrays(run["wp"], run["wn"], run["cxp"], run["cxn"])
-    vref = 1.2
+    vref = run["vref"]
     cms, rows, broken, wrong = {}, [], {}, {}
     worst_model = 0.0
     for code, run in runs.items():

@@ -38,7 +38,7 @@ The couplings between the nets of two bits are read from the extracted
 netlist (the nets each bit's drivers drive) and printed as
 coupling_SK_TJ_ff, with their count.
 
-Prints the weights (w_p_K_ff ..., cx_p_ff, cx_n_ff), qup_S_K_fc, the
+Prints the weights (w_p_K_ff ..., cx_p_ff, cx_n_ff), Vref (vref_v), qup_S_K_fc, the
 couplings, and for each code C:
 vin_C_v, q_conv_C_fc and q_reset_C_fc (charge delivered by vrefp) and
 xp_C_K_v, xn_C_K_v (the top plates at comparison K). A missing environment,
@@ -274,16 +274,6 @@ def coupling_of(log):
     return got
 
 
-def _ngspice(path, log_path):
-    done = subprocess.run(["ngspice", "-b", path], cwd=os.path.dirname(path), capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    with open(log_path, "w") as f:
-        f.write(text)
-    if done.returncode != 0 or re.search(r"^Error|error:|failed", text, re.M | re.I):
-        raise ConversionsError(f"ngspice failed ({done.returncode}); see {log_path}")
-    return done.stdout
-
-
 _FIGURE = re.compile(r"^(q_conv|q_reset)_([0-9]+)_fc = (\S+)\s*$|^(x[pn])_([0-9]+)_([0-9]+)_v = (\S+)\s*$")
 
 
@@ -321,12 +311,13 @@ def main(argv):
     path = os.path.join(env["SIGNOFF_DIR"], "conversions_bottom.sp")
     with open(path, "w") as f:
         f.write(bottom_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], cell, ports, bits, vref))
-    bottom = bottom_of(_ngspice(path, os.path.join(env["SIGNOFF_DIR"], "conversions_bottom.log")), bits)
+    bottom = bottom_of(linearity.run_ngspice(path), bits)
     path = os.path.join(env["SIGNOFF_DIR"], "conversions.sp")
     with open(path, "w") as f:
         f.write(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], cell, ports, vref, centres))
-    out = _ngspice(path, os.path.join(env["SIGNOFF_DIR"], "conversions.log"))
+    out = linearity.run_ngspice(path)
     figures_of(out, centres)                          # every figure there, or fail
+    print(f"vref_v = {vref!r}")
     for (s, k), q in sorted(bottom.items()):
         print(f"qup_{s}_{k}_fc = {q * 1e15:.9g}")
     pairs = couplings(env["SIGNOFF_NETLIST"], cell, bits)
