@@ -21,7 +21,7 @@ hand-over views and datasheet.
 | O2 | bitcycles must time fine decisions at both common-mode ends (codes 256, 767, 384, 639; rows low_cm_256, low_cm_767) | conv bench; decision bench at 0.3 V and 0.6 V | decision bench built (step 4): `sar/benches/decision.sp` times 0.1 LSB to 100 mV at 0.3 V and 0.6 V at every corner in the sign-off (row decision_time; docs/decision_time.md from the CI run at d21fd1c); the conversions of codes 256, 767, 384 and 639: conv bench, step 7 |
 | O3 | the Verilog-A model must hold its state in internal nodes, not events, and be run against the transistor-level codes | views bench against conv | not built yet: step 8 |
 | O4, B3 | the loop's sine at -0.5 dBFS of the range the measured weights give; an input beyond full scale is an error | the `loop` command bench (sar/benches/loop.py; row sndr): the weights and C_X measured as the linearity bench measures them, the range [T(1) - LSB, T(M) + LSB] of their switchback conversion, full scale the smaller of its ends, a sine about zero at -0.5 dBFS of it with kT/C of the corner added and the comparator noise drawn at every comparison; a sample beyond the range stops the run. Tests (tests/test_loop.py): `test_an_input_beyond_full_scale_fails` (1.01 x full scale), `test_kt_noise_beyond_full_scale_fails`, `test_ideal_10_bit_loop_reads_the_ideal_quantiser` (61.95 dB against 61.96), `test_known_noise_against_the_closed_form` (input and comparator noise of 1 mV rms), `test_the_range_shrinks_with_top_plate_parasitic`. On cdac10 the range is +-1.1795 V at tt (C_X 2274.2 fF against the weights' sum of 2231.0 fF: Cs and the top plate's wiring make up the rest) and row sndr reads 58.79 to 58.81 dB at the four corners with 0.6 mV of stand-in comparator noise (docs/loop.md, signoff sim at 21b6c53) | covered for the CDAC with the stand-in comparator noise; with the core's comparator measured in the same netlist: step 7 |
-| O5 | energy in two windows (conversion; sampling-phase reset) | `make energy` (sar/studies/switching_energy.py on the conversions bench, sar/studies/conversions.py; docs/energy.md, the run at 1e5be47): the paper's sums equal their closed forms exactly at 3 to 16 bits (`test_sums_equal_their_closed_forms_exactly`); the charge model over every code of unit arrays gives switchback 127.5 CVref^2 in the conversion window and 255.5 in the reset window at 10 bits, exactly the sum and the reset's closed form 2^(n-2) (1 - C/C_X) (`test_the_model_means_against_the_sums`, 6 to 10 bits; the review's 127.4 is not reproduced: this model holds Cs = 1 C beside the 511 units); ngspice's charge from vrefp on the extracted cdac10 at tt over 22 codes in both windows, held to the model on the same run's weights within 5 % (`test_record_spice_against_the_model_within_5_percent`, on the run's record; within 0.5 %, see row E1 for what the model had to include) | covered for the CDAC in both windows; energy_pj over one Clk period of the core (conv bench): step 7 |
+| O5 | energy in two windows (conversion; sampling-phase reset) | `make energy` (sar/studies/switching_energy.py on the conversions bench, sar/studies/conversions.py; docs/energy.md, the run at 890f6f6): the paper's sums equal their closed forms exactly at 3 to 16 bits (`test_sums_equal_their_closed_forms_exactly`); the charge model over every code of unit arrays gives switchback 127.5 CVref^2 in the conversion window and 255.5 in the reset window at 10 bits, exactly the sum and the reset's closed form 2^(n-2) (1 - C/C_X) (`test_the_model_means_against_the_sums`, 6 to 10 bits; the review's 127.4 is not reproduced: this model holds Cs = 1 C beside the 511 units); ngspice's charge from vrefp on the extracted cdac10 at tt over 22 codes in both windows, held to the model on the same run's weights within 5 % (`test_record_spice_against_the_model_within_5_percent`, on the run's record; within 0.5 %, see row E1 for what the model had to include) | covered for the CDAC in both windows; energy_pj over one Clk period of the core (conv bench): step 7 |
 | L1 | weights are the charge of ideal sources holding both top plates, so the comparator's C(V) cannot pose as DAC error; hand sum to 1e-4 of the MSB weight | step 5: the sign-off's command bench `linearity` (sar/benches/linearity.py) runs on the extracted cdac10, both sides with their drivers: both top plates held at 0.6 V by ideal sources, each bit's weight the charge into the held plate when its drivers' input falls and they lift its plates from vrefn to vrefp (integrated by the simulator into a 1 F capacitor, docs/cdac.md), C_X from a 10 mV step of the held plate, DNL and INL through the switchback transfer (sar/switchback.py, end-point method); `test_weights_match_the_hand_sum_to_1e4_of_the_msb` (tests/test_linearity.py) holds every weight of both sides within 1e-4 of the MSB weight of a hand sum over the same extracted netlist (the kit's cap_cmim model plus every extracted capacitor between the top plate and the nets the bit's drivers drive, found from the extracted MOS devices whose gate is the bit's input, less the capacitor to the input); reader, deck and failure tests in the same file. Rows dnl_max, dnl_min, inl_max, inl_min and their _mismatch rows met: DNL -0.041 to +0.004 LSB and INL +-0.054 LSB at worst over the corners (ff_hot), and with 40 samples at tt mean and 3 sigma DNL -0.34 to +0.34 LSB, INL -0.34 to +0.34 LSB (the sign-off of the clean-clone CI run at 952be42, docs/cdac.md); fault `msb_unit` (tests/faults/msb_unit.patch: the MSB's corner unit made a group of its own, tied to VSS) reads DNL about -1 LSB at code 511 (`test_msb_unit_fault_gives_the_hand_dnl_at_the_carry`, within 0.05 LSB of the hand value -1) and fails dnl_min in the sign-off's faults check. Before the drivers the bench held one side's array (cdac10_array) twice with ideal sources on the bit nets (CI run at ce54de1) | covered on cdac10 with its drivers; the bench moves to sar_core when the core exists (step 7) |
 | L2 | latch_finger lowers ng of one instance so mismatch draws stay paired; expected shift shown against the margin before layout | step 3: the latch input devices MA1 and MB1 of cmp_latch_pair are single instances of two fingers; fault `latch_finger` (tests/faults/latch_finger.patch) draws and netlists MA1 with one finger, the instance list unchanged; docs/comparator.md gives the square-law shift Vov (sqrt(2) - 1) / A1 per corner beside the fault's offset with no mismatch (tt 51.7 against 50.6 mV) and `test_latch_finger_shift_matches_the_square_law` holds it within 25 % at tt; the fault is caught by spec:offset in the sign-off of the CI run at 495d52e | covered |
 | L3 | comparator and 10 ns cycle sized at ss_cold; offset Monte Carlo at tt, ss_cold, ff_hot | locked corners (the sign-off's spec check prints `corners: tt, ss_cold, ss_hot, ff_hot` as passed); step 3: the comparator's headroom at ss_cold is in docs/comparator.md (tail 96 mV at 0.6 V input, its current 14 % down); offset and offset_cm_delta rows at tt, ss_cold and ff_hot with 40 samples, noise at all four corners, met in the sign-off of the CI run at 495d52e (ss_cold is the worst corner of all three rows) | comparator covered (step 3); the 10 ns cycle: step 7 |
@@ -40,7 +40,7 @@ hand-over views and datasheet.
 | P1 | found in step 4: the comparator's threshold in periodic clocking (5 ns period, 2.4 ns high) lies about 0.06 mV below that of a first decision from the DC state, which is what the offset and decision benches time: at tt and 0.3 V, the S-curve's fitted centre is -0.256 mV against the decision bench's flip of -0.189 mV, and an exploratory run of the S-curve deck without noise decided 200 of 200 above at -0.19 mV, 199 at -0.23 mV and none at -0.27 mV | docs/noise_crosscheck.md (run at aed1dc9) and the exploratory run's command in docs/comparator.md ("Periodic clocking shifts the threshold") | open: the systematic offset of B1 should be read in periodic clocking at every corner; not done (the conv bench of step 7 clocks the comparator as the SAR does) |
 | H1 | found in step 5: a CDAC driver sized only for the step it makes leaves the top plate late, as every other driver of that side must hold its plates against the top plate's move | drivers of the first drawing (MSB: 2 um NMOS that switches and a 2 um PMOS that only resets): bit 8's step of side n read 1.30 LSB from its settled value 3 ns after its input switched at ss_hot (0.65 at ss_cold), the top plate overshooting and coming down as the MSB's PMOS pulled its plates back (settling bench on an uncommitted tree, not kept) | both devices of every driver hold R_on x C_half <= 0.3 ns at ss, 85 C (sar/cdac.py `driver_widths`; `test_driver_widths_by_the_hold_rule_just_under_and_past_each_step`, `test_driver_on_resistance_constants_match_ngspice`); the settling bench on the extracted cdac10 reads at most 0.0126 LSB at ss_hot and 0.0033 at ss_cold 3 ns after the input switches (row B1) | covered for the CDAC with ideal input edges and references; in the core: step 7 |
 | I1 | found in step 5: ngspice's `meas integ` over the saved points misreads a charge whose current edge is a few ps | bit 1 of cdac10 stepped through its driver: 4.3645 fF from `meas integ` at a 10 ps step against 4.3748 fF with an ideal source on the same netlist, 0.24 % (runs on the extracted netlist of an uncommitted tree, not kept); at a 1 ps step the two agree | the linearity bench integrates each top-plate source's current in the simulator itself (a current-controlled source into a 1 F capacitor, read at 0.5 ns and 20 ns): 4.37467 fF at a 50 ps step against 4.37483 fF at 1 ps; `test_weights_match_the_hand_sum_to_1e4_of_the_msb` | covered |
-| E1 | found in step 6: the paper's sums, and the charge model of finding O5, leave out what each bit's nets take from the reference beyond the weight: on the extracted cdac10 ngspice's conversion-window charge from vrefp is 1.67 to 3.28 times the model's on the measured weights alone | each bit stepped up alone with both top plates held (the conversions bench): its nets take 0.31 (bit 9) to 1.75 (bit 1) times its weight from vrefp beyond the weight and the couplings to the other bits' nets (54 pairs, 198 fF in all, from the extracted netlist): the bottom plates' Metal5, Metal4 and Metal3 beside and under the dummy plates and the Metal4 shield (on VSS), the Metal2 tap lines, the drivers' junctions and crowbar. The model with both, over 22 codes, meets ngspice within 0.5 % in the conversion window and 0.5 % in the reset window; over every code it gives 246.8 CVref^2 (1.55 pJ) in the conversion window and 352.8 CVref^2 (2.22 pJ) in the reset window at tt, against the paper's 127.5 CVref^2 (0.80 pJ with this unit C) (docs/energy.md, make energy at 1e5be47; the ratios 1.67 to 3.28 are its table's ngspice column over its column of the model without parasitics) | measured and written; no row limits energy (energy_pj is printed only, step 7); a lower-parasitic bottom plate (a shield further down, narrower tap lines) is not studied |
+| E1 | found in step 6: the paper's sums, and the charge model of finding O5, leave out what each bit's nets take from the reference beyond the weight: on the extracted cdac10 ngspice's conversion-window charge from vrefp is 1.67 to 3.28 times the model's on the measured weights alone | each bit stepped up alone with both top plates held (the conversions bench): its nets take 0.31 (bit 9) to 1.75 (bit 1) times its weight from vrefp beyond the weight and the couplings to the other bits' nets (54 pairs, 198 fF in all, from the extracted netlist): the bottom plates' Metal5, Metal4 and Metal3 beside and under the dummy plates and the Metal4 shield (on VSS), the Metal2 tap lines, the drivers' junctions and crowbar. The model with both, over 22 codes, meets ngspice within 0.5 % in the conversion window and 0.5 % in the reset window; over every code it gives 246.8 CVref^2 (1.55 pJ) in the conversion window and 352.8 CVref^2 (2.22 pJ) in the reset window at tt, against the paper's 127.5 CVref^2 (0.80 pJ with this unit C) (docs/energy.md, make energy at 890f6f6; the ratios 1.67 to 3.28 are its table's ngspice column over its column of the model without parasitics) | measured and written; no row limits energy (energy_pj is printed only, step 7); a lower-parasitic bottom plate (a shield further down, narrower tap lines) is not studied |
 
 Cases S1 and S2 came from reading the plan and the specification; nothing was
 simulated for them here, since the comparator does not exist yet. Both hold
