@@ -51,6 +51,13 @@ cell and exits non-zero when any cell fails or cannot be read.
    so the routing differs between matched units on purpose; Metal1 that opens
    or shorts a contact is left to DRC and LVS.
 
+5. Tags. Items 2 and 4 read the drawer's tags, so a GDS that has lost them
+   (flattened, or drawn by something other than the library) would give them
+   nothing to check and pass. Every MOS gate must therefore lie in a kit
+   PCell instance tagged with tech.PROP_UNIT; a gate in an untagged instance
+   or in no instance at all stops the check as one that cannot run, naming
+   the cell and the gate, and so does a cell with MOS gates and no tag at all.
+
 The check never registers the kit's PCell library: read in its own process it
 sees the shapes stored in the GDS, not PCells re-evaluated by the kit.
 """
@@ -90,6 +97,7 @@ class LayoutCheckError(RuntimeError):
 class Report:
     cell: str
     gates: int = 0
+    devices: int = 0
     rings: dict = field(default_factory=lambda: {"p": 0, "n": 0})
     rows: int = 0
     matched_sets: int = 0
@@ -99,7 +107,7 @@ class Report:
     def summary(self):
         arrays = ", ".join(f"{c} x {r} units ({d} dummies)" for c, r, d in self.arrays) or "none"
         # no word of a fault's message ("guard ring", "dummy") in a passing line
-        return (f"{self.gates} MOS gates; rings {self.rings['p']} p+, {self.rings['n']} n+; "
+        return (f"{self.gates} MOS gates in {self.devices} tagged MOS devices; rings {self.rings['p']} p+, {self.rings['n']} n+; "
                 f"{self.rows} device rows with end dummies; {self.matched_sets} sets of units drawn alike; "
                 f"capacitor arrays: {arrays}")
 
@@ -555,6 +563,49 @@ def check_matched(cell, layout, R, units, report):
                                        + "; ".join(_differences(sig[n], sig[norm[0]])))
 
 
+# 5. tags
+
+UNTAGGED_NAMED = 5      # gates named one by one in the message; the rest are counted
+
+
+def _own_gates(layout, variant):
+    """GatPoly over Activ of a placed cell, in its own frame."""
+    def own(layer):
+        return db.Region(variant.begin_shapes_rec(layout.layer(*tech.LAYERS[layer]))).merged()
+    return own("GatPoly") & own("Activ")
+
+
+def check_tags(cell, layout, top, R, units, report):
+    """Every MOS gate lies in a tagged kit PCell instance; LayoutCheckError
+    naming the cell and the untagged gates otherwise (items 2 and 4 could not
+    see them)."""
+    gates = (R["GatPoly"] & R["Activ"]).merged()
+    tagged = db.Region()
+    for u in units:
+        own = _own_gates(layout, u.variant)
+        if not own.is_empty():
+            report.devices += 1
+            tagged += own.transformed(u.trans)
+    untagged = (gates - tagged.merged()).merged()
+    if untagged.is_empty():
+        return
+    owners = gatpoly_owners(layout, top)
+    named = []
+    for g in sorted(untagged.each(), key=lambda p: (p.bbox().left, p.bbox().bottom))[:UNTAGGED_NAMED]:
+        inst = sorted(name for (name, _), poly in owners.items() if not poly.interacting(db.Region(g)).is_empty())
+        where = f"in an untagged instance of {inst[0]}" if inst else "in no cell instance"
+        named.append(f"the MOS gate at {at(g.bbox())} ({where})")
+    more = untagged.count() - len(named)
+    listed = "; ".join(named) + (f"; and {more} more" if more > 0 else "")
+    if report.devices == 0:
+        raise LayoutCheckError(
+            f"cell {cell}: {gates.count()} MOS gates and no tagged MOS device at all: the GDS has lost the "
+            f"drawer's tags (flattened?), so its device rows and matched units cannot be checked: {listed}")
+    raise LayoutCheckError(
+        f"cell {cell}: {untagged.count()} MOS gate(s) lie in no tagged device, so their rows and matched "
+        f"units cannot be checked: {listed}")
+
+
 def matched_owner_keys(units):
     """gatpoly_owners keys of the units that are members of a matched set."""
     return frozenset((u.variant.name, str(u.trans)) for u in units if u.set_id is not None)
@@ -568,6 +619,7 @@ def check_gds(path, cell):
     R = flat_regions(layout, top)
     report = Report(cell)
     units = tagged_units(layout, top)
+    check_tags(cell, layout, top, R, units, report)
     check_rings(cell, R, report)
     check_rows(cell, R, gatpoly_owners(layout, top), report, matched_owner_keys(units))
     check_matched(cell, layout, R, units, report)

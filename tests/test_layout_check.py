@@ -4,8 +4,11 @@ its limit, a gap in the Activ, the wrong ring type in both orders), device
 rows with a dummy at one end only (each end), capacitor arrays missing a
 corner or an edge dummy or with a dummy joined to an inner unit, matched
 units with a gate or source contact fewer (on either unit), a pair equal up
-to its declared mirroring, a declared unit not drawn; a missing or garbled
-GDS or matched-set tag; and the listed cells as scripts/build.py builds them."""
+to its declared mirroring, a declared unit not drawn; the comparator
+flattened (its tags gone), with and without a removed gate contact, against
+the same drawn with its hierarchy, and one untagged MOS among tagged ones; a
+missing or garbled GDS or matched-set tag; and the listed cells as
+scripts/build.py builds them."""
 
 import os
 import subprocess
@@ -87,16 +90,22 @@ def draw_ring(layout, cell, kind, inner, bottom_gap=None, activ_slot=False, well
         put(layout, cell, "NWell", well - db.Region(db.Box(*inner)) if well_hole else well)
 
 
-def draw_mos(layout, cell, kind, x, y, nwell_island=False):
+def draw_mos(layout, cell, kind, x, y, nwell_island=False, tagged=True):
     """A one-finger MOS of plain boxes: 1000 x 500 nm Activ at (x, y), a
     130 nm gate across it; a PMOS has pSD over its Activ (and, with
-    nwell_island, its own NWell 310 nm round it)."""
-    put(layout, cell, "Activ", (x, y, x + 1000, y + 500))
-    put(layout, cell, "GatPoly", (x + 435, y - 200, x + 565, y + 700))
+    nwell_island, its own NWell 310 nm round it). Drawn in a cell of its own
+    placed with the drawer's unit tag, as the drawer places a kit PCell;
+    with tagged False, drawn into cell itself with no tag."""
+    home = layout.create_cell(f"mos_{kind}_{x}_{y}") if tagged else cell
+    put(layout, home, "Activ", (x, y, x + 1000, y + 500))
+    put(layout, home, "GatPoly", (x + 435, y - 200, x + 565, y + 700))
     if kind == "pmos":
-        put(layout, cell, "pSD", (x - 180, y - 180, x + 1180, y + 680))
+        put(layout, home, "pSD", (x - 180, y - 180, x + 1180, y + 680))
         if nwell_island:
-            put(layout, cell, "NWell", (x - 310, y - 310, x + 1310, y + 810))
+            put(layout, home, "NWell", (x - 310, y - 310, x + 1310, y + 810))
+    if tagged:
+        inst = cell.insert(db.CellInstArray(home.cell_index(), db.Trans()))
+        inst.set_property(tech.PROP_UNIT, f"M{x}_{y}")
 
 
 def ring_case(tmp_path, bottom_gap=None, activ_slot=False, metal_slot=False):
@@ -422,6 +431,66 @@ def test_units_disagreeing_on_their_set_fail(tmp_path):
     unit_instance(layout, "MA").set_property(tech.PROP_MATCHED, "pair/units: MA MB MDR")
     with pytest.raises(layout_check.LayoutCheckError, match="disagree"):
         layout_check.check_gds(write(layout, tmp_path), "t")
+
+
+# tags (the plan's design review, finding D2)
+
+def comparator_gds(tmp_path, flat=False, drop_contact=False):
+    """The comparator drawn from its record, flattened where asked (the
+    instances' tags go with the hierarchy); drop_contact leaves out one of
+    the two gate contacts of the input-pair unit MA3 (g1's fifth from the
+    left), the review's draw 9214."""
+    from sar.comparator import comparator
+    rec = comparator()
+    if drop_contact:
+        pair = next(i.cell for i in rec.instances if i.cell.name == "cmp_pre_pair")
+        drop_gate_contact(pair, "g1", 4)
+    layout = draw.new_layout()
+    top = draw.draw_cell(layout, rec)
+    if flat:
+        top.flatten(True)
+    return write(layout, tmp_path, "comparator")
+
+
+@pytest.mark.parametrize("drop_contact", [False, True])
+def test_flattened_comparator_fails(tmp_path, capsys, drop_contact):
+    path = comparator_gds(tmp_path, flat=True, drop_contact=drop_contact)
+    with pytest.raises(layout_check.LayoutCheckError,
+                       match=r"cell comparator: 108 MOS gates and no tagged MOS device at all.*"
+                             r"the MOS gate at \(-?[0-9.]+, -?[0-9.]+\)-.* \(in no cell instance\)"):
+        layout_check.check_gds(path, "comparator")
+    assert layout_check.main(["--gds-dir", str(tmp_path), "comparator"]) == 1
+    assert "layout_check comparator: FAIL: cell comparator: 108 MOS gates" in capsys.readouterr().out
+
+
+def test_hierarchical_comparator_passes_and_catches_the_removed_contact(tmp_path):
+    report = layout_check.check_gds(comparator_gds(tmp_path), "comparator")
+    assert report.problems == [] and report.gates == 108 and report.devices > 0 and report.matched_sets > 0
+    found = problems(comparator_gds(tmp_path, drop_contact=True), "comparator")
+    assert found == ["cell comparator: matched set pair/units: matched units MA3 and MA1 differ: "
+                     "gate contacts 1 against 2"], found
+
+
+@pytest.mark.parametrize("how, where", [("instance", "in an untagged instance of nmos"),
+                                        ("shapes", "in no cell instance")])
+def test_one_untagged_mos_among_tagged_fails_naming_it(tmp_path, how, where):
+    """The pair's MA drawn without its tags (its two fingers), or a one-finger
+    MOS of plain shapes added beside the tagged row: the check names the
+    untagged gates and where they lie."""
+    layout, _ = drawn(pair_rec(), tmp_path)
+    if how == "instance":
+        unit_instance(layout, "MA").clear_properties()
+        count, box = 2, None
+    else:
+        draw_mos(layout, layout.top_cell(), "nmos", 20000, 0, tagged=False)
+        count, box = 1, "(20.435, 0.000)-(20.565, 0.500) um"
+    with pytest.raises(layout_check.LayoutCheckError) as caught:
+        layout_check.check_gds(write(layout, tmp_path), "t")
+    text = str(caught.value)
+    assert text.startswith(f"cell t: {count} MOS gate(s) lie in no tagged device"), text
+    assert text.count(where) == count, text
+    if box:
+        assert f"the MOS gate at {box} (in no cell instance)" in text, text
 
 
 # inputs that cannot be checked
