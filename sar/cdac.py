@@ -21,9 +21,10 @@ import math
 import re
 
 from ouray_tiles import tech
-from ouray_tiles.cells.cap_array import TAP_WIDTH, assignment_common_centroid, cap_array_common_top
+from ouray_tiles.cells.cap_array_common_top import TAP_WIDTH, cap_array_common_top
 from ouray_tiles.cells.inverter_bank import Inverter, inverter_bank
 from ouray_tiles.record import Box, Cell, Instance, RecordError, place_box
+from ouray_tiles.unit_maps import assignment_common_centroid
 
 V2 = tech.CUTS["Via2"]["size"]
 
@@ -64,7 +65,7 @@ def cdac_array(n_bits, name=None, taps=False):
 # (cap wcs and the plate's wiring, with room). The switching device is at
 # least as wide as SWITCH_W gives: ngspice on one half-group's inverter into
 # its capacitors in series with the rest of C_X settled each step to under
-# 0.004 LSB in 3 ns at ss_cold and ss_hot with these widths (docs/cdac.md).
+# 0.004 LSB in 3 ns at ss_cold and ss_hot with these widths (doc/cdac.md).
 HOLD_TAU_S = 0.3e-9
 UNIT_F = 4.8e-15
 R_N_OHM_UM, R_P_OHM_UM = 870.0, 2450.0

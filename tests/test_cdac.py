@@ -11,7 +11,9 @@ import subprocess
 
 import pytest
 
+from ouray_tiles import unit_maps as maps
 from ouray_tiles.cells import cap_array as ca
+from ouray_tiles.cells import cap_array_common_top as common_top
 from ouray_tiles.record import RecordError
 from sar import cdac, switchback
 from sar.extracted import cmim_ff
@@ -46,7 +48,7 @@ def extracted_groups(tmp_path_factory):
     extraction of cdac10_array."""
     caps = wiring_caps(_extract_example(tmp_path_factory.mktemp("cdac10"), "cdac10_array"))
     sizes = cdac.group_sizes(10)
-    _, nets = ca.assignment_common_centroid(sizes, *cdac.SHAPES[10])
+    _, nets = maps.assignment_common_centroid(sizes, *cdac.SHAPES[10])
     out = {}
     for g, n in sizes.items():
         keys = [frozenset(("x", net)) for net in nets[g]]
@@ -138,10 +140,10 @@ def test_the_msb_and_the_bit_below_it_get_their_strong_device():
 @pytest.mark.parametrize("n_bits", [6, 7, 8, 9, 10])
 def test_bottom_taps_give_each_net_a_lane_of_its_own_in_reach_of_its_unit(n_bits):
     rows, cols = cdac.SHAPES[n_bits]
-    grid, _ = ca.assignment_common_centroid(cdac.group_sizes(n_bits), rows, cols)
-    owner, nx, ny = ca._grid_owner(grid, 1, "VSS")
+    grid, _ = maps.assignment_common_centroid(cdac.group_sizes(n_bits), rows, cols)
+    owner, nx, ny = ca.grid_owner(grid, 1, "VSS")
     nets = sorted({g for row in grid for g in row} - {"cs"})
-    taps = ca.bottom_taps(owner, nx, 1, nets)
+    taps = common_top.bottom_taps(owner, nx, 1, nets)
     assert sorted(taps) == nets
     lanes = [lane for _, _, _, lane in taps.values()]
     assert len(set(lanes)) == len(lanes)
@@ -158,18 +160,18 @@ def test_three_nets_in_one_column_take_a_jog_and_five_in_two_columns_fail():
     # column 1 holds a, b and c (c lowest); column 2 holds d, and e above it
     owner = {(1, 1): "c", (1, 2): "b", (1, 3): "a", (2, 1): "d", (2, 2): "d", (2, 3): "e"}
     owner.update({(i, j): "VSS" for i in range(4) for j in range(5) if (i, j) not in owner})
-    taps = ca.bottom_taps(owner, 4, 1, ["a", "b", "c"])
+    taps = common_top.bottom_taps(owner, 4, 1, ["a", "b", "c"])
     assert sum(1 for t in taps.values() if t[2] != t[3]) == 1
-    taps = ca.bottom_taps(owner, 4, 1, ["a", "b", "c", "d"])
+    taps = common_top.bottom_taps(owner, 4, 1, ["a", "b", "c", "d"])
     assert sum(1 for t in taps.values() if t[2] != t[3]) == 1 and taps["d"][2] == taps["d"][3]
     with pytest.raises(RecordError, match="no lane of its own"):
-        ca.bottom_taps(owner, 4, 1, ["a", "b", "c", "d", "e"])
+        common_top.bottom_taps(owner, 4, 1, ["a", "b", "c", "d", "e"])
 
 
 def test_a_tied_group_that_is_not_in_the_map_fails():
     grid = [["a", "b"], ["a", "b"]]
     with pytest.raises(RecordError, match="tied group"):
-        ca.cap_array_common_top("t", assignment=grid, tied=("cs",))
+        common_top.cap_array_common_top("t", assignment=grid, tied=("cs",))
 
 
 def test_driver_on_resistance_constants_match_ngspice(tmp_path):
