@@ -1,8 +1,8 @@
 # ouray-tiles: build every layout and netlist from source, then sign off.
 #   make         build, then signoff run signoff/sar_core.toml (the whole run)
 #   make test    the tests (pytest), then make
-#   make mc500, make noise_crosscheck   the comparator's studies (docs/)
-#   make energy   the switching energy and common-mode studies on the CDAC (docs/)
+#   make mc500, make noise_crosscheck   the comparator's studies (doc/)
+#   make energy   the switching energy and common-mode studies on the CDAC (doc/)
 PYTHON  ?= python3
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
@@ -27,18 +27,18 @@ signoff: build
 	$(SIGNOFF) run signoff/sar_core.toml
 
 # the 500-sample Monte Carlo of the comparator's offset at tt (not part of
-# the sign-off, which judges 40 samples a corner): docs/mc500.md and its histogram
+# the sign-off, which judges 40 samples a corner): doc/mc500.md and its histogram
 mc500: build
 	$(SIGNOFF) sim signoff/sar_core.toml offset --corner tt --samples 500 -j $(JOBS) --out build/mc500
 	$(PYTHON) -m sar.studies.mc500 build/mc500
 
 # the trnoise source sized from .noise, its static check and the S-curve
-# (not part of the sign-off): docs/noise_crosscheck.md and its plot
+# (not part of the sign-off): doc/noise_crosscheck.md and its plot
 noise_crosscheck: build
 	$(PYTHON) -m sar.studies.noise_crosscheck --corner tt -j $(JOBS) --out build/noise_crosscheck
 
 # whole switchback conversions of a fixed set of codes on the extracted cdac10
-# at tt (not part of the sign-off): docs/energy.md, docs/cm_trajectory.md and
+# at tt (not part of the sign-off): doc/energy.md, doc/cm_trajectory.md and
 # its plot; the run's figures are kept as the tests' record
 # (tests/cases/conversions_tt.txt, its first line names this target)
 energy: build

@@ -1,6 +1,6 @@
 """The comparator of the SAR core: a static preamplifier that blocks kickback
 and drives a dynamic latch (the switchback paper, section III B), built from
-the library's cells and ringed device rows. docs/comparator.md gives the
+the library's cells and ringed device rows. doc/comparator.md gives the
 design and its hand calculations.
 
 Preamplifier: a PMOS input pair (common centroid, 40u/0.25u a side) with a

@@ -1,6 +1,6 @@
 """Devices and wiring capacitances read from a cell's extracted netlist
 (Magic's, as the sign-off leaves it in build/signoff/.../netlists/CELL.spice),
-for the hand calculations of docs/comparator.md and the hand sum of the
+for the hand calculations of doc/comparator.md and the hand sum of the
 CDAC's bit weights (capacitors, cap_cmim units, MOS devices), and the kit's
 cap_cmim model.
 

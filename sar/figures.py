@@ -87,8 +87,8 @@ def commit_name(root=ROOT, generated=()):
     return done.stdout.strip() + (" (with uncommitted changes)" if inputs else "")
 
 
-def write_doc(docs, name, text):
-    """Write a generated document into docs/ and echo it."""
-    with open(os.path.join(docs, name), "w") as f:
+def write_doc(folder, name, text):
+    """Write a generated document into doc/ and echo it."""
+    with open(os.path.join(folder, name), "w") as f:
         f.write(text)
     print(text, end="")

@@ -49,7 +49,7 @@ def _caps(bench):
 
 def test_regeneration_tau_matches_the_hand_estimate(op, decision):
     """Within 35 %: the hand value takes p and q as fixed, which leaves it low
-    (docs/comparator.md); a factor of 2 either way fails."""
+    (doc/comparator.md); a factor of 2 either way fails."""
     wiring = extracted.node_ff(_caps("decision"), "la", doubled=("lb",))
     tau, terms = hand.regeneration_tau_ps(op, wiring)
     for cm in ("cm0p3", "cm0p6"):

@@ -2,7 +2,7 @@
 
 Cross-checks on the kit's models: the preamplifier's gain from its operating
 point against .ac; noise_pre_mv of the noise bench against the hand
-calculation of docs/comparator.md; the offset bench's sigma over the 40
+calculation of doc/comparator.md; the offset bench's sigma over the 40
 samples of the sign-off's seeds against the Pelgrom estimate; the offset of
 the latch_finger fault, with no mismatch, against the square-law estimate.
 The offset bench's search on a stand-in comparator of known offset (a

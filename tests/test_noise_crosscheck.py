@@ -2,7 +2,7 @@
 with a known sigma, the checks' limits, the readers on missing and garbled
 runs, and the source's sizing on the static deck's figures from a run
 (tests/cases/noise_static_tt_*.txt, the figure lines of the runs named in
-docs/noise_crosscheck.md)."""
+doc/noise_crosscheck.md)."""
 
 import math
 import os
@@ -247,8 +247,8 @@ def test_the_studys_source_gives_the_same_draws_on_every_run(tmp_path):
 
 
 def test_trnoise_is_not_seeded_by_the_seed_option(tmp_path):
-    """Finding N2 (docs/review.md): with the ngspice here, two runs of one
-    trnoise deck draw different values despite .option seed, which is why the
-    study does not use trnoise. Should a later ngspice seed it, this fails and
-    the study may go back to trnoise."""
+    """Finding N2 (design review table, doc/design_review.rst): with the
+    ngspice here, two runs of one trnoise deck draw different values despite
+    .option seed, which is why the study does not use trnoise. Should a later
+    ngspice seed it, this fails and the study may go back to trnoise."""
     assert _draws("seed_trnoise.sp", tmp_path, 1) != _draws("seed_trnoise.sp", tmp_path, 2)

@@ -8,7 +8,7 @@ toward Vcm).
 
     python3 -m sar.studies.cm_trajectory build/conversions   (make energy runs it too)
 
-writes docs/cm_trajectory.md and docs/cm_trajectory.png. Also reads each
+writes doc/cm_trajectory.md and doc/cm_trajectory.png. Also reads each
 comparison's differential against the code's own decision (the bench drives
 the code's bits; an input at the code's centre must see them) and the
 charge model's common-mode moves (sar/studies/switching_energy.py) on the
@@ -127,10 +127,10 @@ def report(run_dir, commit, png):
 def main(argv):
     if len(argv) != 1:
         raise TrajectoryError("give the run folder of the conversions bench (signoff sim ... --out DIR)")
-    docs = os.path.join(figures.ROOT, "docs")
+    doc = os.path.join(figures.ROOT, "doc")
     commit = figures.commit_name(generated=conv.GENERATED)
-    text, broken = report(argv[0], commit, os.path.join(docs, "cm_trajectory.png"))
-    figures.write_doc(docs, "cm_trajectory.md", text)
+    text, broken = report(argv[0], commit, os.path.join(doc, "cm_trajectory.png"))
+    figures.write_doc(doc, "cm_trajectory.md", text)
     if broken:
         raise TrajectoryError(f"codes {sorted(broken)} do not fall once and then rise")
 

@@ -1,4 +1,4 @@
-"""The comparator's hand calculations (docs/comparator.md), from its operating
+"""The comparator's hand calculations (doc/comparator.md), from its operating
 point as the opoint bench prints it (sar/studies/comparator_op.sp) and the
 kit's mismatch parameters. Each returns its figure and the terms it summed.
 

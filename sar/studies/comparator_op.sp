@@ -1,4 +1,4 @@
-* opoint: the comparator's operating point, for the hand calculations of docs/comparator.md
+* opoint: the comparator's operating point, for the hand calculations of doc/comparator.md
 *
 * Run on the schematic (device parameters need the schematic's device names):
 *     signoff sim signoff/sar_core.toml opoint --schematic --corner CORNER

@@ -55,7 +55,7 @@ from sar.benches import linearity
 
 # what make energy writes: a document that one step of it wrote is not an
 # input of the next (figures.commit_name)
-GENERATED = ("docs/energy.md", "docs/cm_trajectory.md", "docs/cm_trajectory.png", "tests/cases/conversions_tt.txt")
+GENERATED = ("doc/energy.md", "doc/cm_trajectory.md", "doc/cm_trajectory.png", "tests/cases/conversions_tt.txt")
 CODES = (0, 1, 100, 255, 256, 300, 383, 384, 500, 510, 511, 512, 513, 523, 639, 640, 723, 767, 768, 922, 1022, 1023)
 N_BITS = 10
 VCM_V = 0.6

@@ -1,8 +1,8 @@
 """The comparator's decision time against overdrive, from the sign-off's
-decision runs: writes docs/decision_time.png (log overdrive axis, one line
-per corner and input common mode) and docs/decision_time.md (the table).
+decision runs: writes doc/decision_time.png (log overdrive axis, one line
+per corner and input common mode) and doc/decision_time.md (the table).
 
-    python3 -m sar.studies.decision_plot SPEC_DIR [--docs docs]
+    python3 -m sar.studies.decision_plot SPEC_DIR [--doc doc]
 
 SPEC_DIR is the sign-off's spec folder (build/signoff/sar_core/spec after
 `signoff run signoff/sar_core.toml`), holding decision/CORNER/run.log. Every
@@ -90,13 +90,13 @@ def plot(curves, path):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("spec_dir")
-    ap.add_argument("--docs", default=os.path.join(figures.ROOT, "docs"))
+    ap.add_argument("--doc", default=os.path.join(figures.ROOT, "doc"))
     ap.add_argument("--commit", help="the commit whose sign-off made the runs (default: HEAD)")
     a = ap.parse_args(argv)
     curves, runs = read_curves(a.spec_dir)
     text = table(curves, runs, a.commit or figures.commit_name())
-    figures.write_doc(a.docs, "decision_time.md", text)
-    plot(curves, os.path.join(a.docs, "decision_time.png"))
+    figures.write_doc(a.doc, "decision_time.md", text)
+    plot(curves, os.path.join(a.doc, "decision_time.png"))
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ architecture sizes trnoise (section 5.2: one-sided density 2 NA^2 NT), checked a
 fitted sigma is held against the source's own rms as the latch sees it. The
 source is ngspice's trrandom type 2 rather than trnoise, since the ngspice
 here does not seed trnoise from .option seed (the static deck's header).
-Writes docs/noise_crosscheck.md and docs/noise_crosscheck_scurve.png
+Writes doc/noise_crosscheck.md and doc/noise_crosscheck_scurve.png
 (generated; do not edit).
 
     python3 -m sar.studies.noise_crosscheck [--corner tt] [-j 4] [--out build/noise_crosscheck]
@@ -268,7 +268,7 @@ def report(result, corner, commit):
              "with no mismatch. Decks: sar/studies/noise_crosscheck_static.sp (bench noise_static) and",
              "sar/studies/noise_crosscheck_scurve.sp (bench noise_scurve); what each computes is in",
              "its header. ngspice simulates no device noise in a transient: the S-curve checks the",
-             "source's sizing only. The comparator's own noise is the noise row (docs/comparator.md).",
+             "source's sizing only. The comparator's own noise is the noise row (doc/comparator.md).",
              "The source is trrandom type 2 (Gaussian samples of sigma NA held for NT), sized as trnoise",
              "would be: two runs of one trnoise deck gave different draws with ngspice-45 here",
              "(.option seed does not reach it), so trnoise cannot give fixed seeds; trrandom follows",
@@ -342,14 +342,14 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt")
     ap.add_argument("-j", "--jobs", type=int, default=4)
     ap.add_argument("--out", default=os.path.join("build", "noise_crosscheck"))
-    ap.add_argument("--docs", default=os.path.join(figures.ROOT, "docs"))
+    ap.add_argument("--doc", default=os.path.join(figures.ROOT, "doc"))
     ap.add_argument("--collect", action="store_true", help="only read a finished run in --out")
     a = ap.parse_args(argv)
     out = os.path.join(figures.ROOT, a.out)
     result = collect(out, a.corner) if a.collect else run_all(out, a.corner, a.jobs)
     text = report(result, a.corner, figures.commit_name())
-    figures.write_doc(a.docs, "noise_crosscheck.md", text)
-    plot(result, os.path.join(a.docs, "noise_crosscheck_scurve.png"))
+    figures.write_doc(a.doc, "noise_crosscheck.md", text)
+    plot(result, os.path.join(a.doc, "noise_crosscheck_scurve.png"))
     return 1 if failures(result) else 0
 
 

@@ -5,7 +5,7 @@
 *
 *     signoff sim signoff/sar_core.toml settling --corner ss_cold   (and ss_hot)
 *
-* No row judges it (docs/cdac.md). The top plates float as they do after
+* No row judges it (doc/cdac.md). The top plates float as they do after
 * sampling: each is held at 0.6 V only through 1e12 ohm (bench elements). The
 * inputs start as the sampling phase leaves them: dp9 and dn9 low (the MSBs'
 * plates at vrefp), every other input high (plates at vrefn). One transient a

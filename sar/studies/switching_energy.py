@@ -17,7 +17,7 @@ Vcm-based switching (finding O5; architecture section 3.2, energy), three ways:
 
     python3 -m sar.studies.switching_energy build/conversions   (make energy)
 
-writes docs/energy.md. The comparison with the paper gates nothing; the
+writes doc/energy.md. The comparison with the paper gates nothing; the
 study fails (exit 1) where a run cannot be read, where the model's
 switchback mean is more than MODEL_TOL from the sum, or where ngspice's
 conversion-window charge of a code is more than SPICE_TOL from the model's.
@@ -432,7 +432,7 @@ def main(argv):
     if len(argv) != 1:
         raise EnergyError("give the run folder of the conversions bench (signoff sim ... --out DIR)")
     text, bad = report(argv[0], figures.commit_name(generated=conv.GENERATED))
-    figures.write_doc(os.path.join(figures.ROOT, "docs"), "energy.md", text)
+    figures.write_doc(os.path.join(figures.ROOT, "doc"), "energy.md", text)
     if bad:
         raise EnergyError(f"codes {bad}: ngspice's conversion charge is more than {SPICE_TOL:.0%} from the model's")
 

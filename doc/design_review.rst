@@ -1,0 +1,352 @@
+Design review table
+===================
+
+One row for each finding of the plan's design review, those found after the
+review included (B4, S1, S2, D1, R1, D2), and for each finding of the
+project's own steps (T1, K1, N2, N3 and P1 in step 4; H1 and I1 in step 5;
+E1 in step 6). The full account of a finding, with its figures and the runs
+that made them, is in the document and section that its row cites.
+
+Severity: *high*, a row, a fault or a block would fail unseen; *medium*, a
+margin or a figure is wrong; *low*, a report or a document is wrong.
+State: *covered* only where the named test or run exists in this repository
+and passes; otherwise the row says what is open, unmet or not built yet, and
+the step of architecture section 7 where it lands (1 library core and first
+cells; 2 remaining primitives, array compiler, layout check; 3 comparator;
+4 its characterisation; 5 switchback CDAC and linearity; 6 behavioural loop
+and studies; 7 SAR control, the core laid out whole, conv bench; 8 hand-over
+views and datasheet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 27 26 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - O1
+     - The noise row measured the preamplifier alone: with a gain of 4 and a
+       1.5 mV latch it printed 0.50 mV where the comparator has 0.63 mV (the
+       plan's design review).
+     - high
+     - The noise bench prints the preamplifier and the latch, referred
+       through the .ac gain, each part beside the total; the loop's
+       transient source is sized from .noise and checked. Comparator
+       document (doc/comparator.md), sections 'Noise (finding O1)' and 'The
+       noise source of the loop (finding O1)'.
+     - ``test_noise_pre_matches_the_hand_calculation``
+       (tests/test_comparator.py); row noise, CI run at 495d52e;
+       ``make noise_crosscheck`` at aed1dc9 and
+       ``test_source_amplitude_from_its_density``
+       (tests/test_noise_crosscheck.py).
+     - covered for the comparator and for the source; the loop draws a
+       stand-in of 0.6 mV rms until the core measures its own comparator
+       (step 7).
+   * - O2
+     - Bit cycles never timed a fine decision at the low common mode: at
+       0.3 V only codes 256 and 767 decide finely.
+     - high
+     - The decision bench times 0.1 LSB to 100 mV at 0.3 V and 0.6 V; the
+       conv bench adds codes 256, 767, 384 and 639 (rows low_cm_256,
+       low_cm_767). Comparator document (doc/comparator.md), section
+       'Decision time against overdrive (finding O2)'.
+     - Decision bench (sar/benches/decision.sp), row decision_time at every
+       corner, CI run at d21fd1c.
+     - decision bench covered (step 4); the conversions of the four codes:
+       not built yet, step 7.
+   * - O3
+     - The Verilog-A model compiles, but its events are ignored: its
+       decision does not hold in ngspice.
+     - high
+     - State in internal nodes, no events; a views bench runs the model
+       against the transistor-level codes. Not built.
+     - The views bench against conv (not built).
+     - not built yet: step 8.
+   * - O4, B3
+     - A full-scale sine overloads the range that the top plate's parasitic
+       shrinks; an input beyond full scale went unreported.
+     - medium
+     - The loop bench takes full scale from the measured weights' range,
+       runs a sine at -0.5 dBFS of it and stops on a sample beyond the
+       range. Behavioural loop document (doc/loop.md), its opening and
+       section 'Figures'.
+     - ``test_an_input_beyond_full_scale_fails``,
+       ``test_kt_noise_beyond_full_scale_fails``,
+       ``test_the_range_shrinks_with_top_plate_parasitic`` and two more
+       (tests/test_loop.py); row sndr 58.79 to 58.81 dB, ``signoff sim ...
+       loop`` at 21b6c53.
+     - covered on cdac10 with a stand-in comparator noise of 0.6 mV; with
+       the core's comparator in the same netlist: step 7.
+   * - O5
+     - The energy comparison had no time window: a whole-period integral
+       reads about three times the paper's sum (the plan's design review).
+     - medium
+     - Two windows: conversion, against the sums, and sampling-phase reset,
+       against its own closed form. CDAC document (doc/cdac.md), section
+       'Switching energy (findings O5 and E1)'.
+     - ``test_sums_equal_their_closed_forms_exactly``,
+       ``test_the_model_means_against_the_sums``,
+       ``test_record_spice_against_the_model_within_5_percent``
+       (tests/test_energy.py); ``make energy`` at 890f6f6.
+     - covered for the CDAC in both windows; energy_pj over one Clk period
+       of the core: step 7.
+   * - L1
+     - Weights stepped at the top plate picked up the comparator's C(V): the
+       clean core would fail dnl_max and the msb_unit fault would be missed.
+     - high
+     - Both top plates held by ideal sources; each weight is the charge into
+       the held plate, checked against a hand sum to 1e-4 of the MSB weight.
+       CDAC document (doc/cdac.md), section 'Linearity (finding L1)'.
+     - The sign-off's ``linearity`` bench on cdac10, the DNL and INL rows
+       and their _mismatch rows met, CI run at 952be42;
+       ``test_weights_match_the_hand_sum_to_1e4_of_the_msb`` and
+       ``test_msb_unit_fault_gives_the_hand_dnl_at_the_carry``
+       (tests/test_linearity.py); fault msb_unit.
+     - covered on cdac10 with its drivers; moves to sar_core in step 7.
+   * - L2
+     - The catch of the fault latch_finger depended on the order of the
+       mismatch draws.
+     - high
+     - The fault lowers ng of one two-finger instance, so the instance list
+       and the draws stay paired; the shift is shown against the margin.
+       Comparator document (doc/comparator.md), section 'The fault
+       latch_finger'.
+     - ``test_latch_finger_shift_matches_the_square_law``
+       (tests/test_comparator.py); the fault caught by spec:offset, CI run
+       at 495d52e.
+     - covered
+   * - L3
+     - The comparator's worst corner, ss at -40 C, was never run.
+     - high
+     - Locked corners tt, ss_cold, ss_hot, ff_hot; offset Monte Carlo at tt,
+       ss_cold and ff_hot; the comparator sized at ss_cold. Comparator
+       document (doc/comparator.md), sections 'Common-mode range and
+       headroom', 'Sign-off' and 'Corners (finding L3)'.
+     - Rows offset, offset_cm_delta (40 samples) and noise, CI run at
+       495d52e, ss_cold the worst corner of all three.
+     - comparator covered (step 3); the 10 ns cycle at ss_cold: step 7.
+   * - L4
+     - A removed MOS end dummy failed no check.
+     - high
+     - End dummies declared in the record (``record.DeviceRow``,
+       ``Cell.validate``); the layout check fails a declared row without a
+       tied-off finger at both ends (ouray_tiles/layout_check.py, its
+       docstring, item 2).
+     - ``test_row_with_both_end_dummies_passes``,
+       ``test_row_with_an_end_dummy_on_one_end_only_fails`` and five more
+       (tests/test_layout_check.py); fault mos_dummy_removed, CI run at
+       5afe2fc (cells document, doc/cells.md, section 'Cells and their
+       footprints').
+     - covered (record, GDS check, fault).
+   * - L5
+     - A wildcard pending row could hide a met row under a failing one.
+     - high
+     - signoff/pending names each row, no wildcard but
+       ``sar_core:faults:*``; the rows of what is built are dropped in the
+       same landing.
+     - The sign-off's lock check (``0 pending rows are not on the locked
+       list``), CI run at 5afe2fc (cells document, doc/cells.md).
+     - in force from step 1, kept in every step.
+   * - B1
+     - The carry rows failed inside the budget, and kickback had none.
+     - medium
+     - Carry budget per corner: offset 0.3 mV, last-step settling 0.05 LSB,
+       kickback left 0.1 LSB. Comparator document (doc/comparator.md),
+       sections 'The offset bench's time step' and 'Kickback at the DAC top
+       plate (finding B1)'; CDAC document (doc/cdac.md), section 'The
+       drivers'.
+     - Decision bench flips and kickback bench, CI run at d21fd1c;
+       ``test_kickback_matches_the_charge_estimate``
+       (tests/test_characterisation.py); study ``settling`` in the clone of
+       the CI run at 952be42.
+     - offset not met at ss_hot (-0.41 mV, CI run at d21fd1c); kickback and
+       CDAC settling within budget (stand-in load, ideal edges); in the core
+       and the total: step 7.
+   * - B2
+     - The DNL budget sat at its limit and left out the array's edge effect
+       (edge units 1.1 %, corners 2.3 % less fringe: the plan's design
+       review).
+     - medium
+     - Unit side 1.6 um; every group holds its share of edge and corner
+       positions; each group's extracted fringe against a second
+       calculation. CDAC document (doc/cdac.md), sections 'The unit array's
+       positions (finding B2)' and 'What building cap_array found (step 2)'.
+     - ``test_each_groups_extracted_fringe_is_within_10_percent_of_the_model``
+       (tests/test_cap_array.py, at 5afe2fc), the map tests
+       (tests/test_unit_maps.py), the layout check's array tests; row
+       dnl_max_mismatch, CI run at 952be42.
+     - covered for cap_array and for the CDAC cells cdac6 .. cdac10.
+   * - B4
+     - Bit groups as top-plate nets cannot serve the CDAC: their TopMetal1
+       bridges grow a unit's fringe with its same-group neighbours (up to
+       2.9 %, pytest run at 5afe2fc).
+     - medium
+     - ``cap_array_common_top``: one TopMetal1 sheet, groups as bottom-plate
+       nets under a Metal4 shield, 3.04 um pitch. CDAC document
+       (doc/cdac.md), sections 'The common top plate (finding B4)' and
+       'Position effects (the array alone)'.
+     - ``test_common_top_groups_follow_their_positions_and_the_model``
+       (tests/test_cap_array_common_top.py);
+       ``test_msb_and_the_rest_carry_the_same_coupling_per_unit``
+       (tests/test_cdac.py), array run at ce54de1.
+     - covered for the CDAC's arrays and maps.
+   * - S1
+     - An offset that moves with the input common mode can remove a code
+       that no row sees (code 767).
+     - high
+     - The offset bench searches at 0.3 V and 0.6 V; locked row
+       offset_cm_delta. Comparator document (doc/comparator.md), section
+       'Offset that moves with the common mode (case S1)'.
+     - Row offset_cm_delta, CI run at 495d52e; the search's tests on a
+       stand-in comparator (tests/test_comparator.py).
+     - covered
+   * - S2
+     - A dynamic preamplifier's .noise at a frozen bias uses its static
+       gain, so the printed noise is too low.
+     - high
+     - The preamplifier is static, so its .ac gain is its gain; the latch is
+       integrated over its own window. Comparator document
+       (doc/comparator.md), section 'The noise bench's gain (case S2)'.
+     - The noise bench (sar/benches/noise.sp), row noise, CI run at 495d52e.
+     - covered for the design as built; a dynamic preamplifier would need
+       the transient gain.
+   * - D1
+     - A matched pair drawn unequally passed DRC, LVS and the layout check
+       (draw 9109: a gate contact of one unit removed).
+     - high
+     - The record declares matched sets, the drawer tags each unit, and the
+       layout check compares each unit's contacts and fingers with its set
+       (ouray_tiles/layout_check.py, its docstring, item 4).
+     - ``test_unit_with_a_gate_contact_fewer_fails`` and eight more
+       (tests/test_layout_check.py), ``test_bad_matched_sets_fail``
+       (tests/test_record.py); fault gate_contact_removed caught in
+       ``.ci/run`` at 826622f; on a copy patched with it, ``signoff run
+       --only drc,lvs`` passed, as in the draw.
+     - covered; Metal1 beyond the contacts is not compared (matched units
+       are routed differently on purpose), so a Metal1 strip narrowed on
+       one unit is seen by no check.
+   * - R1
+     - The plan left out two requirements: the library's own measurement of
+       LU.b and wide-line spacing, and the crossings runs. The same
+       read-through found a file holding two cells and the table in
+       Markdown.
+     - high
+     - ouray_tiles/cells/cap_array.py split into cells/cap_array.py,
+       cells/cap_array_common_top.py and the maps module
+       ouray_tiles/unit_maps.py (this repair), and this table; the kit-rule
+       margins in the next repair, the crossings in a later step.
+     - Every built GDS XOR-empty and every netlist byte-equal between
+       f779903 and the split (cells document, doc/cells.md); this file;
+       the margins and crossings by
+       nothing yet: ``unbuilt:check:lu_b``,
+       ``unbuilt:check:wide_metal_space`` and ``unbuilt:study:crossings`` on
+       signoff/pending.
+     - one file per cell and this table: built in this repair; kit-rule
+       margins and crossings: not built yet (listed on signoff/pending).
+   * - D2
+     - The layout check passed a GDS that had lost its tags: the flattened
+       comparator with a gate contact removed read 0 device rows and 0 sets
+       and passed.
+     - high
+     - A MOS gate in no tagged kit PCell instance, or a cell with MOS gates
+       and no tag, fails the check as one that cannot run, naming the cell
+       and the gate (ouray_tiles/layout_check.py, its docstring, item 5);
+       the draw's row draw:9214:untagged_gds leaves signoff/pending.
+     - ``test_flattened_comparator_fails``,
+       ``test_hierarchical_comparator_passes_and_catches_the_removed_contact``,
+       ``test_one_untagged_mos_among_tagged_fails_naming_it``
+       (tests/test_layout_check.py).
+     - covered
+   * - T1
+     - The offset bench's 50 ps steps leave a numerical offset of up to
+       0.2 mV in the systematic offsets read with it.
+     - medium
+     - The decision bench takes 10 ps steps, and its flip stands for the
+       systematic offset. Comparator document (doc/comparator.md), section
+       'The offset bench's time step'.
+     - Study ``offset_step`` at 64d325d; decision bench, CI run at d21fd1c.
+     - covered for the systematic offset; the offset rows keep 50 ps, their
+       margins far above 0.2 mV.
+   * - K1
+     - The extracted inputs couple unequally to the preamplifier's outputs,
+       so the latch's reset kicks the top plates differentially.
+     - medium
+     - None yet: the kick is within row kickback and the budget of B1; the
+       core's layout should equalise the couplings. Comparator document
+       (doc/comparator.md), section 'Kickback at the DAC top plate (finding
+       B1)'.
+     - Kickback bench, CI run at d21fd1c;
+       ``test_kickback_matches_the_charge_estimate``
+       (tests/test_characterisation.py).
+     - open: step 7.
+   * - N2
+     - The ngspice here does not seed trnoise from .option seed, so a
+       trnoise deck cannot keep its seeds fixed.
+     - medium
+     - The noise cross-check's source is trrandom type 2, sized as trnoise.
+       Comparator document (doc/comparator.md), section 'The noise source
+       of the loop (finding O1)'.
+     - ``test_the_studys_source_gives_the_same_draws_on_every_run`` and
+       ``test_trnoise_is_not_seeded_by_the_seed_option``
+       (tests/test_noise_crosscheck.py).
+     - covered for the cross-check; the loop draws its noise in Python with
+       a fixed seed and uses no transient source (row O1).
+   * - N3
+     - signoff seeds every run without mismatch samples alike, so the
+       S-curve's nine inputs see the same 200 draws.
+     - low
+     - None needed: the fit's scatter is given as that of 200 draws.
+       Comparator document (doc/comparator.md), section 'The noise source of
+       the loop (finding O1)'.
+     - The noise cross-check document (doc/noise_crosscheck.md, generated),
+       section 'The S-curve', ``make noise_crosscheck`` at aed1dc9.
+     - stated; the S-curve checks the source's sizing only.
+   * - P1
+     - In periodic clocking the threshold lies about 0.06 mV below that of a
+       first decision from rest, which the benches time.
+     - medium
+     - None yet: the systematic offset should be read in periodic clocking
+       at every corner. Comparator document (doc/comparator.md), section
+       'Periodic clocking shifts the threshold'.
+     - ``make noise_crosscheck`` at aed1dc9 and an exploratory run at tt in
+       its clone.
+     - open: not done; the conv bench (step 7) clocks the comparator as the
+       SAR does.
+   * - H1
+     - A CDAC driver sized only for its own step leaves the top plate late,
+       as the other drivers must hold their plates against its move.
+     - medium
+     - Both devices of every driver hold R_on x C_half <= 0.3 ns at ss,
+       85 C. CDAC document (doc/cdac.md), section 'The drivers'.
+     - ``test_driver_widths_by_the_hold_rule_just_under_and_past_each_step``
+       and ``test_driver_on_resistance_constants_match_ngspice``
+       (tests/test_cdac.py); study ``settling`` in the clone of the CI run at
+       952be42.
+     - covered for the CDAC with ideal input edges and references; in the
+       core: step 7.
+   * - I1
+     - ngspice's ``meas integ`` over the saved points misreads a charge
+       whose current edge is a few ps (0.24 % on bit 1, runs not kept).
+     - medium
+     - The linearity bench integrates each top-plate current in the
+       simulator. CDAC document (doc/cdac.md), section 'Linearity (finding
+       L1)'.
+     - ``test_weights_match_the_hand_sum_to_1e4_of_the_msb``
+       (tests/test_linearity.py).
+     - covered
+   * - E1
+     - The paper's sums and the charge model on the weights alone leave out
+       each bit's bottom-plate parasitic: ngspice draws 1.67 to 3.28 times
+       the model's charge.
+     - medium
+     - The model takes each bit's parasitic and couplings from the same run.
+       CDAC document (doc/cdac.md), section 'Switching energy (findings O5
+       and E1)'.
+     - ``make energy`` at 890f6f6;
+       ``test_record_spice_against_the_model_within_5_percent``
+       (tests/test_energy.py).
+     - measured and written; no row limits energy (energy_pj: step 7); a
+       bottom plate of lower parasitic is not studied.

@@ -14,18 +14,18 @@ comparator, signed off over corners, mismatch and extraction.
     make test     the tests (pytest), then make
 
 Two studies of the comparator, not part of the sign-off, write their reports
-into docs/ (each names the commit it ran at):
+into doc/ (each names the commit it ran at):
 
-    make mc500              the offset over 500 mismatch samples at tt: docs/mc500.md and its histogram
+    make mc500              the offset over 500 mismatch samples at tt: doc/mc500.md and its histogram
     make noise_crosscheck   the trnoise source sized from .noise, its static check and the
-                            comparator's S-curve with it: docs/noise_crosscheck.md and its plot
+                            comparator's S-curve with it: doc/noise_crosscheck.md and its plot
 
 and one of the CDAC:
 
     make energy             whole switchback conversions of 22 codes on the extracted cdac10 at
                             tt: the reference energy against the paper's sums and a charge
-                            model (docs/energy.md), the comparator input common mode over the
-                            bit cycles (docs/cm_trajectory.md and its plot)
+                            model (doc/energy.md), the comparator input common mode over the
+                            bit cycles (doc/cm_trajectory.md and its plot)
 
 `make` draws every cell listed in `signoff/sar_core.toml` (the library's
 example cells and the core's blocks, so far the comparator and
@@ -48,7 +48,10 @@ a matched set (the A and B units of a pair, a mirror's reference and
 outputs, a row's two end dummies, as the record declares them and the drawer
 tags them in the GDS) whose gate, source or drain contacts differ in count or
 place, or a device row that declares no such set. Extraction sees none of
-these. The faults `guard_ring_removed`, `dummy_removed`, `mos_dummy_removed`
+these. The last two rest on the drawer's tags on each kit PCell instance,
+so a MOS gate in no tagged instance (a flattened GDS, or a gate drawn by
+something else) stops the check as one that cannot run, naming the cell and
+the gate. The faults `guard_ring_removed`, `dummy_removed`, `mos_dummy_removed`
 and `gate_contact_removed` of the sign-off are patches under `tests/faults/`
 that it must catch.
 
@@ -64,7 +67,8 @@ operating point for the hand calculations
 
 The library's `cap_array_common_top` is the CDAC's array orientation: one
 TopMetal1 sheet over every active unit and the bit groups as bottom-plate
-nets joined on Metal3 under a Metal4 shield (ouray_tiles/cells/cap_array.py).
+nets joined on Metal3 under a Metal4 shield
+(ouray_tiles/cells/cap_array_common_top.py).
 `sar/switchback.py` gives the switchback conversion's transitions, DNL and
 INL from capacitor weights.
 `sar/cdac.py` draws the switchback CDAC for 6 to 10 bits (cells `cdac6` ..
@@ -80,11 +84,11 @@ comparator noise, and takes the row sndr from a coherently sampled FFT (4096
 points, 1021 cycles) at -0.5 dBFS of the range those weights give; an input
 beyond that range is an error. Until the core exists the comparator noise
 is a stand-in, the specification's largest (0.6 mV rms), and the bench says
-so. docs/loop.md gives its figures. `signoff sim signoff/sar_core.toml settling --corner ss_hot`
+so. doc/loop.md gives its figures. `signoff sim signoff/sar_core.toml settling --corner ss_hot`
 runs sar/studies/settling.sp, each bit's step at the top plate 3 ns after
-its driver switches (no row judges it; docs/cdac.md).
+its driver switches (no row judges it; doc/cdac.md).
 `python3 -m sar.studies.decision_plot build/signoff/sar_core/spec` draws
-docs/decision_time.png and its table from a sign-off's decision runs.
+doc/decision_time.png and its table from a sign-off's decision runs.
 
 `python3 scripts/area_report.py` prints each listed cell's footprint as the
 array compiler measures it, beside the same devices as bare kit PCells, and
@@ -114,13 +118,15 @@ that failed is listed in `signoff/pending`, the one list of unmet items;
                           array.py (the array compiler and its area report),
                           layout_check.py (the check of the drawn GDS)
     ouray_tiles/channel.py  a column of cells joined by Metal3 trunks (over the column or in a channel)
+    ouray_tiles/unit_maps.py  placement maps of capacitor units: edge and corner shares,
+                          the common-centroid map, the check of a map
     ouray_tiles/cells/    one file per primitive cell, each with its example instance
     sar/                  the SAR core built with the library: comparator.py (cell comparator),
                           cdac.py (the CDAC cells cdac6 .. cdac10 and one side's array, cdac10_array),
                           topplate_load.py (the kickback bench's load),
                           benches/ (offset.sp, noise.sp, decision.sp, kickback.sp: the sign-off's
                           benches of the comparator; linearity.py, the CDAC's command bench), studies/ (comparator_op.sp, the opoint bench;
-                          comparator_hand.py, the hand calculations of docs/comparator.md;
+                          comparator_hand.py, the hand calculations of doc/comparator.md;
                           offset_step.sp; settling.sp, the CDAC's steps; noise_crosscheck*.sp and .py; mc500.py; decision_plot.py),
                           switchback.py (the conversion from weights, DNL and INL),
                           figures.py (reads benches' figures), extracted.py (reads an extracted
@@ -130,7 +136,11 @@ that failed is listed in `signoff/pending`, the one list of unmet items;
     signoff/              sar_core.toml, the locked sar_core.limits.toml, pending
     tests/                pytest; cases/ holds inputs written here, faults/ the
                           deliberate test bugs that the sign-off's faults apply
-    docs/                 cells.md (areas), review.md (the review table), comparator.md (design,
+    doc/                  design_review.rst (the review table: one row per finding, its
+                          test or run and its state); cells.md (areas), comparator.md (design,
                           hand calculations, sign-off figures and characterisation of the
-                          comparator); generated: decision_time.md, mc500.md, noise_crosscheck.md
-                          and their plots
+                          comparator), cdac.md (the CDAC cells, drivers, settling, linearity,
+                          the unit array's findings and the switching energy read), loop.md
+                          (the behavioural loop and row sndr); generated: decision_time.md,
+                          mc500.md, noise_crosscheck.md, energy.md, cm_trajectory.md and
+                          their plots

@@ -1,0 +1,250 @@
+# Cells and their footprints
+
+Area is the sign-off's `CELL.area_um2` (the bounding box of the cell's drawn
+layout) from the run named with each table. Wiring is the sign-off's
+`CELL.wiring_fF`, the extracted wiring capacitance of the same run.
+
+Run: `.ci/run` on a clean clone of commit 5afe2fc, which runs the tests, the
+library's layout check (all 7 cells pass) and `signoff run
+signoff/sar_core.toml` whole (verdict SIGNOFF OPEN: lock, drc, lvs, pex and
+faults passed, the three faults guard_ring_removed, dummy_removed and
+mos_dummy_removed each caught; the spec rows of the unbuilt blocks are open,
+each on signoff/pending). The figures are read from that run's report.json.
+
+| cell | what is drawn | area_um2 | wiring_fF | drc | lvs |
+|---|---|---|---|---|---|
+| guard_ring | a p+ ring (VSS) round a one-finger NMOS 0.3u/0.13u and an n+ ring in NWell (VDD) round a one-finger PMOS 0.3u/0.13u | 11.157 | 2.2193 | pass | pass, 2 devices, 8 ports |
+| cmos_switch | transmission gate, NMOS 1u/0.13u and PMOS 2u/0.13u, 2 fingers each, each in its own ring | 16.181 | 3.9377 | pass | pass, 2 devices, 6 ports |
+| diffpair_interdigitated | NMOS pair 2u/0.13u a side in 4 fingers a side (A B A B units of 2 fingers), end dummies MDL and MDR of 0.5u, p+ ring | 18.986 | 5.6559 | pass | pass, 6 devices, 6 ports |
+| diffpair_common_centroid | NMOS pair 2u/0.13u a side in 2 units of 2 fingers a side, one row A B B A, end dummy fingers, p+ ring | 18.986 | 5.5910 | pass | pass, 6 devices, 6 ports |
+| diffpair_common_centroid_2d | the same pair in two rows, A B over B A, each row with its end dummies, Metal3 straps joining the rows' tracks, p+ ring | 22.289 | 8.1776 | pass | pass, 8 devices, 6 ports |
+| current_mirror | NMOS mirror 1:2, units of 1u/0.5u in 2 fingers, diode reference in the middle, end dummy fingers, p+ ring | 21.218 | 3.6579 | pass | pass, 5 devices, 3 ports |
+| cap_array | 4 x 4 cap_cmim units of 1.6 um side in groups of 1, 1, 2, 4 and 8 units (c0 to c4) on a 3.28 um pitch, in a one-unit ring of 20 dummies on VSS | 368.64 | 23.784 | pass | pass, 36 devices, 7 ports |
+
+## Blocks of the SAR core, and the library's common-top array
+
+Run: `.ci/run` on a clean clone of commit ce54de1 (394 tests passed; `signoff
+run` whole, SIGNOFF OPEN: drc, lvs, pex pass for all 11 listed cells, faults 6
+of 6 caught, the spec rows of blocks not built yet open on signoff/pending).
+Figures from that run's report.json; the comparator's are those of the runs
+at 495d52e and d21fd1c too. The rows marked 952be42 are from `.ci/run` on a
+clean clone of commit 952be42 (414 tests passed; `signoff run` whole, SIGNOFF
+OPEN: drc, lvs, pex pass for all 17 listed cells, faults 6 of 6 caught),
+where the rows above read the same figures.
+
+| cell | what is drawn | area_um2 | wiring_fF | drc | lvs |
+|---|---|---|---|---|---|
+| comparator | PMOS-input preamplifier (current-source tail, triode loads), PMOS-input StrongARM latch, output inverters and valid NAND, one column of ringed rows (sar/comparator.py; doc/comparator.md) | 1320.08 | 153.05 | pass | pass |
+| topplate_load | one side's DAC top plate as the kickback bench's load until the core exists: cap_array of 16 x 32 units of 1.6 um, top plates joined (x), bottom plates on one net (b), dummy ring on VSS (sar/topplate_load.py) | 6502.50 | 327.97 | pass | pass |
+| cap_array_common_top | library example: 4 x 4 cap_cmim units of 1.6 um under one TopMetal1 sheet (x), bottom-plate groups of 1, 1, 2, 4 and 8 units on Metal3 under a Metal4 shield, 3.04 um pitch, one-unit dummy ring (ouray_tiles/cells/cap_array_common_top.py) | 324.00 | 51.06 | pass | pass |
+| cdac10_array | one side of the 10-bit CDAC: 16 x 32 units on the common-centroid map (b9 .. b1 in halves, cs), common top plate x, dummy ring (sar/cdac.py; doc/cdac.md) | 5617.98 | 955.14 | pass | pass |
+| inverter_bank | library example: three single-finger inverters between rails lo and hi, two sharing input a (NMOS 0.6u and 1u, PMOS 0.6u and 2u), p+ ring under n+ ring, Metal3 lines, Metal4 input bus (ouray_tiles/cells/inverter_bank.py); 952be42 | 46.37 | 11.51 | pass | pass |
+| cdac6 | the 6-bit CDAC: both sides of 2 x 16 units (b5 .. b1 in halves, cs tied to VSS) with their bottom-edge taps and driver banks, the N side mirrored (sar/cdac.py; doc/cdac.md); 952be42 | 1464.51 | 248.91 | pass | pass |
+| cdac7 | the same at 7 bits, 4 x 16 units a side; 952be42 | 2233.46 | 409.85 | pass | pass |
+| cdac8 | the same at 8 bits, 8 x 16 units a side; 952be42 | 4032.35 | 717.79 | pass | pass |
+| cdac9 | the same at 9 bits, 16 x 16 units a side; 952be42 | 6929.93 | 1214.06 | pass | pass |
+| cdac10 | the same at 10 bits, 16 x 32 units a side; the linearity bench's cell; 952be42 | 13713.91 | 2223.48 | pass | pass |
+
+The example instances are built by `example()` (or `EXAMPLES`) in each cell's
+file under `ouray_tiles/cells/`.
+
+## Beside the same devices as plain PCells
+
+Run: `python3 scripts/area_report.py` in the same clean clone of commit
+5afe2fc after its CI run (it writes build/area/cells.txt). "drawn" is the
+array compiler's bounding box of the cell, equal to the sign-off's area above
+(the test `test_compiler_area_of_each_listed_cell_equals_the_signoff_figure`
+compares them). "bare" is the same devices as bare kit PCells in one row with
+abutting bounding boxes: no guard rings, no wiring, no shared diffusion. It is
+a lower bound, not a DRC-clean layout (the bare cmim row, for one, abuts 36
+Metal5 plates into one short).
+
+| cell | devices | drawn w x h um | drawn um2 | bare w x h um | bare um2 | drawn / bare |
+|---|---|---|---|---|---|---|
+| guard_ring | 2 | 4.410 x 2.530 | 11.1573 | 2.240 x 0.920 | 2.0608 | 5.41 |
+| cmos_switch | 2 | 5.430 x 2.980 | 16.1814 | 3.260 x 1.620 | 5.2812 | 3.06 |
+| diffpair_interdigitated | 6 | 6.480 x 2.930 | 18.9864 | 6.900 x 0.860 | 5.9340 | 3.20 |
+| diffpair_common_centroid | 6 | 6.480 x 2.930 | 18.9864 | 6.900 x 0.860 | 5.9340 | 3.20 |
+| diffpair_common_centroid_2d | 8 | 4.440 x 5.020 | 22.2888 | 8.520 x 0.860 | 7.3272 | 3.04 |
+| current_mirror | 5 | 8.420 x 2.520 | 21.2184 | 8.540 x 0.860 | 7.3444 | 2.89 |
+| cap_array | 36 | 19.200 x 19.200 | 368.6400 | 100.800 x 2.800 | 282.2400 | 1.31 |
+
+In the MOS cells the guard rings take most of the difference: a ring's width
+on each side of a small device outweighs the device. The shared diffusion of
+the rows makes a cell's own row shorter than the bare row (6.48 um against
+6.90 um for the pairs).
+
+The cap_array pitch is 3.28 um, not the 3.04 um that the Metal5 plate and
+M5.e alone would give: each unit's TopMetal1 pad must be TM1.a (1.64 um)
+wide and two pads of different nets TM1.b (1.64 um) apart, so TopMetal1 sets
+the pitch and the array is (3.28 / 3.04)^2 - 1 = 16 % larger than the Metal5
+rule alone would make it (section "cap_array: wiring and pitch" below gives
+the rules).
+
+## One file per cell: the split of cap_array.py
+
+Until f779903, ouray_tiles/cells/cap_array.py held both capacitor arrays and
+their placement maps. It is now three files: cells/cap_array.py,
+cells/cap_array_common_top.py and ouray_tiles/unit_maps.py (the maps). The
+split changed no drawn shape and no netlist: every listed cell built with
+scripts/build.py at f779903 and at db987f1 (the split) gives a byte-equal
+netlist, the same top cell and labels, and an empty XOR on every layer of
+its GDS (a KLayout Python comparison of the two build folders, run outside
+the repository and not kept).
+
+## cap_array: wiring and pitch
+
+`cap_array` (ouray_tiles/cells/cap_array.py) puts cap_cmim units, the kit's
+cmim PCell, on one square grid: one top-plate net for each group of an
+assignment map, one common bottom-plate net, and a full ring of dummy units
+with both plates on the dummy net. The unit is the kit's cmim variant as it
+is drawn. `unit_geometry` reads its MIM, the Metal5 bottom plate that it
+draws past the MIM (MIM.c), its Vmim and its TopMetal1 pad from the variant,
+so none of them is assumed. The MIM layer stays unit by unit.
+
+The top plates, one net for each group, are joined on TopMetal1 only. Each
+unit's TopMetal1 pad (the PCell's pad is 1.26 um for a 1.6 um side) is grown
+about its centre to TM1.a (1.64 um). A bridge as wide as the pad joins
+neighbours of one group, and the square between four pads of one group is
+filled. Every group's TopMetal1 is therefore at least TM1.a wide everywhere.
+
+At each crossing of four active plates, a small Metal5 square joins the
+PCell's Metal5 plates of the active units. The bottom net is then a mesh
+with a hole between each pair of plates. A solid sheet over 10 um would be a
+wide line under M5.f (0.6 um to the dummies). The dummy plates are joined in
+the same way along the ring's outer side. The dummies' TopMetal1 ring and
+Metal5 ring are both the dummy net. Over a Metal5 patch, a TopVia1 in each
+bridge between two dummy MIMs joins them (TV1.a, TV1.c, TV1.d). No TopVia1
+lies over a MIM.
+
+The least pitch (`min_pitch_nm`) is the largest of three sums:
+
+- the Metal5 plate + M5.e (0.24 um, because the plates are wider than
+  0.39 um): 2.8 + 0.24 = 3.04 um for a 1.6 um side;
+- the MIM + MIM.b: 1.6 + 0.6 = 2.2 um;
+- the TopMetal1 pad + TM1.b: 1.64 + 1.64 = 3.28 um. Two pads of different
+  nets face each other in every map, because the dummy ring is a net of its
+  own.
+
+So for a 1.6 um unit, TopMetal1 sets the pitch, not the bottom plate. The
+array is (3.28 / 3.04)^2 - 1 = 16 % larger in area than the Metal5 rule alone
+would make it. `test_least_pitch_is_set_by_topmetal1_and_a_pitch_under_it_fails`
+(tests/test_cap_array.py) holds the 2.8 um plate, the 1.6 um MIM and the
+3.28 um pitch. Each bridge puts TopMetal1 over the bottom plate outside the
+MIM, so a unit's fringe to the bottom net grows with its same-group
+neighbours. tests/test_cap_array.py compares each group's extracted fringe
+with a second calculation of it.
+
+## cap_array_common_top: wiring and pitch
+
+`cap_array_common_top` (ouray_tiles/cells/cap_array_common_top.py) is the
+CDAC's orientation (architecture section 3.3; the plan's design review,
+finding B4). Its top plate is one net, and the groups of the map are
+bottom-plate nets. The unit, its geometry and the dummy ring are those of
+cap_array.
+
+- Top plate. One TopMetal1 sheet covers every active unit, from the first
+  active unit's pad to the last one's in both directions, so every interior
+  unit sees the same TopMetal1. The MIM stays unit by unit, and the PCell's
+  TopVia1 lie over each MIM only.
+- Bottom plates. Each active unit's Metal5 plate belongs to its group and is
+  joined to nothing on Metal5. A Via4 at its centre lands on a Metal4 square
+  (0.8 um) under the plate, and a Via3 lands on a Metal3 square under that.
+  A Metal3 bridge (0.4 um wide) under their gap joins two plates of one
+  group that stand side by side. Each group is one connected region of the
+  map, so it is one net below its plates.
+- Shield. A Metal4 shield on the dummy net is a 0.6 um line under each gap
+  between two plates of the grid, across the grid's Metal5 outline (each
+  plate's window is a pitch wide and centred on its plate). Each active
+  plate's own Metal4 square sits alone inside its window. The shield keeps
+  the top plate's field through the gaps off the groups' Metal3 joins below
+  it, so a group's coupling to the top plate does not grow with its joins.
+  An exploratory extraction of the example, drawn with Metal4 bridges under
+  the gaps instead of the shield, gave each group about 3 to 4 aF more
+  coupling to the top plate per join. That coupling does not follow the
+  group's unit count. No commit or command of that run is recorded.
+  Under each dummy plate, Metal4 covers the plate's whole window, cut back
+  to the grid's Metal5 outline so that it adds nothing to the cell's area;
+  the windows of neighbouring dummies abut. Through a Via4, this Metal4
+  joins the shield to the dummy plate.
+- Dummies. Both plates of a dummy are on the dummy net. The dummies'
+  TopMetal1 is a frame of four boxes: it starts at the inner edge of the
+  first dummy pads, TM1.b or more from the sheet, runs outward over every
+  dummy pad and is at least TM1.a wide. Their Metal5 is joined at the
+  crossings of dummy plates. A TopVia1 in each gap between two dummy MIMs
+  joins TopMetal1 to Metal5.
+- Tied groups (`tied`). These are groups whose bottom plates are the dummy
+  net, such as a sampling capacitor's bottom plate on VSS. They are drawn as
+  active units under the sheet, and they have no port. Each plate's Metal4
+  square joins the shield line on its right, under the plate itself, where
+  the top plate does not see it.
+
+The least pitch (`common_top_pitch_nm`) is the largest of the Metal5 plate +
+M5.e, the MIM + MIM.b, and a dummy's TopMetal1 pad at TM1.b from the sheet.
+The sheet ends at the outer active pads' edges, and within the sheet no two
+pads of different nets face each other. The pad here is the PCell's own:
+1.26 + 1.64 = 2.9 um for a 1.6 um side. So Metal5 sets the pitch, 3.04 um,
+which `test_common_top_pitch_is_set_by_metal5_and_a_pitch_under_it_fails`
+(tests/test_cap_array_common_top.py) holds.
+
+With `taps=True`, each port group leaves the array's bottom edge on a Metal2
+line of its own (`bottom_taps`), 0.3 um wide. Each active column has two
+lanes, 0.76 um either side of its centre (1.52 um apart). A net's tap plate
+is its lowest unit in a column. A Metal3 stub runs from that plate's square
+to the lane, and a Via2 leads onto the Metal2 line down. The line may also
+run in the next lane beyond, in the neighbouring column, which a Metal2 jog
+at the tap's row reaches. No two nets share a line's lane. A lane in which a
+jog's via stands may carry another net's line only from a tap lower down.
+The search places the nets with fewest choices first, and straight lines and
+low taps before jogs; it backtracks. Where no placement exists, it fails and
+names the cell. The dummy net comes down on a Metal3 line in the free lane
+nearest the middle. That line starts at a Via3 on the Metal4 window of the
+bottom dummy row. The last 600 nm of each line at the bottom edge is its
+pin. Without taps, each port group's pin is its first Metal4 square. The
+sheet is the top plate's pin, and the frame's bottom box is the dummy net's
+pin.
+doc/cdac.md describes the taps as the CDAC uses them.
+
+## Placement maps: edge and corner shares
+
+The maps of both arrays are in ouray_tiles/unit_maps.py. The active array's
+outermost ring has 4 corner positions and 2 (rows + cols) - 8 edge
+positions. An edge unit carries about 1.1 % less fringe and a corner unit
+2.3 % less (the plan's design review, finding B2). `edge_corner_shares`
+gives each group corners, then edges, in proportion to its unit count by
+largest remainder. Ties go to the larger group, then to the name, so the
+order of the sizes does not matter. No group gets more than its units.
+
+`assignment_from_sizes` cuts the ring into one contiguous arc per group that
+holds exactly its corners and edges (a search over the order of the arcs and
+where they start). Groups with no share on the ring sit at the centre, each
+a connected blob. The other groups grow inward from their arcs, the group
+furthest from its count first. Each claims the free cell next to it with the
+most neighbours of its own group. So every group is one connected region,
+which TopMetal1 joins (or Metal3, under a common top plate; `check_assignment`
+checks this for any map). The map cannot give two things:
+
+- a share below one unit. A one-unit group in a 16-unit array is owed 0.25
+  corner and 0.5 edge, and it gets 0 or 1 of each as the remainders fall;
+- a set of arcs with exactly the quotas, where the ring's corners sit in the
+  wrong places for them. The map then fails and names the cell.
+
+The CDAC's map (`assignment_common_centroid`) draws each group of even size
+n as two halves of n / 2 units, GROUP_l in the left half and GROUP_r in the
+right. A half turn about the array's centre maps the halves onto each other,
+so the group's centroid is the array's. Two groups of one unit may stand in
+the left half and at the image of that place. Each half-group is one
+connected region. It holds its half's share of corner and edge positions, by
+largest remainder over the half sizes, so a group holds twice that.
+
+The left half is built from its share of the outer ring, a path from the
+centre line along the top row, down the left column and back along the
+bottom row. That path is cut into one run per group with exactly its corners
+and edges. Each ring position's inward ray, to the nearest of the top,
+bottom and left sides, goes to the group whose run holds it. The groups with
+no ring share take the deepest cells by the middle of the centre line. Then
+the surplus passes from group to group along the path, from the deep ends of
+the rays beside each boundary. Swaps of cells of one kind join any group
+that this splits, up to REPAIR_LIMIT (200) swaps. tests/test_unit_maps.py
+lists a request that the construction cannot serve although a map exists
+(4 x 4 units in groups of 8, 4, 2, 1 and 1); it stays in as a miss.
