@@ -198,12 +198,12 @@ def cap_array(name="cap_array", unit_side=UNIT_SIDE, assignment=None, ring=1, bo
     ring: the dummy ring's width in units; pitch_nm: None for the smallest
     the rules allow (min_pitch_nm), or a larger value on the grid."""
     rows, cols, groups, geom, pitch = array_parameters(name, unit_side, assignment, ring, bottom, "bottom", dummy,
-                                               pitch_nm, min_pitch_nm)
+                                                       pitch_nm, min_pitch_nm)
     owner, nx, ny = grid_owner(assignment, ring, dummy)
 
     cell = Cell(name, ports=list(groups) + [bottom, dummy])
     place_units(cell, owner, nx, ny, rows, ring, unit_side, pitch, dummy,
-                 lambda net: {"top": net, "bottom": bottom})
+                lambda net: {"top": net, "bottom": bottom})
     tm1 = _tm1_boxes(owner, pitch, geom)
     for net, box in tm1:
         cell.shape("TopMetal1", box, net)

@@ -110,7 +110,7 @@ def cap_array_common_top(name="cap_array_common_top", unit_side=UNIT_SIDE, assig
     Metal2 line of its own (bottom_taps), and the dummy net on a Metal3 line
     in a lane no group takes; each line's end on the bottom edge is its pin."""
     rows, cols, groups, geom, pitch = array_parameters(name, unit_side, assignment, ring, top, "top", dummy,
-                                               pitch_nm, common_top_pitch_nm)
+                                                       pitch_nm, common_top_pitch_nm)
     owner, nx, ny = grid_owner(assignment, ring, dummy)
     unknown = [g for g in tied if g not in groups]
     if unknown:
@@ -120,7 +120,7 @@ def cap_array_common_top(name="cap_array_common_top", unit_side=UNIT_SIDE, assig
 
     cell = Cell(name, ports=[top] + ported + [dummy])
     place_units(cell, owner, nx, ny, rows, ring, unit_side, pitch, dummy,
-                 lambda net: {"top": top, "bottom": bottom_of[net]})
+                lambda net: {"top": top, "bottom": bottom_of[net]})
     sheet = _sheet(owner, nx, ny, ring, geom, pitch)
     cell.shape("TopMetal1", sheet, top)
     frame = _dummy_frame(nx, ny, ring, geom, pitch)
