@@ -87,8 +87,8 @@ Until f779903, ouray_tiles/cells/cap_array.py held both capacitor arrays and
 their placement maps. It is now three files: cells/cap_array.py,
 cells/cap_array_common_top.py and ouray_tiles/unit_maps.py (the maps). The
 split changed no drawn shape and no netlist: every listed cell built with
-scripts/build.py at f779903 and at db987f1 (the split) gives a byte-equal
-netlist, the same top cell and labels, and an empty XOR on every layer of
+scripts/build.py at f779903 and at fe38cbd (the split) gives a byte-equal
+netlist, the same labels, and an empty XOR on every layer of
 its GDS (a KLayout Python comparison of the two build folders, run outside
 the repository and not kept).
 
