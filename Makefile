@@ -19,9 +19,11 @@ build:
 	$(KLAYOUT) -zz -r scripts/build.py
 
 # the library's layout check on the drawn GDS of every listed cell: guard
-# rings, MOS end dummies, capacitor dummies (extraction sees none of them)
+# rings, MOS end dummies, capacitor dummies (extraction sees none of them);
+# then the margins of the kit's rules LU.b and the wide-line spaces
 check-layout: build
 	$(PYTHON) -m ouray_tiles.layout_check
+	$(PYTHON) -m ouray_tiles.kit_rules
 
 signoff: build
 	$(SIGNOFF) run signoff/sar_core.toml

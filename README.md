@@ -32,8 +32,8 @@ example cells and the core's blocks, so far the comparator and
 `topplate_load`, one side's DAC top plate drawn with cap_array as the
 kickback bench's load until the core exists) with
 `klayout -zz -r scripts/build.py` into `build/gds/CELL.gds` and
-`build/spice/CELL.spice`, runs the library's layout check
-(`make check-layout`), then runs the whole sign-off. `.ci/run` installs what
+`build/spice/CELL.spice`, runs the library's layout check and its
+kit-rule margins (`make check-layout`), then runs the whole sign-off. `.ci/run` installs what
 the project uses and runs `make test`.
 
 The layout check (`python3 -m ouray_tiles.layout_check`) reads the drawn GDS
@@ -54,6 +54,17 @@ something else) stops the check as one that cannot run, naming the cell and
 the gate. The faults `guard_ring_removed`, `dummy_removed`, `mos_dummy_removed`
 and `gate_contact_removed` of the sign-off are patches under `tests/faults/`
 that it must catch.
+
+The kit-rule margins (`python3 -m ouray_tiles.kit_rules`) measure two of the
+kit's rules on the same GDS: LU.b, the largest distance from any part of N+
+Activ outside NWell to the nearest contacted substrate tie (at most 20 um),
+and the least space beside wide lines (M1.e and M1.f on Metal1, Mn.e and Mn.f
+on Metal2 to Metal5, TM2.bR on TopMetal2), with the limits read from the
+kit's DRC rule values. They print each cell's figure and margin for every
+rule, or why a rule has nothing to measure there (the layer is not drawn, no
+line is wide enough), and a table of the margins; a broken rule fails,
+naming the cell, the rule and the place. Method and figures: doc/cells.md,
+"Kit-rule margins".
 
 The comparator's benches run in the sign-off on its extracted netlist:
 `offset` (40 mismatch samples at tt, ss_cold and ff_hot; rows offset and
@@ -116,7 +127,8 @@ that failed is listed in `signoff/pending`, the one list of unmet items;
 
     ouray_tiles/          the library: tech.py, record.py, draw.py, spice.py, mos_row.py,
                           array.py (the array compiler and its area report),
-                          layout_check.py (the check of the drawn GDS)
+                          layout_check.py (the check of the drawn GDS),
+                          kit_rules.py (the margins of LU.b and the wide-line spaces)
     ouray_tiles/channel.py  a column of cells joined by Metal3 trunks (over the column or in a channel)
     ouray_tiles/unit_maps.py  placement maps of capacitor units: edge and corner shares,
                           the common-centroid map, the check of a map
