@@ -4,7 +4,7 @@ Design review table
 One row for each finding of the plan's design review, those found after the
 review included (B4, S1, S2, D1, R1, D2), and for each finding of the
 project's own steps (T1, K1, N2, N3 and P1 in step 4; H1 and I1 in step 5;
-E1 in step 6). The full account of a finding, with its figures and the runs
+E1 in step 6; U1 in the repair of the kit-rule margins). The full account of a finding, with its figures and the runs
 that made them, is in the document and section that its row cites.
 
 Severity: *high*, a row, a fault or a block would fail unseen; *medium*, a
@@ -236,16 +236,21 @@ views and datasheet).
      - high
      - ouray_tiles/cells/cap_array.py split into cells/cap_array.py,
        cells/cap_array_common_top.py and the maps module
-       ouray_tiles/unit_maps.py (this repair), and this table; the kit-rule
-       margins in the next repair, the crossings in a later step.
+       ouray_tiles/unit_maps.py (the first repair), and this table. The
+       kit-rule margins (the second repair): ouray_tiles/kit_rules.py, run
+       by ``make check-layout`` on every listed cell, prints LU.b and the
+       wide-line spaces with their margins and fails naming cell, rule and
+       place (cells document, doc/cells.md, section 'Kit-rule margins').
+       The crossings in a later step.
      - Every built GDS XOR-empty and every netlist byte-equal between
        f779903 and the split (cells document, doc/cells.md); this file;
-       the margins and crossings by
-       nothing yet: ``unbuilt:check:lu_b``,
-       ``unbuilt:check:wide_metal_space`` and ``unbuilt:study:crossings`` on
-       signoff/pending.
-     - one file per cell and this table: built in this repair; kit-rule
-       margins and crossings: not built yet (listed on signoff/pending).
+       tests/test_kit_rules.py (each limit just inside and past, short
+       runs, both orders, missing and garbled GDS, no tie, hand-worked
+       cases, a fine grid and Minkowski sums); the margins of all 17 cells
+       in ``.ci/run`` at 14e3dbb. The crossings by nothing yet:
+       ``unbuilt:study:crossings`` on signoff/pending.
+     - one file per cell, this table and the kit-rule margins: covered;
+       crossings: not built yet (listed on signoff/pending).
    * - D2
      - The layout check passed a GDS that had lost its tags: the flattened
        comparator with a gate contact removed read 0 device rows and 0 sets
@@ -350,3 +355,19 @@ views and datasheet).
        (tests/test_energy.py).
      - measured and written; no row limits energy (energy_pj: step 7); a
        bottom plate of lower parasitic is not studied.
+   * - U1
+     - The kit's DRC deck reads LU.b more weakly than its own text: it
+       flags a piece of N+ Activ only where no part of it lies within 20 um
+       of a tie, so N+ Activ whose far end is 25 um from a tie passes it.
+     - medium
+     - The library's own measurement takes the text ("any portion of
+       N+Activ"): the largest distance from any point of N+ Activ, and a
+       tie must hold a contact. No listed cell comes near the limit (the
+       comparator's 2.3 um is the largest). Cells document (doc/cells.md),
+       section 'Kit-rule margins'.
+     - A one-off run of the kit's deck (tables latchup, metal1, metaln,
+       topmetal2) on 13 drawn cases, this repair, recorded in that section;
+       ``test_lu_b_just_inside_and_just_past`` and
+       ``test_lu_b_by_hand`` (tests/test_kit_rules.py).
+     - covered by ``make check-layout`` for the listed cells; the sign-off's
+       drc keeps the deck's reading.

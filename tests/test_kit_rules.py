@@ -99,6 +99,14 @@ def test_lu_b_just_inside_and_just_past(tmp_path):
     assert past.margin_um == pytest.approx(-0.01, abs=1e-6)
 
 
+def test_lu_b_reads_any_portion_of_the_n_activ(tmp_path):
+    """N+ Activ from 1 to 25 um beside a tie: its near end is within reach,
+    its far end is not, and the rule's text ("any portion") breaks it
+    (review finding U1: the kit's deck passes this case)."""
+    fig = figures(lu_case(tmp_path, 25000))["LU.b"]
+    assert fig.broken and fig.value_um == pytest.approx(25.0, abs=1e-6)
+
+
 def test_lu_b_exactly_at_the_limit_is_kept(tmp_path):
     at_limit = figures(lu_case(tmp_path, 20000))["LU.b"]
     assert at_limit.value_um == pytest.approx(20.0, abs=1e-9) and not at_limit.broken

@@ -248,3 +248,145 @@ the rays beside each boundary. Swaps of cells of one kind join any group
 that this splits, up to REPAIR_LIMIT (200) swaps. tests/test_unit_maps.py
 lists a request that the construction cannot serve although a map exists
 (4 x 4 units in groups of 8, 4, 2, 1 and 1); it stays in as a miss.
+
+## Kit-rule margins
+
+The kit's DRC passes or fails; it gives no margin. `make check-layout` runs
+`python3 -m ouray_tiles.kit_rules` after the layout check. It measures two of
+the kit's rules on the drawn GDS of every listed cell, as the plan's section
+5.2 ("Kit-rule margins") asks, and prints each cell's figure and margin for
+each rule. Where a rule has nothing to measure in a cell, it says why (the
+layer is not drawn, or no line is wide enough) and gives no figure. A broken
+rule fails the target, naming the cell, the rule and the place; a GDS that
+cannot be read, a layer the measurement cannot derive and an undecided
+figure fail too. The limits are read from the kit's rule values (the
+`drc_rules` that its KLayout DRC applies), and a test holds them to the
+plan's table.
+
+LU.b, as the kit's DRC deck states it in table 7.2 (Latch-up): "Max. space
+from any portion of N+Activ inside PWell to an pSD-PWell tie is 20.00 um".
+
+- PWell is derived as the deck derives it: everywhere outside NWell and
+  PWell:block. N+ Activ is Activ under neither pSD nor nSD:block. A tie is
+  p+ Activ (Activ under pSD) inside PWell that holds a contact. The deck
+  takes any p+ Activ in PWell; the plan asks for a contacted tie.
+- The figure is the largest distance from any point of N+ Activ to the
+  nearest tie. It is found by branch and bound over sub-boxes of each N+
+  rectangle. The distance to one tie edge is convex, so over a box it is
+  largest at a corner; the nearest tie is no farther than any one edge, so
+  that corner value bounds the box.
+- Each figure is a distance that some point of the N+ Activ has, and no
+  point lies more than 1 nm farther. Near the limit the search goes on to
+  0.001 nm. A figure still undecided there fails.
+- DigiSub, whose outline the deck also takes out of PWell, is not derived:
+  a cell that draws it cannot be measured and fails.
+
+The spaces beside wide lines, as the deck states them in tables 5.16
+(Metal1), 5.17 (Metaln) and 5.25 (TopMetal2):
+
+| rule | layer | a line wider than | over a parallel run above | least space |
+|---|---|---|---|---|
+| M1.e | Metal1 | 0.3 um | 1 um | 0.22 um |
+| M1.f | Metal1 | 10 um | 10 um | 0.6 um |
+| M2.e .. M5.e | Metal2 .. Metal5 | 0.39 um | 1 um | 0.24 um |
+| M2.f .. M5.f | Metal2 .. Metal5 | 10 um | 10 um | 0.6 um |
+| TM2.bR | TopMetal2, less IND | 5 um | 50 um | 5 um |
+
+- The wide lines are selected as the deck selects them. The metal is sized
+  in and then out by half the width, so only the parts wider than the width
+  are left.
+- The metal's Euclidean separation from those parts is then taken where the
+  two edges' projection onto each other exceeds the run by 1 nm, as the
+  deck's projection limit has it. The check is shielded: no space is
+  measured through other metal.
+- The figure is the least space found under a window: 1 um for the .e
+  rules, 2 um for the .f rules and 10 um for TM2.bR. Where none is found,
+  the table says "none < W", and the margin is at least W less the limit.
+
+### Cross-checks
+
+The tests (tests/test_kit_rules.py) check these cases:
+
+- Each limit, just inside and just past: 19.99 and 20.01 um from a tie;
+  0.219 and 0.221 um beside a 0.31 um Metal1 line over a 1.01 um run, and a
+  0.99 um run that the rule does not reach. The same on Metal2 (0.239 and
+  0.241 um), for the 0.6 um rules on Metal1 and Metal3, and for TopMetal2,
+  with and without IND over the wide line.
+- A case exactly at 20 um from a tie, which is kept.
+- The worst of two unequal figures, drawn in both orders.
+- A missing GDS, a garbled GDS, missing or garbled rule values, N+ Activ
+  with no tie, a tie with no contact and a tie inside NWell. Each must fail.
+- Two drawn cases worked by hand:
+  - a tie square and an N+ box whose far corner is sqrt(6^2 + 1^2) =
+    6.083 um away;
+  - a 0.35 um space beside a 0.5 um Metal2 line, which reads 0.350
+    (+0.110).
+- The largest distance against every point of a 10 nm grid, and on the
+  built comparator and cdac10 against KLayout's Minkowski sums of the ties
+  with 256-sided polygons. The N+ Activ lies within the ties grown by the
+  figure plus 5 nm, and not within the ties grown by the figure less 5 nm.
+
+A one-off run of the kit's own DRC deck was made in this repair. It ran
+KLayout on the deck with tables latchup, metal1, metaln and topmetal2, on 13
+cases: 12 drawn by the tests' helpers `lu_case` and `wide_case`, and one
+piece of N+ Activ drawn wholly 21 to 25 um from its tie. The script was not
+kept.
+
+- On the wide-line cases the deck and the measurement broke and kept the
+  same rules in every case:
+  - M1.e: 0.219 um broken; 0.221 um and a 0.99 um run kept;
+  - M2.e: 0.239 um broken; 0.241 um kept;
+  - M1.f: 0.59 um broken; 0.61 um kept;
+  - TM2.bR: 4.99 um broken; 5.01 um kept.
+- The deck also broke TM2.a in the two TopMetal2 cases. Their neighbour is
+  a 0.2 um line, drawn for the spacing case only.
+- On LU.b the two differ (review finding U1). The deck grows the ties by
+  20 um in steps of 0.5 um and flags a piece of N+ Activ only where no part
+  of it touches the grown ties. It passed N+ Activ reaching 20.01 um and
+  25 um from a tie, whose near ends lie 1 um away. It flagged N+ Activ
+  wholly 21 to 25 um away. The measurement breaks all three, as the rule's
+  text ("any portion") reads.
+
+### Margins of the listed cells
+
+Run: `.ci/run` on a clean clone of commit 14e3dbb, with an empty HOME: 525
+tests passed; `make check-layout` measured 17 cells with 0 failing; `signoff
+run` whole ended SIGNOFF OPEN (drc, lvs and pex 17 of 17, faults 6 of 6, the
+spec rows left on signoff/pending open). The table is that run's, as
+`ouray_tiles/kit_rules.py` printed it. Each entry is the figure in um with
+its margin in brackets, or the reason there is none. "none < 1 (> +0.760)"
+means that no space under 1 um lies beside a wide line over a run above
+1 um, so the margin exceeds 0.76 um.
+
+| cell | LU.b | M1.e | M1.f | M2.e | M3.e | M4.e | M5.e | M2.f | M3.f | M4.f | M5.f | TM2.bR |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| guard_ring | 0.615 (+19.385) | no wide line | no wide line | no wide line | not drawn | not drawn | not drawn | no wide line | not drawn | not drawn | not drawn | not drawn |
+| cmos_switch | 0.725 (+19.275) | no wide line | no wide line | no wide line | not drawn | not drawn | not drawn | no wide line | not drawn | not drawn | not drawn | not drawn |
+| diffpair_interdigitated | 1.135 (+18.865) | no wide line | no wide line | no wide line | not drawn | not drawn | not drawn | no wide line | not drawn | not drawn | not drawn | not drawn |
+| diffpair_common_centroid | 1.135 (+18.865) | no wide line | no wide line | no wide line | not drawn | not drawn | not drawn | no wide line | not drawn | not drawn | not drawn | not drawn |
+| diffpair_common_centroid_2d | 1.480 (+18.520) | no wide line | no wide line | no wide line | no wide line | not drawn | not drawn | no wide line | no wide line | not drawn | not drawn | not drawn |
+| current_mirror | 0.930 (+19.070) | no wide line | no wide line | no wide line | not drawn | not drawn | not drawn | no wide line | not drawn | not drawn | not drawn | not drawn |
+| cap_array | no N+ Activ | not drawn | not drawn | not drawn | not drawn | not drawn | none < 1 (> +0.760) | not drawn | not drawn | not drawn | no wide line | not drawn |
+| comparator | 2.300 (+17.700) | no wide line | no wide line | no wide line | no wide line | not drawn | not drawn | no wide line | no wide line | not drawn | not drawn | not drawn |
+| topplate_load | no N+ Activ | not drawn | not drawn | not drawn | not drawn | not drawn | none < 1 (> +0.760) | not drawn | not drawn | not drawn | no wide line | not drawn |
+| cap_array_common_top | no N+ Activ | not drawn | not drawn | not drawn | none < 1 (> +0.760) | none < 1 (> +0.760) | none < 1 (> +0.760) | not drawn | no wide line | no wide line | no wide line | not drawn |
+| cdac10_array | no N+ Activ | not drawn | not drawn | not drawn | none < 1 (> +0.760) | none < 1 (> +0.760) | none < 1 (> +0.760) | not drawn | no wide line | no wide line | no wide line | not drawn |
+| inverter_bank | 0.950 (+19.050) | no wide line | no wide line | no wide line | no wide line | no wide line | not drawn | no wide line | no wide line | no wide line | not drawn | not drawn |
+| cdac6 | 0.750 (+19.250) | no wide line | no wide line | none < 1 (> +0.760) | none < 1 (> +0.760) | none < 1 (> +0.760) | none < 1 (> +0.760) | no wide line | no wide line | no wide line | no wide line | not drawn |
+| cdac7 | 0.750 (+19.250) | no wide line | no wide line | none < 1 (> +0.760) | none < 1 (> +0.760) | none < 1 (> +0.760) | none < 1 (> +0.760) | no wide line | no wide line | no wide line | no wide line | not drawn |
+| cdac8 | 0.750 (+19.250) | no wide line | no wide line | none < 1 (> +0.760) | none < 1 (> +0.760) | none < 1 (> +0.760) | none < 1 (> +0.760) | no wide line | no wide line | no wide line | no wide line | not drawn |
+| cdac9 | 0.950 (+19.050) | no wide line | no wide line | none < 1 (> +0.760) | none < 1 (> +0.760) | none < 1 (> +0.760) | none < 1 (> +0.760) | no wide line | no wide line | no wide line | no wide line | not drawn |
+| cdac10 | 1.450 (+18.550) | no wide line | no wide line | none < 1 (> +0.760) | none < 1 (> +0.760) | none < 1 (> +0.760) | none < 1 (> +0.760) | no wide line | no wide line | no wide line | no wide line | not drawn |
+
+What the table shows:
+
+- Every cell with N+ Activ keeps LU.b with more than 17 um to spare. The
+  comparator's 2.300 um is the largest figure. The figures are small
+  because the layout check requires every NMOS gate to sit inside a p+
+  ring.
+- No cell draws a Metal1 line wider than 0.3 um, and none draws TopMetal2.
+- Lines wider than 0.39 um on Metal2 to Metal5 are drawn only in the
+  capacitor arrays and the CDACs. None of them has another shape of its
+  metal under 1 um away along a run above 1 um.
+- No cell draws a line wider than 10 um on any metal, so the 0.6 um rules
+  have nothing to measure.
