@@ -19,7 +19,7 @@ import klayout.db as db
 import numpy as np
 
 from ouray_tiles import tech
-from ouray_tiles.layout_check import LayoutCheckError, listed_cells, read_gds
+from ouray_tiles.layout_check import LayoutCheckError, gds_arguments, listed_cells, read_gds
 
 # the values that the kit's DRC deck reads as drc_rules[...]
 RULE_VALUES = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "rule_decks",
@@ -467,22 +467,13 @@ def table(results):
 
 
 def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    gds_dir = os.path.join(os.environ.get("OURAY_BUILD", "build"), "gds")
-    if "--gds-dir" in argv:
-        i = argv.index("--gds-dir")
-        if i + 1 >= len(argv):
-            print("kit_rules: --gds-dir needs a folder", file=sys.stderr)
-            return 2
-        gds_dir = argv[i + 1]
-        del argv[i:i + 2]
-    unknown = [a for a in argv if a.startswith("-")]
-    if unknown:
-        print(f"kit_rules: unknown option {unknown[0]}", file=sys.stderr)
+    parsed = gds_arguments(sys.argv[1:] if argv is None else argv, "kit_rules")
+    if parsed is None:
         return 2
+    gds_dir, cells = parsed
     try:
         values = rule_values()
-        cells = argv or listed_cells()
+        cells = cells or listed_cells()
     except (KitRulesError, tech.KitError) as e:
         print(f"kit_rules: FAIL: {e}")
         return 1

@@ -634,21 +634,32 @@ def listed_cells(config=CONFIG):
     return cells
 
 
-def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
+def gds_arguments(argv, prog):
+    """The GDS folder and the cells named on a command line of the form
+    [--gds-dir DIR] [CELL ...] (DIR is $OURAY_BUILD/gds, build/gds by
+    default); None, after saying why on stderr, for a line that is not."""
+    argv = list(argv)
     gds_dir = os.path.join(os.environ.get("OURAY_BUILD", "build"), "gds")
     if "--gds-dir" in argv:
         i = argv.index("--gds-dir")
         if i + 1 >= len(argv):
-            print("layout_check: --gds-dir needs a folder", file=sys.stderr)
-            return 2
+            print(f"{prog}: --gds-dir needs a folder", file=sys.stderr)
+            return None
         gds_dir = argv[i + 1]
         del argv[i:i + 2]
     unknown = [a for a in argv if a.startswith("-")]
     if unknown:
-        print(f"layout_check: unknown option {unknown[0]}", file=sys.stderr)
+        print(f"{prog}: unknown option {unknown[0]}", file=sys.stderr)
+        return None
+    return gds_dir, argv
+
+
+def main(argv=None):
+    parsed = gds_arguments(sys.argv[1:] if argv is None else argv, "layout_check")
+    if parsed is None:
         return 2
-    cells = argv or listed_cells()
+    gds_dir, cells = parsed
+    cells = cells or listed_cells()
     if not cells:
         print("layout_check: FAIL: no cells to check", file=sys.stderr)
         return 1

@@ -15,25 +15,16 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from ouray_tiles import kit_rules, layout_check, tech
-
-
-def new_cell(name="t"):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout, layout.create_cell(name)
+from ouray_tiles import kit_rules, layout_check
+from test_layout_check import new_cell, write
 
 
 def put(layout, cell, layer, *boxes):
+    """Boxes on a layer of the kit's deck (KIT_LAYERS, which holds layers the
+    library does not draw)."""
     shapes = cell.shapes(layout.layer(*kit_rules.KIT_LAYERS[layer]))
     for b in boxes:
         shapes.insert(db.Box(*b))
-
-
-def write(layout, tmp_path, name="t"):
-    path = str(tmp_path / f"{name}.gds")
-    layout.write(path)
-    return path
 
 
 def tie(layout, cell, x1, y1, x2, y2):
@@ -294,6 +285,13 @@ def test_missing_and_garbled_gds_fail(tmp_path, capsys):
     assert kit_rules.main(["--gds-dir", str(tmp_path), "none", "bad"]) == 1
     out = capsys.readouterr().out
     assert "kit_rules none: FAIL" in out and "kit_rules bad: FAIL" in out and "2 failing" in out
+
+
+def test_a_command_line_that_is_not_understood_fails(tmp_path, capsys):
+    assert kit_rules.main(["--gds-dir"]) == 2
+    assert kit_rules.main(["--bogus", "t"]) == 2
+    err = capsys.readouterr().err
+    assert "kit_rules: --gds-dir needs a folder" in err and "kit_rules: unknown option --bogus" in err
 
 
 def test_digisub_cannot_be_measured(tmp_path):
