@@ -19,7 +19,7 @@ import klayout.db as db
 import numpy as np
 
 from ouray_tiles import tech
-from ouray_tiles.layout_check import LayoutCheckError, gds_arguments, listed_cells, read_gds
+from ouray_tiles.layout_check import LayoutCheckError, gds_arguments, listed_cells, point, read_gds
 
 # the values that the kit's DRC deck reads as drc_rules[...]
 RULE_VALUES = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "rule_decks",
@@ -166,10 +166,6 @@ def _r(R, name):
     return R[name] if R[name] is not None else db.Region()
 
 
-def at(x_nm, y_nm):
-    return f"({x_nm / 1000:.3f}, {y_nm / 1000:.3f}) um"
-
-
 # LU.b
 
 def nplus_and_ties(R):
@@ -233,7 +229,7 @@ def _rectangles(region):
         for piece in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             box = piece.bbox()
             if piece.area() != box.area():
-                raise KitRulesError(f"N+ Activ at {at(box.center().x, box.center().y)} is not Manhattan; "
+                raise KitRulesError(f"N+ Activ at {point(box.center().x, box.center().y)} is not Manhattan; "
                                     "this measurement reads rectangles only")
             rects.append(box)
     return rects
@@ -257,15 +253,15 @@ def farthest_point(box, edges, tolerance=LU_TOLERANCE_NM):
     tolerance of the figure. Branch and bound over sub-boxes (box_bounds);
     KitRulesError past LU_MAX_BOXES sub-boxes."""
     boxes = np.array([[box.center().x, box.center().y, box.width() / 2, box.height() / 2]], dtype=float)
-    corners_d, bound = box_bounds(boxes, edges)
+    _, bound = box_bounds(boxes, edges)
     edges = _near_edges(box, edges, bound[0])
     best_d, best_p, upper = -1.0, None, 0.0
     taken = 0
     while len(boxes):
         taken += len(boxes)
         if taken > LU_MAX_BOXES:
-            raise KitRulesError(f"LU.b undecided: the N+ Activ box {at(box.left, box.bottom)}-"
-                                f"{at(box.right, box.top)} took more than {LU_MAX_BOXES} sub-boxes")
+            raise KitRulesError(f"LU.b undecided: the N+ Activ box {point(box.left, box.bottom)}-"
+                                f"{point(box.right, box.top)} took more than {LU_MAX_BOXES} sub-boxes")
         corners_d, bound = box_bounds(boxes, edges)
         k, c = np.unravel_index(int(np.argmax(corners_d)), corners_d.shape)
         if corners_d[k, c] > best_d:
@@ -317,7 +313,7 @@ def measure_lu_b(R, limit_um):
     if ties.is_empty():
         b = nplus.bbox()
         fig.state, fig.short = "N+ Activ and no substrate tie at all", "no tie"
-        fig.where = f"N+ Activ in {at(b.left, b.bottom)}-{at(b.right, b.top)}"
+        fig.where = f"N+ Activ in {point(b.left, b.bottom)}-{point(b.right, b.top)}"
         fig.broken = True
         return fig
     edges = _edges(ties)
@@ -328,13 +324,13 @@ def measure_lu_b(R, limit_um):
         if d <= limit_nm < upper:
             d, upper, p = farthest_point(box, edges, LU_FINE_TOLERANCE_NM)
             if d <= limit_nm < upper:
-                raise KitRulesError(f"LU.b undecided: N+ Activ at {at(*p)} is {d / 1000:.6f} um from a tie, "
+                raise KitRulesError(f"LU.b undecided: N+ Activ at {point(*p)} is {d / 1000:.6f} um from a tie, "
                                     f"and no point of its piece is known to lie within the limit {limit_um:g} um")
         if d > worst:
             worst, worst_p = d, p
         beyond += d > limit_nm
     fig.value_um = worst / 1000
-    fig.where = f"farthest N+ Activ point at {at(*worst_p)}"
+    fig.where = f"farthest N+ Activ point at {point(*worst_p)}"
     fig.broken = worst > limit_nm
     if beyond > 1:
         fig.detail = f"{beyond} N+ Activ pieces beyond the limit"
@@ -409,7 +405,7 @@ def measure_wide_space(R, rule):
     space, pair = min(found, key=lambda f: (f[0], f[1].bbox().left, f[1].bbox().bottom))
     x1, y1, x2, y2 = facing_box(pair)
     fig.value_um = space / 1000
-    fig.where = f"the nearest edges face each other in {at(x1, y1)}-{at(x2, y2)}"
+    fig.where = f"the nearest edges face each other in {point(x1, y1)}-{point(x2, y2)}"
     fig.broken = space < rule.limit_nm
     under = sum(1 for s, _ in found if s < rule.limit_nm)
     if under > 1:
