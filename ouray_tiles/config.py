@@ -1,6 +1,6 @@
 """The project's reader of its sign-off configuration: which cells are listed
-and which kit is named. scripts/build.py, scripts/area_report.py and the
-layout check all take the cell list from here."""
+with a layout, which have none yet, and which kit is named. scripts/build.py,
+scripts/area_report.py and the layout check all take the cell list from here."""
 
 import os
 import tomllib
@@ -17,8 +17,21 @@ def read_config(path):
     for name in ([inc] if isinstance(inc, str) else inc or []):
         with open(os.path.join(os.path.dirname(os.path.dirname(path)) or ".", name), "rb") as f:
             kit = kit or tomllib.load(f).get("kit")
-    cells = list(conf.get("library", {}).get("cells", []))
-    cells += [c["name"] for c in conf.get("cell", []) if c["name"] not in cells]
+    unlaid = schematic_only(conf)
+    cells = [c for c in conf.get("library", {}).get("cells", []) if c not in unlaid]
+    cells += [c["name"] for c in conf.get("cell", []) if c["name"] not in cells + unlaid]
     if kit is None:
         raise SystemExit(f"{path}: no kit is named")
     return cells, kit
+
+
+def schematic_only(conf):
+    """The cells that a read configuration lists with layout = "" (no layout
+    yet: the sign-off holds their schematics to the rows)."""
+    return [c["name"] for c in conf.get("cell", []) if c.get("layout") == ""]
+
+
+def read_schematic_only(path):
+    """schematic_only() of the configuration at path."""
+    with open(path, "rb") as f:
+        return schematic_only(tomllib.load(f))

@@ -70,7 +70,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from ouray_tiles import tech
-from ouray_tiles.config import read_config
+from ouray_tiles.config import read_config, read_schematic_only
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 CONFIG = os.path.join(ROOT, "signoff", "sar_core.toml")
@@ -628,9 +628,13 @@ def check_gds(path, cell):
 
 
 def listed_cells(config=CONFIG):
-    """The cells of the sign-off configuration, by the project's own reader."""
+    """The cells of the sign-off configuration that have a layout, by the
+    project's own reader; a listed cell with no layout yet is named on
+    stdout as not checked."""
     cells, kit = read_config(config)
     tech.check_kit(kit)
+    for cell in read_schematic_only(config):
+        print(f"{cell}: no layout yet (layout = \"\" in {os.path.relpath(config, ROOT)}): not checked")
     return cells
 
 

@@ -294,8 +294,10 @@ class Cell:
         return order
 
     # checks
-    def validate(self):
-        """Raise RecordError naming this cell and the fault, or return self."""
+    def validate(self, laid_out=True):
+        """Raise RecordError naming this cell and the fault, or return self.
+        A record that is a schematic only (laid_out False: its layout is not
+        drawn yet) need not put its ports on metal; its subcells must."""
         def fail(msg):
             raise RecordError(f"cell {self.name}: {msg}")
 
@@ -357,7 +359,7 @@ class Cell:
                 fail(f"device {u} is in two matched sets")
         metal_nets = {s.net for s in self.shapes if s.layer in tech.METALS}
         metal_nets |= {r.net for r in self.rings}
-        for p in self.ports:
+        for p in self.ports if laid_out else ():
             if p not in metal_nets:
                 fail(f"port {p} is on no metal shape")
         return self

@@ -39,8 +39,9 @@ def subckt(cell):
     return "\n".join(lines) + "\n"
 
 
-def netlist(cell):
-    """The record and every cell it instances, leaves first, each once."""
-    cell.validate()
+def netlist(cell, laid_out=True):
+    """The record and every cell it instances, leaves first, each once
+    (laid_out False: a record with no layout yet, as Cell.validate takes it)."""
+    cell.validate(laid_out)
     parts = [subckt(c) for c in cell.subcells()] + [subckt(cell)]
     return "\n".join(parts)
