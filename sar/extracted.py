@@ -124,6 +124,18 @@ def read_mims(path, cell):
     return out
 
 
+def _product(text, where):
+    """A .param value written as a number or a product of numbers
+    (cornerCAP.lib gives the corners as 1.1*1.5E-15)."""
+    value = 1.0
+    for part in text.split("*"):
+        try:
+            value *= float(part)
+        except ValueError:
+            raise ExtractedError(f"{where}: {text!r} is neither a number nor a product of numbers") from None
+    return value
+
+
 def cmim_model(models_dir, section="cap_typ"):
     """The kit's cap_cmim model: cap_carea of the corner section (cornerCAP.lib)
     and CJSW, TC1, TC2, TNOM of the cmim_core model (capacitors_mod.lib), as
@@ -145,7 +157,7 @@ def cmim_model(models_dir, section="cap_typ"):
             elif inside:
                 m = _PARAM.match(line)
                 if m and m.group(1) == "cap_carea":
-                    out["carea"] = float(m.group(2))
+                    out["carea"] = _product(m.group(2), corner)
     if "carea" not in out:
         raise ExtractedError(f"{corner}: no cap_carea in section {section}")
     text = open(model).read()

@@ -7,7 +7,6 @@ position effects alone: no mismatch, no drivers, no comparator)."""
 
 import os
 import re
-import subprocess
 
 import pytest
 
@@ -17,7 +16,7 @@ from ouray_tiles.cells import cap_array_common_top as common_top
 from ouray_tiles.record import RecordError
 from sar import cdac, switchback
 from sar.extracted import cmim_ff
-from conftest import ROOT
+from conftest import run_kit_deck
 from test_cap_array import _extract_example, wiring_caps
 
 UNIT_MODEL = {"carea": 1.5e-15, "cjsw": 40e-18, "tc1": 3.6e-6, "tc2": 2e-9, "tnom": 27.0}
@@ -177,17 +176,8 @@ def test_a_tied_group_that_is_not_in_the_map_fails():
 def test_driver_on_resistance_constants_match_ngspice(tmp_path):
     """R_N_OHM_UM and R_P_OHM_UM against ngspice on the kit's models at ss,
     85 C (tests/cases/driver_ron.sp), within 2 %."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        pytest.fail("PDK_ROOT is not set: the kit's models cannot be read")
-    lib = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice")
-    deck = open(os.path.join(ROOT, "tests", "cases", "driver_ron.sp")).read()
-    (tmp_path / "d.sp").write_text(deck.replace("MODELS", os.path.join(lib, "models")))
-    osdi = os.path.join(lib, "osdi")
-    (tmp_path / ".spiceinit").write_text("".join(f"osdi {os.path.join(osdi, f)}\n"
-                                                 for f in ("psp103.osdi", "psp103_nqs.osdi")))
-    done = subprocess.run(["ngspice", "-b", "d.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    got = dict(re.findall(r"^(r[np]_ohm) = (\S+)", done.stdout, re.M))
-    assert set(got) == {"rn_ohm", "rp_ohm"}, done.stdout[-2000:] + done.stderr[-2000:]
+    out = run_kit_deck(tmp_path, "driver_ron.sp")
+    got = dict(re.findall(r"^(r[np]_ohm) = (\S+)", out, re.M))
+    assert set(got) == {"rn_ohm", "rp_ohm"}, out[-4000:]
     assert float(got["rn_ohm"]) == pytest.approx(cdac.R_N_OHM_UM, rel=0.02)
     assert float(got["rp_ohm"]) == pytest.approx(cdac.R_P_OHM_UM, rel=0.02)
