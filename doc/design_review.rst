@@ -4,7 +4,8 @@ Design review table
 One row for each finding of the plan's design review, those found after the
 review included (B4, S1, S2, D1, R1, D2), and for each finding of the
 project's own steps (T1, K1, N2, N3 and P1 in step 4; H1 and I1 in step 5;
-E1 in step 6; U1 in the repair of the kit-rule margins). The full account of a finding, with its figures and the runs
+E1 in step 6; U1 in the repair of the kit-rule margins; C1 to C4 in step 7,
+the SAR control and the conv bench on the core's schematic). The full account of a finding, with its figures and the runs
 that made them, is in the document and section that its row cites.
 
 Severity: *high*, a row, a fault or a block would fail unseen; *medium*, a
@@ -55,8 +56,10 @@ views and datasheet).
        'Decision time against overdrive (finding O2)'.
      - Decision bench (sar/benches/decision.sp), row decision_time at every
        corner, CI run at d21fd1c.
-     - decision bench covered (step 4); the conversions of the four codes:
-       not built yet, step 7.
+     - decision bench covered (step 4); the conversions of the four codes
+       run by the conv bench on the core's schematic (step 7, issue 12):
+       codes 384 and 639 met, 256 and 767 missed (finding C1); on the
+       extracted core: not built yet.
    * - O3
      - The Verilog-A model compiles, but its events are ignored: its
        decision does not hold in ngspice.
@@ -92,7 +95,11 @@ views and datasheet).
        ``test_record_spice_against_the_model_within_5_percent``
        (tests/test_energy.py); ``make energy`` at 890f6f6.
      - covered for the CDAC in both windows; energy_pj over one Clk period
-       of the core: step 7.
+       printed by the conv bench on the core's schematic, its references'
+       share held to the charge model and its supply to the static current
+       (``test_reference_energy_of_code_510_against_the_charge_model``,
+       ``test_core_supply_energy_against_its_static_current``,
+       tests/test_conv.py); the two windows apart on the core: issue 14.
    * - L1
      - Weights stepped at the top plate picked up the comparator's C(V): the
        clean core would fail dnl_max and the msb_unit fault would be missed.
@@ -371,3 +378,61 @@ views and datasheet).
        ``test_lu_b_by_hand`` (tests/test_kit_rules.py).
      - covered by ``make check-layout`` for the listed cells; the sign-off's
        drc keeps the deck's reading.
+   * - C1
+     - The core converts codes 256 and 767 wrongly on its schematic, inputs
+       at the centres of the weights measured at 0.6 V: 258 and 765 at tt
+       and ss_cold, 253 and 770 at ss_hot, 257 and 766 at ff_hot.
+     - high
+     - None yet. The top plates at each comparison against the switchback
+       conversion of the run's own weights: the first switching moves the
+       differential 1.2 to 2.9 LSB from the model, as the comparator's PMOS
+       input pair (40 um / 0.25 um a side) turns on or off under the
+       falling plate and couples into both plates; the sampling switches'
+       charge injection leaves 0.4 to 0.6 LSB more differential; at ss_hot
+       the first step's error decays over several comparisons. Core
+       document (doc/sar_core.md), section 'Findings of the first runs';
+       generated tables in doc/conversions.md.
+     - conv bench, rows low_cm_256 and low_cm_767 on the schematic; ``make
+       conv`` as named in doc/conversions.md.
+     - open: rows low_cm_256/schematic and low_cm_767/schematic listed on
+       signoff/pending with the figures; the circuit is to be mended at the
+       cause in issue 14 (carry error budget).
+   * - C2
+     - The conv transient at ngspice's default truncation tolerance was not
+       converged: a 0.1 ns and a 0.05 ns largest step differed by 0.35 LSB
+       in the sampled differential and 1.2 ns in bit cycles, and a 0.5 ns
+       step lost codes.
+     - medium
+     - trtol = 1 with steps up to 0.5 ns: two-code runs at 0.1 ns and 0.5 ns
+       largest steps agree within 0.01 LSB at every comparison and 2 ps in
+       bit cycles. Core document (doc/sar_core.md), section 'The conv
+       bench'.
+     - Two-code runs of the conv deck at tt on the uncommitted tree of issue
+       12 (not kept); ``test_the_deck_drives_every_port_and_fails_on_an_unknown_one``
+       holds the deck's settings (tests/test_conv.py).
+     - covered at tt for codes 256 and 767; not repeated at the other
+       corners.
+   * - C3
+     - With the kit's zero-delay stdcell models the control's settle chain
+       has no delay, and clkc gives an eleventh, zero-width pulse at the
+       tenth Valid's fall.
+     - medium
+     - The control's Icarus bench runs on typical delays from the kit's
+       typ liberty (sar/logic/typical_sdf.py); at transistor level the conv
+       bench fails a conversion with any clkc rise past ten. SAR control
+       document (doc/sar_control.md).
+     - ``test_every_code_converts_in_order`` (tests/test_sar_control.py);
+       ``test_an_eleventh_clkc_rise_fails`` (tests/test_conv.py); the conv
+       bench at every corner in CI.
+     - covered where the conv bench runs (the schematic, four corners).
+   * - C4
+     - The control's thinnest timing margin: Valid must still be high when
+       the settle wait starts (one clock-to-Q and one XOR after Valid
+       rises), 0.225 ns at tt with the functional bench's comparator model.
+     - medium
+     - None yet; a comparator that resets faster would let clkc rise
+       before the DAC has switched. SAR control document
+       (doc/sar_control.md), section on the margins.
+     - The conv bench's count of clkc rises at every corner (a glitch past
+       VDD/2 fails the run).
+     - watched, not designed out; margins at the other corners not measured.

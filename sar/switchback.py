@@ -135,6 +135,24 @@ def transitions(wp, wn, cxp, cxn, vref=VREF_V):
     return out
 
 
+def code_centres(wp, wn, cxp, cxn, vref, codes):
+    """{code: differential input (V) at the centre of the code} in the
+    switchback conversion of these weights: halfway between the code's two
+    transitions; codes 0 and 2^N - 1 half an end-point LSB beyond their one
+    transition. A code outside 0 .. 2^N - 1 fails."""
+    t = transitions(wp, wn, cxp, cxn, vref)
+    lsb = dnl_inl(t)["lsb_v"]
+    top = len(t)
+    out = {}
+    for c in codes:
+        if isinstance(c, bool) or not isinstance(c, int) or not 0 <= c <= top:
+            raise SwitchbackError(f"code {c!r} is not a whole number in 0 .. {top}")
+        lo = t[c - 1] if c >= 1 else t[0] - lsb
+        hi = t[c] if c < top else t[-1] + lsb
+        out[c] = (lo + hi) / 2
+    return out
+
+
 def dnl_inl(t):
     """DNL and INL (LSB) of a transition list t = [T(1), .., T(M)] (V), end-point method.
 

@@ -81,21 +81,30 @@ def bits_of(ports):
 
 
 def deck(header, netlist, cell, ports, bits, vref):
-    """The ngspice deck: the cell once, every port held, one step a run. The
-    charge each top-plate source delivers is integrated by the simulator
-    itself: a current-controlled source copies the source's current (x 1e15)
-    into a 1 F capacitor, so its voltage is the charge in fC, stepped with the
-    same integration as the array's capacitors (a meas integ over the saved
-    points missed 1e-2 fF of a 4.4 fF step where the drivers' edges are fast)."""
+    """The ngspice deck: the cell once, every port held, one step a run."""
     supply = {"xp": "xp", "xn": "xn", "vrefp": "vrefp", "vrefn": "0", "VDD": "vrefp", "VSS": "0"}
-    out = [f"* linearity: weights of {cell} as the charge into its held top plates (written by sar/benches/linearity.py)",
-           f".include {header}", f".include {netlist}", f"vrefp vrefp 0 {vref}"]
+    dut = f"xdut {' '.join(supply.get(p, p) for p in ports)} {cell}"
+    return weights_deck(f"weights of {cell} as the charge into its held top plates", header, [netlist],
+                        [f"vrefp vrefp 0 {vref}", dut], {"p": "xp", "n": "xn"}, bits, vref)
+
+
+def weights_deck(title, header, includes, lines, plates, bits, vref):
+    """A deck that measures the weights: lines (the device under test and
+    its fixed sources) with the top-plate nodes plates {"p": node, "n":
+    node} held at HOLD_V and driver inputs d<s><k> (k in bits) stepped one a
+    run from high to low. The charge each top-plate source delivers is
+    integrated by the simulator itself: a current-controlled source copies the
+    source's current (x 1e15) into a 1 F capacitor, so its voltage is the
+    charge in fC, stepped with the same integration as the array's capacitors
+    (a meas integ over the saved points missed 1e-2 fF of a 4.4 fF step where
+    the drivers' edges are fast)."""
+    out = [f"* linearity: {title} (written by sar/benches/linearity.py)", f".include {header}"]
+    out += [f".include {path}" for path in includes] + list(lines)
     for s in "pn":
-        out += [f"vx{s} x{s} 0 pwl(0 {HOLD_V} 1n {HOLD_V} 1.1n {HOLD_V})",
+        out += [f"vx{s} {plates[s]} 0 pwl(0 {HOLD_V} 1n {HOLD_V} 1.1n {HOLD_V})",
                 f"fq{s} 0 q{s} vx{s} 1e15", f"cq{s} q{s} 0 1", f".ic v(q{s})=0"]
         for k in bits:
             out.append(f"vd{s}{k} d{s}{k} 0 pwl(0 {vref} 1n {vref} 1.1n {vref})")
-    out.append(f"xdut {' '.join(supply.get(p, p) for p in ports)} {cell}")
     out += [".control", "set num_threads=1", "let w = 0"]
 
     def charge(s, scale):

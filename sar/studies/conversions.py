@@ -125,19 +125,10 @@ def pwl(levels, vdd, n=N_BITS):
 
 
 def code_centres(wp, wn, cxp, cxn, vref, codes=CODES):
-    """{code: input (V) at the centre of the code} in the switchback
-    conversion of these weights; codes 0 and 2^N - 1 half an end-point LSB
-    beyond their one transition."""
-    t = switchback.transitions(wp, wn, cxp, cxn, vref)
-    lsb = switchback.dnl_inl(t)["lsb_v"]
-    top = len(t)
-    out = {}
+    """{code: input (V) at its centre}: switchback.code_centres, each code checked first."""
     for c in codes:
         bits_of_code(c, len(wp) + 1)
-        lo = t[c - 1] if c >= 1 else t[0] - lsb
-        hi = t[c] if c < top else t[-1] + lsb
-        out[c] = (lo + hi) / 2
-    return out
+    return switchback.code_centres(wp, wn, cxp, cxn, vref, codes)
 
 
 def deck(header, netlist, cell, ports, vdd, centres):

@@ -20,21 +20,39 @@ into doc/ (each names the commit it ran at):
     make noise_crosscheck   the trnoise source sized from .noise, its static check and the
                             comparator's S-curve with it: doc/noise_crosscheck.md and its plot
 
-and one of the CDAC:
+one of the CDAC:
 
     make energy             whole switchback conversions of 22 codes on the extracted cdac10 at
                             tt: the reference energy against the paper's sums and a charge
                             model (doc/energy.md), the comparator input common mode over the
                             bit cycles (doc/cm_trajectory.md and its plot)
 
-`make` draws every cell listed in `signoff/sar_core.toml` (the library's
-example cells and the core's blocks, so far the comparator and
+and one of the core:
+
+    make conv               the conv bench at every corner on the core's schematic: the eight
+                            conversions and the top plates at each comparison
+                            (doc/conversions.md), one conversion's waveforms (doc/sar_control.png)
+
+`make` writes the SAR control's SPICE (`make logic`: build/logic/sar_control.spice
+from sar/logic/sar_control.v on the kit's sg13g2_stdcell subcircuits), draws
+every cell listed in `signoff/sar_core.toml` (the library's example cells and
+the core's blocks: the comparator, the CDACs, the sampling switch and
 `topplate_load`, one side's DAC top plate drawn with cap_array as the
-kickback bench's load until the core exists) with
+kickback bench's load until the core's layout exists) with
 `klayout -zz -r scripts/build.py` into `build/gds/CELL.gds` and
-`build/spice/CELL.spice`, runs the library's layout check and its
-kit-rule margins (`make check-layout`), then runs the whole sign-off. `.ci/run` installs what
-the project uses and runs `make test`.
+`build/spice/CELL.spice`, and writes `build/spice/sar_core.spice`, the core's
+schematic (sar/core.py; listed with `layout = ""` until its layout is drawn,
+so the sign-off holds the schematic to the rows), runs the library's layout
+check and its kit-rule margins (`make check-layout`), then runs the whole
+sign-off. `.ci/run` installs what the project uses and runs `make test`.
+
+The command bench `conv` (sar/benches/conv.py) converts eight codes on the
+core with the control at transistor level, one transient a corner, each
+input at the centre of its code from the weights measured first on the same
+netlist: rows bitcycles, carry_510 .. carry_513, low_cm_256 and low_cm_767,
+and energy_pj printed. doc/sar_core.md gives the core's ports, the sampling
+switch's sizing (bench `sampling`, no row) and the method;
+doc/sar_control.md the control.
 
 The layout check (`python3 -m ouray_tiles.layout_check`) reads the drawn GDS
 of every listed cell, not its record, and fails naming the cell and what is
@@ -111,6 +129,8 @@ writes the table to `build/area/cells.txt`.
   requirements.txt for the tests)
 - the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`)
 - ngspice, Magic and netgen (the sign-off runs them)
+- yosys (it parses the SAR control's Verilog for `make logic`) and Icarus
+  Verilog (`iverilog`, `vvp`: the control's test with the kit's stdcell models)
 - `signoff`, the sign-off command that this project needs: it runs the kit's
   DRC, LVS, extraction, the benches over corners and mismatch, and the faults,
   and judges each against the locked specification
@@ -136,10 +156,15 @@ that failed is listed in `signoff/pending`, the one list of unmet items;
     sar/                  the SAR core built with the library: comparator.py (cell comparator),
                           cdac.py (the CDAC cells cdac6 .. cdac10 and one side's array, cdac10_array),
                           topplate_load.py (the kickback bench's load),
+                          core.py (the core's record, sar_core, and its sampling switch),
+                          logic/ (sar_control.v, the SAR control in sg13g2_stdcell cells; spice.py,
+                          its SPICE; its Icarus testbench),
                           benches/ (offset.sp, noise.sp, decision.sp, kickback.sp: the sign-off's
-                          benches of the comparator; linearity.py, the CDAC's command bench), studies/ (comparator_op.sp, the opoint bench;
+                          benches of the comparator; linearity.py, the CDAC's command bench; conv.py, the core's
+                          conversions with the control), studies/ (comparator_op.sp, the opoint bench;
                           comparator_hand.py, the hand calculations of doc/comparator.md;
-                          offset_step.sp; settling.sp, the CDAC's steps; noise_crosscheck*.sp and .py; mc500.py; decision_plot.py),
+                          offset_step.sp; settling.sp, the CDAC's steps; sampling.sp, the core's sampling;
+                          conv_report.py, doc/conversions.md; noise_crosscheck*.sp and .py; mc500.py; decision_plot.py),
                           switchback.py (the conversion from weights, DNL and INL),
                           figures.py (reads benches' figures), extracted.py (reads an extracted
                           netlist's capacitors, cap_cmim units and MOS devices, and the kit's cmim model)
@@ -153,6 +178,7 @@ that failed is listed in `signoff/pending`, the one list of unmet items;
                           hand calculations, sign-off figures and characterisation of the
                           comparator), cdac.md (the CDAC cells, drivers, settling, linearity,
                           the unit array's findings and the switching energy read), loop.md
-                          (the behavioural loop and row sndr); generated: decision_time.md,
+                          (the behavioural loop and row sndr), sar_core.md (the core), sar_control.md
+                          (the SAR control); generated: conversions.md, decision_time.md,
                           mc500.md, noise_crosscheck.md, energy.md, cm_trajectory.md and
                           their plots
