@@ -5,8 +5,8 @@ kit's own sg13g2_stdcell.spice subcircuits (one X line per cell instance).
 
 yosys parses the design (hierarchy -top, write_json); the cells are known to
 it from the kit's typ liberty (read_liberty -lib): yosys 0.69 cannot read the
-kit's sg13g2_stdcell.v (its specify blocks hold conditional paths and ifnone,
-IHP-Open-PDK issue 1224). Each X line lists its nets in the order of the
+kit's sg13g2_stdcell.v (its specify blocks hold conditional paths and
+ifnone). Each X line lists its nets in the order of the
 cell's .subckt line in sg13g2_stdcell.spice, VDD and VSS on the cell's VDD and
 VSS pins. Nets keep their Verilog names; a character SPICE cannot take in a
 node name (anything but a letter, a digit or _) becomes _, and two names that

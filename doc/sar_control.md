@@ -85,7 +85,7 @@ OR2(clk, clk through two delay cells): it rises with Clk at once and falls
 two delay cells after Clk falls, so the first comparison starts after the
 sampling switches have opened.
 
-**Glitches, by hand.** clkc rises only when the last of its four inputs
+**Glitches, reasoned from the gates.** clkc rises only when the last of its four inputs
 falls, and each input makes one edge then. That leaves three timing
 conditions, which structure does not prove; the tt run measures their
 margins (below):
@@ -129,8 +129,7 @@ yosys parses the design (`read_verilog -noautowire`, `hierarchy -top`,
 `write_json` to a temporary file). The cells come to yosys from the kit's
 typ liberty (`read_liberty -lib`), not from the kit's sg13g2_stdcell.v:
 yosys 0.69 stops on that file's specify blocks (line 165, a conditional path;
-with `-specify`, line 42, `ifnone`; IHP-Open-PDK issue 1224 records the
-same). The output is `.subckt sar_control <ports in order> VDD VSS`, one X
+with `-specify`, line 42, `ifnone`). The output is `.subckt sar_control <ports in order> VDD VSS`, one X
 line per instance in the Verilog's order with its nets in the order of the
 cell's .subckt line in the kit's sg13g2_stdcell.spice (VDD and VSS on the
 cell's VDD and VSS), then `.ends`; its first line says what generated it,
@@ -208,10 +207,10 @@ code 512 at their centres (-0.5 and +0.5 LSB, the major carry: every
 decision after the first goes the other way), each converted to its code,
 with the drivers in switchback order, one per valid, between that valid and
 the next (`test_two_codes_at_tt`). Maximum time step 20 ps: against a run of
-the same deck at 5 ps (run by hand at the uncommitted tree, not kept) the
+the same deck at 5 ps (a one-off run at the uncommitted tree, not kept) the
 tenth valid came 0.4 % later (34.67 against 34.53 ns) and the first clkc
 0.4 % later (1.094 against 1.090 ns). Without a step limit (ngspice's own
-control, trial runs by hand of the first 12 ns of an earlier form of the deck
+control, one-off trial runs of the first 12 ns of an earlier form of the deck
 whose comparator model was RC delays, not kept) Clk falling to the first
 clkc, a path through the control's cells alone, read 1.155 ns against
 1.090 ns at 5 ps.
