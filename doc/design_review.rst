@@ -392,8 +392,8 @@ views and datasheet).
        the first step's error decays over several comparisons. Core
        document (doc/sar_core.md), section 'Findings of the first runs';
        generated tables in doc/conversions.md.
-     - conv bench, rows low_cm_256 and low_cm_767 on the schematic; ``make
-       conv`` as named in doc/conversions.md.
+     - conv bench, rows low_cm_256 and low_cm_767 on the schematic, in the
+       sign-off of the clean-clone CI run at 81e21ce (doc/conversions.md).
      - open: rows low_cm_256/schematic and low_cm_767/schematic listed on
        signoff/pending with the figures; the circuit is to be mended at the
        cause in issue 14 (carry error budget).
