@@ -408,7 +408,7 @@ views and datasheet).
        bit cycles. Core document (doc/sar_core.md), section 'The conv
        bench'.
      - Two-code runs of the conv deck at tt on the uncommitted tree of issue
-       12 (not kept); ``test_the_deck_drives_every_port_and_fails_on_an_unknown_one``
+       12 (not kept); ``test_the_deck_drives_every_port_and_fails_on_an_unknown_or_missing_one``
        holds the deck's settings (tests/test_conv.py).
      - covered at tt for codes 256 and 767; not repeated at the other
        corners.

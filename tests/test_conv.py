@@ -257,7 +257,7 @@ def test_inputs_step_at_the_clk_rise_about_the_common_mode():
     assert float(low[1]) == pytest.approx(0.595)
 
 
-def test_the_deck_drives_every_port_and_fails_on_an_unknown_one():
+def test_the_deck_drives_every_port_and_fails_on_an_unknown_or_missing_one():
     core = ["vip", "vin", "sample", "sample_b", "clkc"] + conv.DRIVERS + \
         ["outp", "outn", "valid", "ibias", "vrefp", "vrefn", "VDD", "VSS"]
     ctl = ["clk", "outp", "outn", "valid", "sample", "sample_b", "clkc"] + conv.DRIVERS + conv.CODE_BITS + \
@@ -270,6 +270,10 @@ def test_the_deck_drives_every_port_and_fails_on_an_unknown_one():
     assert "option trtol=1" in text
     with pytest.raises(conv.ConvError, match="nokit_port"):
         conv.conv_deck("h.spice", "n.spice", files, core + ["nokit_port"], ctl, VDD, [0.001])
+    with pytest.raises(conv.ConvError, match="has no port dp9"):
+        conv.conv_deck("h.spice", "n.spice", files, [p for p in core if p != "dp9"], ctl, VDD, [0.001])
+    with pytest.raises(conv.ConvError, match="has no port done"):
+        conv.conv_deck("h.spice", "n.spice", files, core, [p for p in ctl if p != "done"], VDD, [0.001])
 
 
 def test_the_mean_and_longest_of_nothing_fail():

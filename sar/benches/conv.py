@@ -76,6 +76,7 @@ CONTROL = os.path.join("build", "logic", "sar_control.spice")
 STDCELLS = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 DRIVERS = [f"d{s}{k}" for s in "pn" for k in range(1, N_BITS)]
 CODE_BITS = [f"code{b}" for b in range(N_BITS - 1, -1, -1)]      # code9 (D1) .. code0 (D10)
+CORE_SIGNALS = ["vip", "vin", "sample", "sample_b", "clkc", "outp", "outn", "valid", "ibias"] + DRIVERS
 WAVES = ["clk", "valid", "done", "clkc", "sample"] + CODE_BITS + ["qa", "qr", "ql", "xdut.xp", "xdut.xn"]
 
 
@@ -118,16 +119,21 @@ def input_pwl(centres, sign, vcm=VCM_V):
 
 
 def _instance(name, ports, nets, cell):
-    missing = [p for p in ports if p not in nets]
-    if missing:
-        raise ConvError(f"{cell} has port(s) {', '.join(missing)}, which the bench does not drive or read")
+    """The instance line; the cell's ports and the nets the bench gives must
+    be the same names, each way."""
+    extra = [p for p in ports if p not in nets]
+    if extra:
+        raise ConvError(f"{cell} has port(s) {', '.join(extra)}, which the bench does not drive or read")
+    lacking = [p for p in nets if p not in ports]
+    if lacking:
+        raise ConvError(f"{cell} has no port {', '.join(lacking)}, which the bench drives or reads")
     return f"{name} {' '.join(nets[p] for p in ports)} {cell}"
 
 
 def conv_deck(header, netlist, files, core_ports, control_ports, vdd, centres, cell="sar_core"):
     """The deck of the conversions: centres a list of inputs (V), one a conversion."""
     n = len(centres)
-    core = {p: p for p in ["vip", "vin", "sample", "sample_b", "clkc", "outp", "outn", "valid", "ibias"] + DRIVERS}
+    core = {p: p for p in CORE_SIGNALS}
     core.update({"vrefp": "vrefp", "vrefn": "0", "VDD": "vdd", "VSS": "0"})
     ctl = {p: p for p in ["clk", "outp", "outn", "valid", "sample", "sample_b", "clkc", "done"] + DRIVERS + CODE_BITS}
     ctl.update({"VDD": "vddl", "VSS": "0"})
@@ -306,7 +312,7 @@ def main(argv):
     core_ports = linearity.subckt_ports(env["SIGNOFF_NETLIST"], cell)
     control_ports = linearity.subckt_ports(files["control"], "sar_control")
     bits = list(range(1, N_BITS))
-    held = {p: p for p in core_ports}
+    held = {p: p for p in CORE_SIGNALS}
     held.update({"vip": "vcm", "vin": "vcm", "sample": "0", "sample_b": "vrefp", "clkc": "0",
                  "vrefp": "vrefp", "vrefn": "0", "VDD": "vrefp", "VSS": "0"})
     lines = [f"vrefp vrefp 0 {vdd!r}", f"vcm vcm 0 {VCM_V!r}", f"ibias ibias 0 {IBIAS_A!r}",
