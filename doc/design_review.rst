@@ -57,9 +57,11 @@ views and datasheet).
      - Decision bench (sar/benches/decision.sp), row decision_time at every
        corner, CI run at d21fd1c.
      - decision bench covered (step 4); the conversions of the four codes
-       run by the conv bench on the core's schematic (step 7, issue 12):
-       codes 384 and 639 met, 256 and 767 missed (finding C1); on the
-       extracted core: not built yet.
+       run by the conv bench on the core's schematic (step 7, issue 12; CI
+       run at 81e21ce, doc/conversions.md): codes 384 and 639 convert to
+       themselves at tt and ss_cold and miss at ss_hot (381, 642) and ff_hot
+       (383, 640), which no row judges; 256 and 767 miss at every corner
+       (finding C1); on the extracted core: not built yet.
    * - O3
      - The Verilog-A model compiles, but its events are ignored: its
        decision does not hold in ngspice.

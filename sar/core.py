@@ -8,11 +8,12 @@ comparator's input. The record is the core's schematic only until its layout
 is drawn (the next issue): the sign-off lists sar_core with layout = "", and
 the build writes its SPICE and no GDS.
 
-The sampling switch (cell sample_switch): cmos_switch with 8 um of NMOS and
-8 um of PMOS in 4 fingers each, l = 0.13 um, sized at the slow cold corner
-where it is weakest, with its top plate near mid-rail, so that the top plate
-settles to 0.25 LSB in the 120 ns sampling half of the conv bench's Clk
-period (doc/sar_core.md: the hand sizing and the bench `sampling`).
+The sampling switch (cell sample_switch): cmos_switch with 6 um of NMOS and
+6 um of PMOS in 3 fingers of 2 um each, l = 0.13 um, sized at the slow cold
+corner where it is weakest, with its top plate near mid-rail, so that the
+top plate settles to 0.25 LSB in the 120 ns sampling half of the conv
+bench's Clk period (doc/sar_core.md: the hand sizing and the bench
+`sampling`).
 """
 
 from ouray_tiles.cells.cmos_switch import cmos_switch

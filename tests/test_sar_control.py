@@ -49,7 +49,7 @@ def generate(verilog, out, env=None):
                           capture_output=True, text=True, cwd=ROOT, env=env, timeout=60)
 
 
-# ---- reading the two views independently -------------------------------------
+# reading the two views independently
 
 def verilog_cells(path):
     """{instance: (cell, {pin: net})} by a plain parse of the structural file."""
@@ -89,7 +89,7 @@ def netlist(tmp_path_factory):
     return out
 
 
-# ---- the generator --------------------------------------------------------------
+# the generator
 
 def test_netlist_holds_the_verilogs_cells_pin_for_pin(netlist):
     want = verilog_cells(DESIGN)
@@ -167,7 +167,7 @@ def test_garbled_json_fails(tmp_path):
     assert not out.exists()
 
 
-# ---- the functional bench (iverilog) --------------------------------------------
+# the functional bench (iverilog)
 
 def test_every_code_converts_in_order(tmp_path):
     got = testbench.run(DESIGN, str(tmp_path))
@@ -198,7 +198,7 @@ def test_the_bench_without_its_design_fails(tmp_path):
         testbench.run(str(tmp_path / "sar_control.v"), str(tmp_path))
 
 
-# ---- the netlist in ngspice at tt -----------------------------------------------
+# the netlist in ngspice at tt
 
 def crossings(t, v, rising, level=0.6):
     """Times where v crosses level (rising or falling), linearly interpolated."""

@@ -35,7 +35,7 @@ module sar_control (clk, outp, outn, valid,
   output code9, code8, code7, code6, code5, code4, code3, code2, code1, code0;
   output done;
 
-  // ---- sampling switches, reset ------------------------------------------
+  // sampling switches, reset
   // the CMOS sampling switches' gates, about 40 fF each: the kit's x4 cells
   sg13g2_buf_4 sample_buf (.X(sample), .A(clk));
   sg13g2_inv_4 sample_inv (.Y(sample_b), .A(clk));
@@ -44,7 +44,7 @@ module sar_control (clk, outp, outn, valid,
   wire rst_b;
   sg13g2_inv_4 rst_inv (.Y(rst_b), .A(clk));
 
-  // ---- sequencer: thermometer shift register on valid's fall ----------------
+  // sequencer: thermometer shift register on valid's fall
   // S_k = 1 once k decisions have been made; S shifts only while valid is low,
   // so the gated clocks ck_k (which all contain valid) cannot glitch.
   wire valid_b, hi;
@@ -77,7 +77,7 @@ module sar_control (clk, outp, outn, valid,
   sg13g2_and3_1 ck9_and  (.X(ck9),  .A(valid), .B(s8), .C(s9_b));
   sg13g2_and3_1 ck10_and (.X(ck10), .A(valid), .B(s9), .C(s10_b));
 
-  // ---- decision registers: a pair of flops per decision ---------------------
+  // decision registers: a pair of flops per decision
   // A_k takes outp (Q = 1 for D = 1), B_k takes outn (Q = 1 for D = 0): outp
   // and outn each see ten D pins, so the comparator's two outputs are loaded
   // alike (B_10 is kept for that alone). The drivers are flop outputs with no
@@ -116,12 +116,12 @@ module sar_control (clk, outp, outn, valid,
   sg13g2_dfrbp_1 dec10_a (.Q(code0),    .Q_N(a10_qn_nc), .CLK(ck10), .D(outp), .RESET_B(rst_b));
   sg13g2_dfrbp_1 dec10_b (.Q(b10_q_nc), .Q_N(b10_qn_nc), .CLK(ck10), .D(outn), .RESET_B(rst_b));
 
-  // ---- done ---------------------------------------------------------------
+  // done
   // S_10 rises at the tenth valid's fall. The port gets its own buffer so that
   // the load outside does not slow the clkc gate's input.
   sg13g2_buf_1 done_buf (.X(done), .A(s10));
 
-  // ---- DAC settling wait, measured from the DAC's switching ----------------
+  // DAC settling wait, measured from the DAC's switching
   // T toggles at each valid rise, when the decision flops switch the DAC; the
   // level (not a pulse) goes down six delay cells, so unsettled = T xor T_dly
   // is high for the chain's delay after every valid rise, however short valid
@@ -136,7 +136,7 @@ module sar_control (clk, outp, outn, valid,
   sg13g2_dlygate4sd3_1 settle_dly6 (.X(t_dly), .A(t_d5));
   sg13g2_xor2_1 settle_xor (.X(unsettled), .A(t_q), .B(t_dly));
 
-  // ---- first comparison only after the sampling switches have opened -------
+  // first comparison only after the sampling switches have opened
   // clk_any rises with clk at once (the comparator stops at the start of
   // sampling) and falls two delay cells after clk falls (sample has fallen).
   wire clk_d1, clk_dly, clk_any;
@@ -144,7 +144,7 @@ module sar_control (clk, outp, outn, valid,
   sg13g2_dlygate4sd3_1 clk_dly2 (.X(clk_dly), .A(clk_d1));
   sg13g2_or2_1 clk_or (.X(clk_any), .A(clk), .B(clk_dly));
 
-  // ---- the comparator's clock ------------------------------------------------
+  // the comparator's clock
   // clkc = NOR(clk_any, valid, unsettled, done): an OR4 and an x4 inverter, so
   // that the comparator's clock input (about 10 fF) gets an edge as sharp as
   // the one it was characterised with, rather than a NOR4's slow rise.
