@@ -73,17 +73,42 @@ def _dbox(b):
     return db.Box(b.x1, b.y1, b.x2, b.y2)
 
 
-def _trans(orient, x, y):
-    rot, mirror = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "R270": (3, False),
-                   "MX": (0, True), "MY": (2, True)}[orient]
+_ORIENT = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "R270": (3, False),
+           "MX": (0, True), "MY": (2, True)}
+
+
+def placement(orient, x, y):
+    """The klayout transformation of a record's orientation and position (nm)."""
+    rot, mirror = _ORIENT[orient]
     return db.Trans(rot, mirror, x, y)
 
 
 # PCells
 
+def pcell_parameters(params):
+    """The parameters given to the kit's PCell: all but m, which only the
+    SPICE multiplies (the drawer places each device once)."""
+    return {k: str(v) for k, v in params.items() if k != "m"}
+
+
+def device_tag(kind, params):
+    """tech.PROP_DEVICE of a kit device: "KIND NAME=VALUE ..." in name order."""
+    return " ".join([kind] + [f"{k}={v}" for k, v in sorted(pcell_parameters(params).items())])
+
+
 def pcell_variant(layout, kind, params, owner="?"):
-    """The kit PCell variant for a device; fails where the kit refuses it."""
-    pcell_params = {k: str(v) for k, v in params.items() if k != "m"}
+    """The kit PCell variant for a device; fails where the kit refuses it or
+    does not take a parameter (the kit's PCells drop an unknown name unsaid)."""
+    pcell_params = pcell_parameters(params)
+    lib = db.Library.library_by_name(tech.PCELL_LIBRARY)
+    decl = lib.layout().pcell_declaration(kind) if lib is not None else None
+    if decl is None:
+        raise DrawError(f"cell {owner}: the kit has no PCell {kind} in {tech.PCELL_LIBRARY}")
+    known = {p.name for p in decl.get_parameters()}
+    unknown = sorted(k for k in pcell_params if k not in known)
+    if unknown:
+        raise DrawError(f"cell {owner}: the kit's {kind} PCell takes no parameter "
+                        f"{', '.join(unknown)} (it takes {', '.join(sorted(known))})")
     cell = layout.create_cell(kind, tech.PCELL_LIBRARY, pcell_params)
     if cell is None:
         raise DrawError(f"cell {owner}: the kit has no PCell {kind} in {tech.PCELL_LIBRARY}")
@@ -199,13 +224,15 @@ def draw_cell(layout, rec, top=True, drawn=None):
     matched = matched_tags(rec)
     for d in rec.devices:
         variant = pcell_variant(layout, d.kind, d.params, owner=rec.name)
-        inst = kcell.insert(db.CellInstArray(variant.cell_index(), _trans(d.orient, d.x, d.y)))
+        inst = kcell.insert(db.CellInstArray(variant.cell_index(), placement(d.orient, d.x, d.y)))
         inst.set_property(tech.PROP_UNIT, d.name)
+        inst.set_property(tech.PROP_DEVICE, device_tag(d.kind, d.params))
+        inst.set_property(tech.PROP_PLACE, f"{d.orient} {d.x} {d.y}")
         if d.name in matched:
             inst.set_property(tech.PROP_MATCHED, matched[d.name])
     for inst in rec.instances:
         child = draw_cell(layout, inst.cell, top=False, drawn=drawn)
-        kcell.insert(db.CellInstArray(child.cell_index(), _trans(inst.orient, inst.x, inst.y)))
+        kcell.insert(db.CellInstArray(child.cell_index(), placement(inst.orient, inst.x, inst.y)))
     for s in rec.shapes:
         kcell.shapes(_layer(layout, tech.LAYERS[s.layer])).insert(_dbox(s.box))
     for v in rec.vias:
@@ -245,5 +272,6 @@ def cell_bbox_nm(rec, kit=tech.KIT):
     return Box(bb.left, bb.bottom, bb.right, bb.top)
 
 
-__all__ = ["DrawError", "ensure_pcell_library", "new_layout", "pcell_variant", "mos_access",
+__all__ = ["DrawError", "ensure_pcell_library", "new_layout", "pcell_variant", "pcell_parameters",
+           "device_tag", "placement", "mos_access",
            "draw_cell", "write_gds", "nm_to_si"]

@@ -1,7 +1,8 @@
-"""The library's layout check: guard rings, MOS end dummies and capacitor
-dummies, read from the drawn GDS (never from the record). Extraction sees
-none of them: LVS drops shorted dummies and the extracted netlist has no
-proximity terms, so a missing ring or dummy passes DRC, LVS and PEX.
+"""The library's layout check: guard rings, MOS end dummies, capacitor
+dummies, matched units and kit devices, read from the drawn GDS (never from
+the record). Extraction sees none of them: LVS drops shorted dummies, the
+extracted netlist has no proximity terms, and a contact fewer among several
+on one strip passes DRC, LVS and PEX.
 
     python3 -m ouray_tiles.layout_check [--gds-dir DIR] [CELL ...]
 
@@ -57,9 +58,23 @@ cell and exits non-zero when any cell fails or cannot be read.
    PCell instance tagged with tech.PROP_UNIT; a gate in an untagged instance
    or in no instance at all stops the check as one that cannot run, naming
    the cell and the gate, and so does a cell with MOS gates and no tag at all.
+6. Kit devices. The drawer also tags each kit PCell instance with what the
+   kit was asked to draw (tech.PROP_DEVICE) and where the record placed it
+   (tech.PROP_PLACE). Each tagged device is drawn afresh by the kit from its
+   tag, in a process of its own (ouray_tiles.kit_devices), and compared with
+   the device in the GDS in the device's own frame (its recorded placement
+   undone), layer by layer: the XOR of the merged shapes must be empty, so a
+   shape removed, added or moved inside the PCell, or the device moved in its
+   cell, fails, naming the cell, the device and the layers. A device with no
+   tag, a garbled one, or one that the kit cannot draw again (a parameter its
+   PCell does not take, a size it refuses) stops the check as one that cannot
+   run, and so does a MIM in no tagged device.
 
 The check never registers the kit's PCell library: read in its own process it
-sees the shapes stored in the GDS, not PCells re-evaluated by the kit.
+sees the shapes stored in the GDS, not PCells re-evaluated by the kit (KLayout
+redraws every PCell of a layout it has read once the library is registered,
+so item 6 refuses to run in a process that has it). check_gds runs items 1 to
+5 on one GDS; the command runs all six over its cells.
 """
 
 import os
@@ -71,6 +86,8 @@ import klayout.db as db
 
 from ouray_tiles import tech
 from ouray_tiles.config import read_config, read_schematic_only
+from ouray_tiles.draw import placement
+from ouray_tiles.kit_devices import KitDeviceError, layer_name, layer_regions, reference_devices
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 CONFIG = os.path.join(ROOT, "signoff", "sar_core.toml")
@@ -102,6 +119,8 @@ class Report:
     rows: int = 0
     matched_sets: int = 0
     arrays: list = field(default_factory=list)
+    kit_devices: int = 0
+    kit_variants: int = 0
     problems: list = field(default_factory=list)
 
     def summary(self):
@@ -109,7 +128,8 @@ class Report:
         # no word of a fault's message ("guard ring", "dummy") in a passing line
         return (f"{self.gates} MOS gates in {self.devices} tagged MOS devices; rings {self.rings['p']} p+, {self.rings['n']} n+; "
                 f"{self.rows} device rows with end dummies; {self.matched_sets} sets of units drawn alike; "
-                f"capacitor arrays: {arrays}")
+                f"capacitor arrays: {arrays}; {self.kit_devices} kit devices in {self.kit_variants} variant(s) "
+                f"compared with the kit's PCells")
 
 
 # coordinates in messages
@@ -428,6 +448,9 @@ class TaggedUnit:
     variant: object
     set_id: str = None
     members: tuple = ()
+    own: object = None      # its placement in the holder
+    device: str = None      # tech.PROP_DEVICE: what the kit was asked to draw
+    place: str = None       # tech.PROP_PLACE: where the record placed it in the holder
 
 
 def parse_matched_tag(cell, unit, text):
@@ -453,7 +476,10 @@ def tagged_units(layout, top):
         name = inst.property(tech.PROP_UNIT)
         if name is not None:
             unit = TaggedUnit(str(name), (it.cell().name, str(it.trans())), it.trans() * it.inst_trans(),
-                              it.inst_cell())
+                              it.inst_cell(), own=it.inst_trans())
+            for attr, prop in (("device", tech.PROP_DEVICE), ("place", tech.PROP_PLACE)):
+                value = inst.property(prop)
+                setattr(unit, attr, None if value is None else str(value))
             tag = inst.property(tech.PROP_MATCHED)
             if tag is not None:
                 unit.set_id, unit.members = parse_matched_tag(top.name, unit.name, tag)
@@ -611,11 +637,94 @@ def matched_owner_keys(units):
     return frozenset((u.variant.name, str(u.trans)) for u in units if u.set_id is not None)
 
 
+# 6. kit devices
+
+_PLACE = re.compile(r"^(R0|R90|R180|R270|MX|MY) (-?[0-9]+) (-?[0-9]+)$")
+
+
+def parse_place(cell, unit, text):
+    """The placement that a tech.PROP_PLACE value names; LayoutCheckError where garbled."""
+    m = _PLACE.match(str(text))
+    if not m:
+        raise LayoutCheckError(f"cell {cell}: kit device {unit} carries a garbled placement tag {text!r} "
+                               f"(expected 'ORIENT X Y' in nm)")
+    return db.ICplxTrans(placement(m.group(1), int(m.group(2)), int(m.group(3))))
+
+
+def kit_device_tags(cell, units):
+    """The tech.PROP_DEVICE values of a cell's tagged units; LayoutCheckError
+    for a unit that lacks one or its placement (it cannot be drawn again)."""
+    for u in units:
+        for what, value in (("device", u.device), ("placement", u.place)):
+            if value is None:
+                raise LayoutCheckError(f"cell {cell}: kit device {u.name} carries no {what} tag, so it cannot "
+                                       f"be drawn afresh and compared with the kit's PCell")
+    return {u.device for u in units}
+
+
+def check_mims_tagged(cell, layout, R, units):
+    """Every MIM lies in a tagged kit device (item 6 compares only those)."""
+    tagged = db.Region()
+    mim = layout.find_layer(*tech.LAYERS["MIM"])
+    if mim is None:
+        return
+    for u in units:
+        tagged += db.Region(u.variant.begin_shapes_rec(mim)).transformed(u.trans)
+    bare = R["MIM"].merged() - tagged.merged()
+    if not bare.is_empty():
+        first = next(bare.each())
+        raise LayoutCheckError(f"cell {cell}: {bare.count()} MIM region(s) lie in no tagged kit device, so "
+                               f"they cannot be compared with the kit's PCell: the first at {at(first.bbox())}")
+
+
+def check_kit_devices(cell, layout, R, units, refs, errors, report):
+    """Each tagged kit device, in its own frame (the record's placement of it
+    undone), equals the kit's PCell drawn afresh from its tag on every layer:
+    the XOR of the merged shapes is empty. A device moved in its holder shows
+    as a difference on every layer. LayoutCheckError where a device cannot
+    be drawn afresh, or where this process has the kit's library registered."""
+    if db.Library.library_by_name(tech.PCELL_LIBRARY) is not None:
+        raise LayoutCheckError(
+            f"cell {cell}: the kit's PCell library {tech.PCELL_LIBRARY} is registered in this process, so "
+            f"KLayout redrew the GDS's kit devices on reading and the check cannot see them as drawn: run "
+            f"python3 -m ouray_tiles.layout_check in a process of its own")
+    kit_device_tags(cell, units)
+    check_mims_tagged(cell, layout, R, units)
+    groups = {}
+    for u in units:
+        if u.device in errors:
+            raise LayoutCheckError(f"cell {cell}: kit device {u.name} ({u.device}) cannot be drawn afresh: "
+                                   f"{errors[u.device]}")
+        rel = parse_place(cell, u.name, u.place).inverted() * u.own
+        groups.setdefault((u.variant.cell_index(), str(rel), u.device), (rel, []))[1].append(u)
+    drawn_of = {}
+    for (index, _, tag), (rel, found) in groups.items():
+        report.kit_variants += 1
+        report.kit_devices += len(found)
+        if index not in drawn_of:
+            drawn_of[index] = layer_regions(layout, layout.cell(index))
+        drawn = {k: v.transformed(rel) for k, v in drawn_of[index].items()}
+        ref = refs[tag]
+        diffs = []
+        for spec in sorted(set(drawn) | set(ref)):
+            x = (drawn.get(spec, db.Region()) ^ ref.get(spec, db.Region())).merged()
+            if not x.is_empty():
+                first = min(x.each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
+                diffs.append(f"{layer_name(spec)}: {x.count()} piece(s), {x.area() / 1e6:.4f} um2, the first "
+                             f"at {at(first.bbox())}")
+        if diffs:
+            u = found[0]
+            names = u.name + (f" and {len(found) - 1} more of its variant" if len(found) > 1 else "")
+            moved = "" if rel.is_unity() else (f", placed at {u.own} in {u.holder[0]} where the record "
+                                               f"places it at {u.place}")
+            report.problems.append(f"cell {cell}: kit device {names} ({tag}{moved}) differs from the kit's "
+                                   f"PCell drawn afresh, in the device's frame: " + "; ".join(diffs))
+
+
 # a cell, the listed cells
 
-def check_gds(path, cell):
-    """The report of one cell's GDS; LayoutCheckError where it cannot be read."""
-    layout, top = read_gds(path, cell)
+def check_layout(layout, top, cell):
+    """Items 1 to 5 of a read layout: (report, flat regions, tagged units)."""
     R = flat_regions(layout, top)
     report = Report(cell)
     units = tagged_units(layout, top)
@@ -624,7 +733,55 @@ def check_gds(path, cell):
     check_rows(cell, R, gatpoly_owners(layout, top), report, matched_owner_keys(units))
     check_matched(cell, layout, R, units, report)
     check_arrays(cell, R, report)
-    return report
+    return report, R, units
+
+
+def check_gds(path, cell):
+    """The report of items 1 to 5 on one cell's GDS; LayoutCheckError where it
+    cannot be read. Item 6 needs the kit's PCells drawn in another process:
+    check_cells runs it, over all its cells at once."""
+    return check_layout(*read_gds(path, cell), cell)[0]
+
+
+def check_cells(gds_dir, cells, run_dir):
+    """{cell: Report or LayoutCheckError} of items 1 to 6 on DIR/CELL.gds of
+    each cell, the kit devices of all drawn afresh by one child process in run_dir."""
+    read = {}
+    for cell in cells:
+        try:
+            layout, top = read_gds(os.path.join(gds_dir, cell + ".gds"), cell)
+            read[cell] = (layout, *check_layout(layout, top, cell))
+        except LayoutCheckError as e:
+            read[cell] = e
+    tags = set()
+    for cell, got in read.items():
+        if not isinstance(got, LayoutCheckError):
+            try:
+                tags |= kit_device_tags(cell, got[3])
+            except LayoutCheckError as e:
+                read[cell] = e
+    refs, errors, why = {}, {}, None
+    if tags:
+        try:
+            refs, errors = reference_devices(sorted(tags), run_dir)
+        except KitDeviceError as e:
+            why = e
+    out = {}
+    for cell in cells:
+        got = read[cell]
+        if isinstance(got, LayoutCheckError):
+            out[cell] = got
+            continue
+        layout, report, R, units = got
+        try:
+            if why is not None and units:
+                raise LayoutCheckError(f"cell {cell}: its kit devices cannot be drawn afresh: {why}")
+            check_kit_devices(cell, layout, R, units, refs, errors, report)
+        except LayoutCheckError as e:
+            out[cell] = e
+            continue
+        out[cell] = report
+    return out
 
 
 def listed_cells(config=CONFIG):
@@ -668,12 +825,10 @@ def main(argv=None):
         print("layout_check: FAIL: no cells to check", file=sys.stderr)
         return 1
     failed = 0
-    for cell in cells:
-        path = os.path.join(gds_dir, cell + ".gds")
-        try:
-            report = check_gds(path, cell)
-        except LayoutCheckError as e:
-            print(f"layout_check {cell}: FAIL: {e}")
+    run_dir = os.path.join(os.environ.get("OURAY_BUILD", "build"), "layout_check")
+    for cell, report in check_cells(gds_dir, cells, run_dir).items():
+        if isinstance(report, LayoutCheckError):
+            print(f"layout_check {cell}: FAIL: {report}")
             failed += 1
             continue
         verdict = "FAIL" if report.problems else "pass"

@@ -45,6 +45,13 @@ TEXT_LAYERS = {m: (LAYERS[m][0], 25) for m in METALS}
 # others about its own centre.
 PROP_UNIT = 101
 PROP_MATCHED = 102
+# and on every kit PCell instance, what the kit was asked to draw: "KIND
+# NAME=VALUE ..." (the PCell and its parameters as the drawer gave them, in
+# name order), and where the record placed it in the cell that holds it:
+# "ORIENT X Y" (nm). The layout check draws each device afresh from these and
+# compares it with the device in the GDS.
+PROP_DEVICE = 103
+PROP_PLACE = 104
 
 # Conducting layers a via stack may join, bottom to top, and the cut between
 # each layer and the next.

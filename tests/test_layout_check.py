@@ -8,7 +8,8 @@ to its declared mirroring, a declared unit not drawn; the comparator
 flattened (its tags gone), with and without a removed gate contact, against
 the same drawn with its hierarchy, and one untagged MOS among tagged ones; a
 missing or garbled GDS or matched-set tag; and the listed cells as
-scripts/build.py builds them."""
+scripts/build.py builds them (the command, all six items). Item 6, the kit
+devices, is tested in tests/test_kit_devices.py."""
 
 import os
 import subprocess
@@ -522,15 +523,19 @@ def test_gds_without_the_named_top_cell_or_shapes_fails(tmp_path):
 
 # the listed cells
 
-def test_listed_cells_as_built_pass(tmp_path, capsys):
+def test_listed_cells_as_built_pass(tmp_path):
     env = dict(os.environ, OURAY_BUILD=str(tmp_path))
     subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "build.py")], env=env, check=True,
                    capture_output=True)
     gds = str(tmp_path / "gds")
     cells = layout_check.listed_cells()
     assert {"guard_ring", "cmos_switch", "diffpair_interdigitated"} <= set(cells)
-    assert layout_check.main(["--gds-dir", gds]) == 0
-    out = capsys.readouterr().out
+    # the command in a process of its own, as make check-layout runs it: this
+    # one has the kit's library registered, and item 6 refuses to run here
+    done = subprocess.run([sys.executable, "-m", "ouray_tiles.layout_check", "--gds-dir", gds], cwd=ROOT,
+                          env=env, capture_output=True, text=True, timeout=600)
+    out = done.stdout + done.stderr
+    assert done.returncode == 0, out
     assert all(f"layout_check {c}: pass" in out for c in cells), out
     ring = layout_check.check_gds(os.path.join(gds, "guard_ring.gds"), "guard_ring")
     assert ring.rings == {"p": 1, "n": 1} and ring.gates == 2
