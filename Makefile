@@ -25,11 +25,14 @@ logic:
 	$(PYTHON) -m sar.logic.spice sar/logic/sar_control.v -o build/logic/sar_control.spice
 
 # the library's layout check on the drawn GDS of every listed cell: guard
-# rings, MOS end dummies, capacitor dummies (extraction sees none of them);
-# then the margins of the kit's rules LU.b and the wide-line spaces
+# rings, MOS end dummies, capacitor dummies, matched units and kit devices
+# (extraction sees none of them); the margins of the kit's rules LU.b and
+# the wide-line spaces; the kit's antenna rules, which the sign-off's drc
+# leaves aside (one run folder a cell, JOBS at once)
 check-layout: build
 	$(PYTHON) -m ouray_tiles.layout_check
 	$(PYTHON) -m ouray_tiles.kit_rules
+	$(PYTHON) -m ouray_tiles.antenna -j $(JOBS)
 
 signoff: build
 	$(SIGNOFF) run signoff/sar_core.toml
