@@ -43,8 +43,8 @@ kickback bench's load until the core's layout exists) with
 `build/spice/CELL.spice`, and writes `build/spice/sar_core.spice`, the core's
 schematic (sar/core.py; listed with `layout = ""` until its layout is drawn,
 so the sign-off holds the schematic to the rows), runs the library's layout
-check and its kit-rule margins (`make check-layout`), then runs the whole
-sign-off. `.ci/run` installs what the project uses and runs `make test`.
+check, its kit-rule margins and the kit's antenna rules (`make
+check-layout`), then runs the whole sign-off. `.ci/run` installs what the project uses and runs `make test`.
 
 The command bench `conv` (sar/benches/conv.py) converts eight codes on the
 core with the control at transistor level, one transient a corner, each
@@ -69,8 +69,13 @@ place, or a device row that declares no such set. Extraction sees none of
 these. The last two rest on the drawer's tags on each kit PCell instance,
 so a MOS gate in no tagged instance (a flattened GDS, or a gate drawn by
 something else) stops the check as one that cannot run, naming the cell and
-the gate. The faults `guard_ring_removed`, `dummy_removed`, `mos_dummy_removed`
-and `gate_contact_removed` of the sign-off are patches under `tests/faults/`
+the gate. It also draws every kit device afresh from the drawer's tags (the
+PCell's parameters and the record's placement), in a process of its own, and
+fails where the device in the GDS differs from it on any layer in the
+device's own frame, naming the cell, the device and the layers; a device
+that the kit cannot draw again stops it. The faults `guard_ring_removed`,
+`dummy_removed`, `mos_dummy_removed`, `gate_contact_removed` and
+`pcell_contact_removed` of the sign-off are patches under `tests/faults/`
 that it must catch.
 
 The kit-rule margins (`python3 -m ouray_tiles.kit_rules`) measure two of the
@@ -83,6 +88,16 @@ rule, or why a rule has nothing to measure there (the layer is not drawn, no
 line is wide enough), and a table of the margins; a broken rule fails,
 naming the cell, the rule and the place. Method and figures: doc/cells.md,
 "Kit-rule margins".
+
+The kit's antenna rules (`python3 -m ouray_tiles.antenna`), which the
+sign-off's drc leaves aside, run as the kit's own `run_drc.py --antenna_only`
+on every listed cell that has a layout, one run folder a cell under
+`build/antenna/`; any marker fails, naming the cell, the rule and the place,
+and so does a run or a report that cannot be read. Each cell's result is
+printed, then a table (doc/cells.md, "Antenna rules (finding R2)").
+
+`make check-layout` runs all three: the layout check, the kit-rule margins
+and the antenna rules.
 
 The comparator's benches run in the sign-off on its extracted netlist:
 `offset` (40 mismatch samples at tt, ss_cold and ff_hot; rows offset and
@@ -148,7 +163,9 @@ that failed is listed in `signoff/pending`, the one list of unmet items;
     ouray_tiles/          the library: tech.py, record.py, draw.py, spice.py, mos_row.py,
                           array.py (the array compiler and its area report),
                           layout_check.py (the check of the drawn GDS),
-                          kit_rules.py (the margins of LU.b and the wide-line spaces)
+                          kit_devices.py (kit devices drawn afresh for the layout check),
+                          kit_rules.py (the margins of LU.b and the wide-line spaces),
+                          antenna.py (the kit's antenna rules on every listed layout)
     ouray_tiles/channel.py  a column of cells joined by Metal3 trunks (over the column or in a channel)
     ouray_tiles/unit_maps.py  placement maps of capacitor units: edge and corner shares,
                           the common-centroid map, the check of a map
