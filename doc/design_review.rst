@@ -2,7 +2,8 @@ Design review table
 ===================
 
 One row for each finding of the plan's design review, those found after the
-review included (B4, S1, S2, D1, R1, D2), and for each finding of the
+review included (B4, S1, S2, D1, R1, D2, and Q1, R2 and D3 of the third
+review), and for each finding of the
 project's own steps (T1, K1, N2, N3 and P1 in step 4; H1 and I1 in step 5;
 E1 in step 6; U1 in the repair of the kit-rule margins; C1 to C4 in step 7,
 the SAR control and the conv bench on the core's schematic). The full account of a finding, with its figures and the runs
@@ -273,6 +274,62 @@ views and datasheet).
        ``test_hierarchical_comparator_passes_and_catches_the_removed_contact``,
        ``test_one_untagged_mos_among_tagged_fails_naming_it``
        (tests/test_layout_check.py).
+     - covered
+   * - Q1
+     - The comparator's input charge follows the sampled input: its static
+       PMOS input pair steers its channel charge with the differential, so
+       the sampled charge departs from a line by 4.9 fC (1.96 LSB) at 0.6 V
+       at tt, and codes 256 and 767 convert to 258 and 765 on the core's
+       schematic (the third review; finding C1).
+     - high
+     - None yet: a bench of the sampled charge in the core's own sampling
+       sequence (sampled_charge_lsb, at most 0.1 LSB; the sampling
+       switches' part at most 0.15 LSB) and the fix at the cause are issue
+       30, before the core's layout (step 7).
+     - Not built; the codes that show it are the conv bench's 256 and 767
+       (rows low_cm_256/schematic and low_cm_767/schematic, on
+       signoff/pending).
+     - open: issue 30.
+   * - R2
+     - The kit's antenna rules were run by nothing: the sign-off's drc
+       checks the kit's rules "antennas aside", and the core will join a
+       TopMetal1 sheet of some 5,000 um2 a side to the comparator's input
+       gates (the third review).
+     - high
+     - ``make check-layout`` runs the kit's own antenna deck on every listed
+       cell that has a layout, one run folder a cell, the core as soon as it
+       is listed with one; any marker fails, naming the cell, the rule and
+       the place, and a run or report it cannot read fails
+       (ouray_tiles/antenna.py). Cells document (doc/cells.md), section
+       'Antenna rules (finding R2)'.
+     - ``test_long_line_on_a_bare_gate_fails_ant_b``,
+       ``test_the_same_net_with_a_tie_diode_passes``,
+       ``test_ant_b_one_grid_step_either_side``, ``test_missing_gds_fails``
+       and the other cases that cannot be checked (tests/test_antenna.py);
+       ``make check-layout`` in the CI run at 4025985: 18 cells, 31 rules
+       each, no marker. The kit deck passes a gate whose only diode joins it
+       above Metal1 (``test_diode_joined_only_through_metal2_passes_the_kits_deck``,
+       kept as a case; doc/cells.md).
+     - covered for the listed layouts; the core's layout: issue 13.
+   * - D3
+     - An edit inside a kit device was seen by no check: the third review's
+       draws 9303 and 9312 removed one source/drain contact inside the PMOS
+       PCell of cmos_switch and inside the NMOS PCell of sample_switch, and
+       DRC, LVS and the layout check passed.
+     - high
+     - The drawer tags every kit PCell instance with the parameters the kit
+       was given and the record's placement; the layout check draws each
+       device afresh in a process of its own and compares it with the GDS's
+       layer by layer in the device's frame, and a device it cannot draw
+       again stops the check (ouray_tiles/layout_check.py, its docstring,
+       item 6). Cells document (doc/cells.md), section 'Kit devices as the
+       kit draws them (finding D3)'.
+     - ``test_review_draw_of_a_contact_inside_a_kit_pcell_fails`` (9303 and
+       9312), ``test_device_moved_one_grid_step_in_its_cell_fails``,
+       ``test_tag_the_kit_cannot_draw_fails_as_a_check_that_cannot_run``
+       and eight more (tests/test_kit_devices.py); fault
+       pcell_contact_removed caught in the CI run at 4025985 (faults 7 of
+       7), where every listed cell's kit devices pass.
      - covered
    * - T1
      - The offset bench's 50 ps steps leave a numerical offset of up to

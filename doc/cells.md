@@ -390,3 +390,154 @@ What the table shows:
   metal under 1 um away along a run above 1 um.
 - No cell draws a line wider than 10 um on any metal, so the 0.6 um rules
   have nothing to measure.
+
+## Antenna rules (finding R2)
+
+The sign-off's drc runs the kit's DRC with antennas aside, and nothing else
+ran them (finding R2). `make check-layout` now runs
+`python3 -m ouray_tiles.antenna` after the kit-rule margins: the kit's own
+runner, `run_drc.py --antenna_only` (its deck `rule_decks/antenna.drc`,
+rules Ant.a to Ant.i, 31 report categories), on every listed cell that has
+a layout, in a run folder of its own (`build/antenna/CELL`), one thread a
+run and four runs at once. The runner reads the GDS as stored: KLayout's
+macro path is pointed at an empty folder, so the kit's PCell library does
+not load and redraw the GDS's kit devices. The project's code reads the
+report and fails on any marker, naming the cell, the rule and the place; a
+missing GDS, runner or report, a report that cannot be parsed, is for
+another cell or lacks one of the 31 categories, a runner that exits
+non-zero with no marker, and a run past its time-out each fail as a check
+that cannot run. The core (sar_core) is listed with no layout yet, so it is
+named as not checked; it is run like any other cell as soon as it is listed
+with one (issue 13).
+
+What the kit's deck judges, read from its text and tried on drawn cases
+(tests/test_antenna.py):
+
+- Ant.b (no diode on the net) and Ant.e (a diode on it) hold the ratio of
+  the cumulative metal area, Metal1 up to each level, to the gate area on
+  the net: 200 and 20000. The vias have Ant.d and Ant.f (20 and 500), the
+  poly and the contacts Ant.a and Ant.c.
+- Any contacted N+ or P+ diffusion of more than 0.16 um2 on the net counts
+  as a diode, a transistor's source or drain included, so Ant.b reaches
+  only nets that join gates and nothing else.
+- The deck judges the diode on the net as the whole stack joins it, and the
+  ratio at each level with the stack up to that level. A Metal1 line at a
+  ratio of 1025.64 whose only diode joins it through Via1 and Metal2
+  passes (`test_diode_joined_only_through_metal2_passes_the_kits_deck`):
+  while Metal1 is etched, that gate has no diode. This is the kit deck's
+  reading, which the check takes as it is; it is kept as a case, and it is
+  not covered by any check of the project.
+- It writes a ratio only on a marker, so a pass gives no margin.
+
+Cross-checks (tests/test_antenna.py): a 100 um Metal1 line onto one
+0.15 x 0.13 um gate (20 um2 over 0.0195 um2 is a ratio of 1025.64) fails
+Ant.b at the gate, and the ratio that the deck writes on its marker
+agrees to 0.01; the same net with a 1 um2 tie diode passes; lines one 5 nm
+grid step either side of the limit read 199.95 (pass) and 200.05 (fail on
+all seven metal levels). A shape added to the stored shapes of the kit's
+nmos cell, which the kit would redraw away, is seen by the run.
+
+For the core (issue 13): its top plates join a TopMetal1 sheet of some
+5,000 um2 a side to the comparator's input gates, 10 um2 a side, a ratio of
+about 500 on TopMetal1 alone, past Ant.b's 200. It passes only under Ant.e,
+with the sampling switches' diffusion on the same net; by the deck's
+reading above, that diode counts whichever level joins it.
+
+### Results of the listed cells
+
+From `.ci/run` on a clean clone of commit 4025985 (empty HOME), its `make
+check-layout`: 18 listed cells, each with all 31 of the deck's rules run and
+no marker. Four cells hold no MOS gate, so the rules had no net to judge in
+them; sar_core has no layout yet and was not run.
+
+| cell | result | rules run | markers |
+|---|---|---|---|
+| guard_ring | pass | 31 | none |
+| cmos_switch | pass | 31 | none |
+| diffpair_interdigitated | pass | 31 | none |
+| diffpair_common_centroid | pass | 31 | none |
+| diffpair_common_centroid_2d | pass | 31 | none |
+| current_mirror | pass | 31 | none |
+| cap_array | pass (no MOS gate) | 31 | none |
+| comparator | pass | 31 | none |
+| topplate_load | pass (no MOS gate) | 31 | none |
+| cap_array_common_top | pass (no MOS gate) | 31 | none |
+| cdac10_array | pass (no MOS gate) | 31 | none |
+| inverter_bank | pass | 31 | none |
+| cdac6 | pass | 31 | none |
+| cdac7 | pass | 31 | none |
+| cdac8 | pass | 31 | none |
+| cdac9 | pass | 31 | none |
+| cdac10 | pass | 31 | none |
+| sample_switch | pass | 31 | none |
+
+## Kit devices as the kit draws them (finding D3)
+
+The review's random layout draws 9303 and 9312 removed one source/drain
+contact inside the PMOS PCell of cmos_switch and inside the NMOS PCell of
+sample_switch. DRC, LVS and the layout check passed both: the strip keeps
+its other contacts, and the check compared units with each other, not with
+the kit. Item 6 of the layout check now compares every kit device with the
+kit's own PCell.
+
+- The drawer tags each kit PCell instance with the PCell and the
+  parameters it gave the kit (cmos_switch's PMOS: `pmos l=0.13u ng=2
+  w=2u`; the SPICE's m is not drawn and not tagged) and with the record's
+  placement of it in the cell that holds it (`R0 3030 -1000`, nm). It refuses a parameter that the
+  kit's PCell does not declare: the kit's PCell drops one unsaid.
+- The check collects the tags of all the cells it checks and has one child
+  process draw each afresh (`ouray_tiles.kit_devices`), writing plain
+  shapes with no PCell context. It has to be another process: once the
+  kit's library is registered, KLayout redraws every PCell of a layout it
+  has read from the library, and the removed contact is back (tried on
+  cmos_switch: its PMOS PCell read 8 contacts from the edited GDS, and 9
+  again once the library was registered). The check's own process never registers it, and item
+  6 refuses to run in one that has.
+- Each device, its recorded placement undone, is compared with its fresh
+  copy on every layer: the XOR of the merged shapes must be empty. A shape
+  removed, added or moved inside the PCell differs on its layer; a device
+  moved in its cell differs on every layer. Equal devices share one PCell
+  variant, so each variant is compared once for each placement it has
+  relative to its tags (cdac10: 1,292 devices in 9 variants).
+- A device whose tag is missing or garbled, that names a parameter the PCell
+  does not take or a size it refuses, and a MIM in no tagged device stop
+  the check as one that cannot run.
+
+What it does not see: shapes that the library draws over or beside a device
+in the holding cell (the straps and gate contacts; items 1 to 4, DRC and LVS
+judge those), and a device whose tag and shapes were changed alike, which is
+a different device that the kit would draw (LVS compares its size with the
+schematic).
+
+Cross-check (tests/test_kit_devices.py): each draw case fails on Cont alone,
+one piece of 0.0256 um2, which is Cnt.a (0.16 um) squared; a contact moved
+one 5 nm grid step inside a PCell gives two pieces on Cont; a device moved
+one grid step in its cell differs on Activ, GatPoly, Cont and Metal1. The
+fault `pcell_contact_removed` plants draw 9303 at build time and must make
+`make check-layout` fail with "differs from the kit's PCell".
+
+The listed cells, from the same run (`.ci/run` on a clean clone of commit
+4025985, `make check-layout`): every kit device equals the kit's PCell
+drawn afresh. A variant is counted once for each placement it has relative
+to its tags.
+
+| cell | kit devices | variants compared | result |
+|---|---|---|---|
+| guard_ring | 2 | 2 | pass |
+| cmos_switch | 2 | 2 | pass |
+| diffpair_interdigitated | 6 | 2 | pass |
+| diffpair_common_centroid | 6 | 2 | pass |
+| diffpair_common_centroid_2d | 8 | 2 | pass |
+| current_mirror | 5 | 2 | pass |
+| cap_array | 36 | 1 | pass |
+| comparator | 62 | 13 | pass |
+| topplate_load | 612 | 1 | pass |
+| cap_array_common_top | 36 | 1 | pass |
+| cdac10_array | 612 | 1 | pass |
+| inverter_bank | 6 | 4 | pass |
+| cdac6 | 156 | 3 | pass |
+| cdac7 | 244 | 4 | pass |
+| cdac8 | 412 | 5 | pass |
+| cdac9 | 708 | 7 | pass |
+| cdac10 | 1292 | 9 | pass |
+| sample_switch | 2 | 2 | pass |
