@@ -28,7 +28,7 @@ import klayout.db as db  # also binds the geometry types that klayout.rdb return
 import klayout.rdb as rdb
 
 from ouray_tiles import tech
-from ouray_tiles.layout_check import gds_arguments, listed_cells
+from ouray_tiles.layout_check import LayoutCheckError, flat_regions, gds_arguments, listed_cells, read_gds
 
 # the kit's DRC runner, under $PDK_ROOT
 RUNNER = os.path.join(tech.KIT, "libs.tech", "klayout", "tech", "drc", "run_drc.py")
@@ -208,21 +208,15 @@ def read_report(path, cell):
 
 
 def count_gates(gds, cell):
-    """MOS gates in the cell, as the deck takes them: GatPoly over Activ, merged."""
-    layout = db.Layout()
+    """MOS gates in the cell, as the deck takes them: GatPoly over Activ,
+    merged, read by the layout check's own reader."""
     try:
-        layout.read(gds)
-    except RuntimeError as e:
-        raise AntennaError(f"{gds} cannot be read to count its gates: {e}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise AntennaError(f"{gds} has no cell {cell}")
-
-    def flat(name):
-        index = layout.find_layer(*tech.LAYERS[name])
-        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
-
-    return (flat("GatPoly") & flat("Activ")).merged().count()
+        layout, top = read_gds(gds, cell)
+        # the regions read the layout's shapes when used: keep it alive till then
+        R = flat_regions(layout, top)
+        return (R["GatPoly"] & R["Activ"]).merged().count()
+    except LayoutCheckError as e:
+        raise AntennaError(f"its gates cannot be counted: {e}") from None
 
 
 def empty_folder(path):
