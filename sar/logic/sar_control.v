@@ -19,17 +19,18 @@
 //    inverted), while every AND gate already sees valid = 0; S has settled
 //    long before the next valid rise (one comparator decision away).
 //  - clkc: see the comment at its gate.
-//  - sample, sample_b: one buffer or inverter of clk each.
+//  - sample, sample_b: one buffer or inverter of clk each; hold, hold_b: one
+//    buffer or inverter of clk_any each.
 `timescale 1ns/10ps
 
 module sar_control (clk, outp, outn, valid,
-                    sample, sample_b, clkc,
+                    sample, sample_b, hold, hold_b, clkc,
                     dp1, dp2, dp3, dp4, dp5, dp6, dp7, dp8, dp9,
                     dn1, dn2, dn3, dn4, dn5, dn6, dn7, dn8, dn9,
                     code9, code8, code7, code6, code5, code4, code3, code2, code1, code0,
                     done);
   input  clk, outp, outn, valid;
-  output sample, sample_b, clkc;
+  output sample, sample_b, hold, hold_b, clkc;
   output dp1, dp2, dp3, dp4, dp5, dp6, dp7, dp8, dp9;
   output dn1, dn2, dn3, dn4, dn5, dn6, dn7, dn8, dn9;
   output code9, code8, code7, code6, code5, code4, code3, code2, code1, code0;
@@ -136,16 +137,31 @@ module sar_control (clk, outp, outn, valid,
   sg13g2_dlygate4sd3_1 settle_dly6 (.X(t_dly), .A(t_d5));
   sg13g2_xor2_1 settle_xor (.X(unsettled), .A(t_q), .B(t_dly));
 
-  // first comparison only after the sampling switches have opened
-  // clk_any rises with clk at once (the comparator stops at the start of
-  // sampling) and falls two delay cells after clk falls (sample has fallen).
+  // the comparator's input switches, and the first comparison's wait
+  // hold (and hold_b, its inverse) keeps the comparator's input switches
+  // open, its inputs off the top plates, while Clk is high; the core clamps
+  // those inputs on sample (doc/sar_core.md, finding Q1). clk_any rises with clk at once and falls two delay cells after clk
+  // falls, when sample has fallen: the input switches close only after the
+  // sampling switches have opened. clk_wait falls six delay cells later
+  // still, so that the comparator's preamplifier has settled on the plates
+  // before the first comparison.
   wire clk_d1, clk_dly, clk_any;
   sg13g2_dlygate4sd3_1 clk_dly1 (.X(clk_d1),  .A(clk));
   sg13g2_dlygate4sd3_1 clk_dly2 (.X(clk_dly), .A(clk_d1));
   sg13g2_or2_1 clk_or (.X(clk_any), .A(clk), .B(clk_dly));
-
+  // the input switches' gates, NMOS on hold_b and PMOS on hold: x4 cells
+  sg13g2_buf_4 hold_buf (.X(hold), .A(clk_any));
+  sg13g2_inv_4 hold_inv (.Y(hold_b), .A(clk_any));
+  wire clk_w1, clk_w2, clk_w3, clk_w4, clk_w5, clk_wdly, clk_wait;
+  sg13g2_dlygate4sd3_1 wait_dly1 (.X(clk_w1),   .A(clk_dly));
+  sg13g2_dlygate4sd3_1 wait_dly2 (.X(clk_w2),   .A(clk_w1));
+  sg13g2_dlygate4sd3_1 wait_dly3 (.X(clk_w3),   .A(clk_w2));
+  sg13g2_dlygate4sd3_1 wait_dly4 (.X(clk_w4),   .A(clk_w3));
+  sg13g2_dlygate4sd3_1 wait_dly5 (.X(clk_w5),   .A(clk_w4));
+  sg13g2_dlygate4sd3_1 wait_dly6 (.X(clk_wdly), .A(clk_w5));
+  sg13g2_or2_1 wait_or (.X(clk_wait), .A(clk), .B(clk_wdly));
   // the comparator's clock
-  // clkc = NOR(clk_any, valid, unsettled, done): an OR4 and an x4 inverter, so
+  // clkc = NOR(clk_wait, valid, unsettled, done): an OR4 and an x4 inverter, so
   // that the comparator's clock input (about 10 fF) gets an edge as sharp as
   // the one it was characterised with, rather than a NOR4's slow rise.
   // No glitch, by hand: clkc rises only when the last of its inputs falls,
@@ -158,11 +174,11 @@ module sar_control (clk, outp, outn, valid,
   //     (S_10) after valid falls; unsettled, high since that valid rose, must
   //     still be high then (six delay cells against valid's high time plus
   //     those two), or clkc pulses once more.
-  //  3. Clk rising with done high: clk_any rises through one OR2 before done
+  //  3. Clk rising with done high: clk_wait rises through one OR2 before done
   //     falls through the reset inverter and RESET_B-to-Q.
   // With zero-delay cell models condition 2 fails by construction (the chain
   // is zero too): the functional bench runs on typical delays.
   wire clkc_or;
-  sg13g2_or4_1 clkc_or4 (.X(clkc_or), .A(clk_any), .B(valid), .C(unsettled), .D(s10));
+  sg13g2_or4_1 clkc_or4 (.X(clkc_or), .A(clk_wait), .B(valid), .C(unsettled), .D(s10));
   sg13g2_inv_4 clkc_inv (.Y(clkc), .A(clkc_or));
 endmodule

@@ -32,13 +32,13 @@ module sar_control_tb;
   reg clk = 1'b1;
   reg outp = 1'b1, outn = 1'b1;
   wire valid;
-  wire sample, sample_b, clkc, done;
+  wire sample, sample_b, hold, hold_b, clkc, done;
   wire dp1, dp2, dp3, dp4, dp5, dp6, dp7, dp8, dp9;
   wire dn1, dn2, dn3, dn4, dn5, dn6, dn7, dn8, dn9;
   wire code9, code8, code7, code6, code5, code4, code3, code2, code1, code0;
 
   sar_control dut (.clk(clk), .outp(outp), .outn(outn), .valid(valid),
-                   .sample(sample), .sample_b(sample_b), .clkc(clkc),
+                   .sample(sample), .sample_b(sample_b), .hold(hold), .hold_b(hold_b), .clkc(clkc),
                    .dp1(dp1), .dp2(dp2), .dp3(dp3), .dp4(dp4), .dp5(dp5),
                    .dp6(dp6), .dp7(dp7), .dp8(dp8), .dp9(dp9),
                    .dn1(dn1), .dn2(dn2), .dn3(dn3), .dn4(dn4), .dn5(dn5),
@@ -172,6 +172,7 @@ module sar_control_tb;
 
   always @(posedge clkc) begin
     if (sample !== 1'b0) fail("clkc rose while sampling");
+    if (hold !== 1'b0 || hold_b !== 1'b1) fail("clkc rose while the comparator's inputs were held");
     if (done !== 1'b0) fail("clkc rose after done");
     if (converting) begin
       n_clkc = n_clkc + 1;
@@ -229,7 +230,12 @@ module sar_control_tb;
     if ({dp, dn} !== {SAMPLING, SAMPLING})
       fail($sformatf("sampling state wrong at its end: dp=%b dn=%b", dp, dn));
     if (clkc !== 1'b0) fail("clkc high at the end of sampling");
+    if (hold !== 1'b1 || hold_b !== 1'b0) fail("the comparator's inputs not held at the end of sampling");
   end
+
+  // the comparator's input switches close only after the sampling switches
+  // have opened, and open again when sampling starts
+  always @(negedge hold) if (sample !== 1'b0) fail("hold fell while sample was high");
 
   // ---- stimulus: code m's centre, vin = (m - 511.5) LSB -------------------
   task start_conversion;

@@ -22,22 +22,25 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* Clk: high (sampling) to 3 ns, low 3 .. 41 ns (conversion 1), high 41 .. 44 ns, low 44 .. 82 ns (conversion 2),
-* high again from 82 ns. Short phases keep the run short: the ideal sampling switches settle in well under
-* 1 ns, and a conversion at tt ends about 36 ns after Clk falls.
-vclk clk 0 pulse({vdd} 0 3n 50p 50p 38n 41n)
+* Clk: high (sampling) to 3 ns, low 3 .. 45 ns (conversion 1), high 45 .. 48 ns, low 48 .. 90 ns (conversion 2),
+* high again from 90 ns. Short phases keep the run short: the ideal sampling switches settle in well under
+* 1 ns, and a conversion at tt ends about 38 ns after Clk falls.
+vclk clk 0 pulse({vdd} 0 3n 50p 50p 42n 45n)
 * inputs: code 511's centre (vin = -0.5 LSB) in the first sampling, code 512's (+0.5 LSB) in the second;
 * LSB = 2 * 1.2 V / 1024 = 2.34375 mV
-vinp inp 0 pwl(0 0.59941406 41.5n 0.59941406 42n 0.60058594)
-vinn inn 0 pwl(0 0.60058594 41.5n 0.60058594 42n 0.59941406)
+vinp inp 0 pwl(0 0.59941406 45.5n 0.59941406 46n 0.60058594)
+vinn inn 0 pwl(0 0.60058594 45.5n 0.60058594 46n 0.59941406)
 
-xdut clk outp outn valid sample sample_b clkc
+xdut clk outp outn valid sample sample_b hold hold_b clkc
 + dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done vdd vss sar_control
 
 * the sampling switches' gates (about 40 fF each) and the comparator's clock input (about 10 fF)
 csample sample 0 40f
 csample_b sample_b 0 40f
+* the comparator's input switches' gates, both sides: a stand-in of 30 fF each
+chold hold 0 30f
+chold_b hold_b 0 30f
 cclkc clkc 0 10f
 * each driver input of the CDAC: 5 fF, a stand-in for the driver's gate
 cdp1 dp1 0 5f
@@ -132,7 +135,7 @@ aout [outp_d outn_d valid_d] [outp outn valid] dac_cmp
 set num_threads=1
 * a 20 ps step limit: without one, ngspice's own step control misread these
 * cells' delays by several per cent in trial runs (doc/sar_control.md)
-tran 20p 83n 0 20p
+tran 20p 91n 0 20p
 meas tran tclk1 when v(clk)=0.6 fall=1
 meas tran tclk2 when v(clk)=0.6 fall=2
 meas tran tv10 when v(valid)=0.6 rise=10
@@ -158,6 +161,6 @@ wrdata waves.txt v(clk) v(sample) v(clkc) v(valid) v(done) v(outp) v(outn)
 + v(dp1) v(dp2) v(dp3) v(dp4) v(dp5) v(dp6) v(dp7) v(dp8) v(dp9)
 + v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xdut.unsettled) v(xdut.s10) v(xdut.clk_any)
++ v(xdut.unsettled) v(xdut.s10) v(xdut.clk_wait)
 .endc
 .end

@@ -11,11 +11,11 @@ nothing here has been run on the extracted core.
 
 | name here | what was run | tree |
 |---|---|---|
-| netlist | `make logic` (`python3 -m sar.logic.spice sar/logic/sar_control.v -o build/logic/sar_control.spice`), then `awk '/^X/{print $NF}' build/logic/sar_control.spice \| sort \| uniq -c` | uncommitted, on 95ae2be |
-| loads | `python3 -m sar.logic.typical_sdf sar/logic/sar_control.v` (liberty pin capacitances, typ) | uncommitted, on 95ae2be |
-| functional run | `python3 -m sar.logic.testbench` (iverilog + vvp of sar/logic/sar_control_tb.v, typical delays) | uncommitted, on 95ae2be |
+| netlist | `make logic` (`python3 -m sar.logic.spice sar/logic/sar_control.v -o build/logic/sar_control.spice`), then `awk '/^X/{print $NF}' build/logic/sar_control.spice \| sort \| uniq -c` | uncommitted, issue 30 (on 323d5f0) |
+| loads | `python3 -m sar.logic.typical_sdf sar/logic/sar_control.v` (liberty pin capacitances, typ) | uncommitted, issue 30 (on 323d5f0) |
+| functional run | `python3 -m sar.logic.testbench` (iverilog + vvp of sar/logic/sar_control_tb.v, typical delays) | uncommitted, issue 30 (on 323d5f0) |
 | zero-delay run | `iverilog -g2012 -o $TMP/tb sar/logic/sar_control_tb.v sar/logic/sar_control.v $KIT/verilog/sg13g2_stdcell.v $KIT/verilog/sg13g2_udp.v`, then `vvp -n tb` in $TMP, a temporary folder (no `-gspecify`: the kit's models as they are, zero delay) | uncommitted, on 95ae2be |
-| tt run | `python3 -m pytest -q -s tests/test_sar_control.py -k two_codes` (ngspice 45, sar/logic/sar_control_two_codes.sp) | uncommitted, on 95ae2be |
+| tt run | `python3 -m pytest -q -s tests/test_sar_control.py -k two_codes` (ngspice 45, sar/logic/sar_control_two_codes.sp) | uncommitted, issue 30 (on 323d5f0) |
 
 $KIT is $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell.
 
@@ -26,12 +26,14 @@ liberty pin capacitances (loads run), without wiring.
 
 | port | direction | meaning | load |
 |---|---|---|---|
-| clk | in | Clk, 50 % duty; high = sampling (every flop held reset) | presents 30.11 fF (buf_4, two inv_4, one delay cell, one OR2) |
+| clk | in | Clk, 50 % duty; high = sampling (every flop held reset) | presents 32.58 fF (buf_4, two inv_4, one delay cell, two OR2; loads run of issue 30) |
 | outp | in | comparator output; falls at a decision D = 0 (p below n); high in reset | presents 15.50 fF (ten D pins, A_1 .. A_10) |
 | outn | in | comparator output; falls at a decision D = 1 (p above n); high in reset | presents 15.50 fF (ten D pins, B_1 .. B_10) |
 | valid | in | NAND(outp, outn), made by the comparator: rises with each decision, falls when it resets | presents 33.52 fF (inverter, ten ANDs, T's clock, the OR4) |
 | sample | out | buffered Clk (sg13g2_buf_4) | meant for the NMOS gates of the CMOS sampling switches, about 40 fF |
 | sample_b | out | inverted Clk (sg13g2_inv_4) | meant for the PMOS gates of the sampling switches, about 40 fF |
+| hold | out | clk_any buffered (sg13g2_buf_4): high while sampling and two delay cells after Clk falls | meant for the PMOS gates of the comparator's input switches (sar/core.py) |
+| hold_b | out | clk_any inverted (sg13g2_inv_4) | meant for the NMOS gates of the comparator's input switches |
 | clkc | out | the comparator's clock: high = evaluate, low = reset (OR4 then sg13g2_inv_4) | meant for the comparator's clock input, about 10 fF |
 | dp1 .. dp9 | out | bottom-plate driver inputs of side p, K = 9 the MSB: high = the bit's plates at Vrefn, low = at Vrefp | meant for the CDAC's driver inverters (sar/cdac.py); their input capacitance is not yet measured |
 | dn1 .. dn9 | out | the same for side n | the same |
@@ -40,10 +42,9 @@ liberty pin capacitances (loads run), without wiring.
 
 Sampling state: dp9 = dn9 = 0 (both MSBs at Vrefp), every other dpK, dnK = 1.
 
-Against the comparator's benches: they load outp and outn with 5 fF each
-and valid with 10 fF (sar/benches/offset.sp, decision.sp, kickback.sp). This
-control presents 15.50 fF and 33.52 fF. The comparator's decision time and
-offset have not been run with these loads.
+The comparator's benches load outp and outn with 15.5 fF each and valid with
+33.5 fF, what this control presents (finding C4; until issue 30 they carried
+5 fF and 10 fF).
 
 ## The circuit
 
@@ -78,12 +79,20 @@ the chain's delay after every valid rise. The chain carries a level, so it
 cannot swallow a short valid pulse. The wait is measured from the switching
 (valid's rise), not from the comparator's reset.
 
-**clkc.** clkc = NOR(clk_any, valid, unsettled, done), drawn as an OR4 and an
+**The comparator's input switches.** clk_any = OR2(clk, clk through two
+delay cells) rises with Clk at once and falls two delay cells after Clk
+falls; hold (buf_4) and hold_b (inv_4) carry it to the core, where they keep
+the comparator's inputs off the top plates while sampling (the core clamps
+those inputs on sample; finding Q1, doc/sar_core.md). They close the input switches only after
+sample has fallen, so the sampling switches are open first.
+
+**clkc.** clkc = NOR(clk_wait, valid, unsettled, done), drawn as an OR4 and an
 inv_4 so that the comparator's clock input gets a sharp edge (its benches
-drive it with 50 ps edges) rather than a NOR4's slow rise. clk_any =
-OR2(clk, clk through two delay cells): it rises with Clk at once and falls
-two delay cells after Clk falls, so the first comparison starts after the
-sampling switches have opened.
+drive it with 50 ps edges) rather than a NOR4's slow rise. clk_wait =
+OR2(clk, clk through eight delay cells): it rises with Clk at once and falls
+six delay cells after clk_any, so the first comparison starts after the
+comparator's preamplifier has settled on the plates that the input switches
+have just joined.
 
 **Glitches, reasoned from the gates.** clkc rises only when the last of its four inputs
 falls, and each input makes one edge then. That leaves three timing
@@ -97,7 +106,7 @@ margins (below):
 2. the tenth valid's fall: done rises one inverter and one clock-to-Q (S_10)
    after valid falls, and unsettled (high since that valid rose) must still
    be high then, or clkc pulses an eleventh time.
-3. Clk rising with done high: clk_any rises through one OR2 before done falls
+3. Clk rising with done high: clk_wait rises through one OR2 before done falls
    through the reset inverter and RESET_B-to-Q.
 
 The drivers, code and done are flop outputs (code9 one inverter of one);
@@ -105,20 +114,20 @@ sample and sample_b one cell of Clk each.
 
 ## Cells
 
-From the netlist run: 60 cells.
+From the netlist run (its count rerun at issue 30): 69 cells.
 
 | cell | count | role |
 |---|---|---|
 | sg13g2_dfrbp_1 | 31 | 20 decision flops, 10 sequencer flops, T |
 | sg13g2_and3_1 | 9 | ck_2 .. ck_10 |
 | sg13g2_and2_1 | 1 | ck_1 |
-| sg13g2_dlygate4sd3_1 | 8 | six in the settle chain, two on clk_any |
-| sg13g2_inv_4 | 3 | sample_b, rst_b, clkc |
+| sg13g2_dlygate4sd3_1 | 14 | six in the settle chain, two on clk_any, six more on clk_wait |
+| sg13g2_inv_4 | 4 | sample_b, hold_b, rst_b, clkc |
 | sg13g2_inv_1 | 2 | valid inverted (the sequencer's clock), code9 |
-| sg13g2_buf_4 | 1 | sample |
+| sg13g2_buf_4 | 2 | sample, hold |
 | sg13g2_buf_1 | 1 | done |
 | sg13g2_xor2_1 | 1 | unsettled |
-| sg13g2_or2_1 | 1 | clk_any |
+| sg13g2_or2_1 | 2 | clk_any, clk_wait |
 | sg13g2_or4_1 | 1 | the clkc gate |
 | sg13g2_tiehi | 1 | S_1's input |
 
@@ -187,7 +196,7 @@ the bench ends without its counts line.
 Functional run: `conversions = 1024, codes_right = 1024, failures = 0,
 valid_pulses = 10240, clkc_pulses = 10240`; at these typical delays the
 settle wait (valid rising to the next clkc rising) was 2.97 .. 3.02 ns and
-the tenth valid came at most 38.14 ns after Clk fell (the bench's
+the tenth valid came at most 40.55 ns after Clk fell (the bench's
 comparator, not the transistor-level figures below). A copy of the design
 with dp1 and dn1 exchanged on their flops (A_9.Q_N and B_9.Q_N) makes the
 bench report failures (`test_swapped_drivers_are_caught`).
@@ -207,9 +216,10 @@ code 512 at their centres (-0.5 and +0.5 LSB, the major carry: every
 decision after the first goes the other way), each converted to its code,
 with the drivers in switchback order, one per valid, between that valid and
 the next (`test_two_codes_at_tt`). Maximum time step 20 ps: against a run of
-the same deck at 5 ps (a one-off run at the uncommitted tree, not kept) the
-tenth valid came 0.4 % later (34.67 against 34.53 ns) and the first clkc
-0.4 % later (1.094 against 1.090 ns). Without a step limit (ngspice's own
+the same deck at 5 ps (a one-off run at the tree of 95ae2be, before the
+first comparison's wait grew, not kept) the tenth valid came 0.4 % later
+(34.67 against 34.53 ns) and the first clkc 0.4 % later (1.094 against
+1.090 ns); not repeated since. Without a step limit (ngspice's own
 control, one-off trial runs of the first 12 ns of an earlier form of the deck
 whose comparator model was RC delays, not kept) Clk falling to the first
 clkc, a path through the control's cells alone, read 1.155 ns against
@@ -221,20 +231,22 @@ edge through 0.6 V (tt run). Conversion 2 (code 512) is the same within
 
 | k | clkc rises | valid k rises | driver switches |
 |---|---|---|---|
-| 1 | 1.094 | 2.079 | dn9 rises, 2.376 |
-| 2 | 4.677 | 5.655 | dn8 falls, 5.952 |
-| 3 | 8.339 | 9.324 | dn7 falls, 9.614 |
-| 4 | 11.923 | 12.909 | dn6 falls, 13.201 |
-| 5 | 15.596 | 16.580 | dn5 falls, 16.870 |
-| 6 | 19.179 | 20.166 | dn4 falls, 20.456 |
-| 7 | 22.849 | 23.834 | dn3 falls, 24.124 |
-| 8 | 26.432 | 27.419 | dn2 falls, 27.709 |
-| 9 | 30.103 | 31.087 | dn1 falls, 31.378 |
-| 10 | 33.686 | 34.673 | none |
+| 1 | 3.250 | 4.232 | dn9 rises, 4.528 |
+| 2 | 6.829 | 7.808 | dn8 falls, 8.105 |
+| 3 | 10.492 | 11.477 | dn7 falls, 11.767 |
+| 4 | 14.075 | 15.062 | dn6 falls, 15.353 |
+| 5 | 17.749 | 18.733 | dn5 falls, 19.023 |
+| 6 | 21.332 | 22.318 | dn4 falls, 22.609 |
+| 7 | 25.002 | 25.986 | dn3 falls, 26.277 |
+| 8 | 28.585 | 29.572 | dn2 falls, 29.862 |
+| 9 | 32.256 | 33.240 | dn1 falls, 33.530 |
+| 10 | 35.839 | 36.825 | none |
 
-done rises at 35.603 ns; clkc stays low after the tenth valid until Clk
-rises. Clk falling to the tenth valid rising: 34.673 ns (conversion 1) and
-34.653 ns (conversion 2). Settle wait, valid rising to the next clkc rising:
+done rises at 37.755 ns; clkc stays low after the tenth valid until Clk
+rises. Clk falling to the tenth valid rising: 36.825 ns (conversion 1) and
+36.816 ns (conversion 2). The first clkc comes 3.250 ns after Clk falls,
+eight delay cells, an OR2, the OR4 and the inverter (1.094 ns with the two
+delay cells of 95ae2be). Settle wait, valid rising to the next clkc rising:
 2.598 .. 2.687 ns (the longer waits alternate with T's edge: the chain's
 rising and falling delays differ); from a driver's switching to the next
 clkc rising it is 2.30 .. 2.40 ns. The comparator model's clkc-to-valid time
@@ -245,7 +257,7 @@ model:
 |---|---|
 | 1. valid falls after unsettled rises | 0.225 ns (valid is high 0.521 ns at most) |
 | 2. unsettled falls after done (S_10) rises, tenth valid | 1.554 ns |
-| 3. done (S_10) falls after clk_any rises, Clk rising | 0.316 ns |
+| 3. done (S_10) falls after clk_wait rises, Clk rising | 0.316 ns |
 
 Condition 1 has the thinnest margin, and it rests on the comparator model's
 reset time (0.3 ns from clkc falling). A comparator that resets about 0.2 ns
@@ -287,17 +299,18 @@ times.
   at ss_cold and ss_hot, while this wait, from the driver input switching to
   the next clkc, is 2.30 .. 2.40 ns at tt (longer at ss, where the chain slows
   too, not run).
-- The clkc and comparator loads above are not those of the comparator's own
-  benches; its decision time with 15.50 fF on outp and outn and 33.52 fF on
-  valid has not been run.
+- The comparator's own benches carry this control's loads (15.5 fF on outp
+  and outn, 33.5 fF on valid) since issue 30; their rows are the sign-off's.
 - The flops take outp and outn one AND3 after valid rises; a slow decision
   that crosses valid's NAND threshold before the falling output crosses the
   flop's could set both A_k and B_k (both sides switch). With the
   behavioural comparator's 50 ps edges this cannot happen; it is not checked
   with the real comparator.
 - sample_b comes from one inverter and sample from a two-stage buffer, so
-  sample_b switches first by about one stage; the switches' charge
-  injection with that skew is not run.
+  sample_b switches first by about one stage. The sampled-charge bench
+  (doc/sar_core.md) drives the core's sample, sample_b, hold and hold_b
+  through the same kit cells as this control, so its switches' part has
+  that skew in it.
 - The drivers return to their sampling state one inverter and one
   RESET_B-to-Q after Clk rises, while the sampling switches are already
   closing (about 0.5 ns at typical delays).
