@@ -32,10 +32,11 @@ vinp inp 0 0.6
 vinn inn 0 0.6
 vclk clk 0 pulse(0 {vdd} 0.5n 50p 50p 5n 10n)
 xdut inp inn clk outp outn valid ibias vdd vss comparator
-* the SAR control's inputs as load (as in the offset bench)
-cop outp 0 5f
-con outn 0 5f
-cva valid 0 10f
+* the SAR control's inputs as load: what its netlist presents on outp and
+* outn (ten flop D pins) and on valid (doc/sar_control.md, finding C4)
+cop outp 0 15.5f
+con outn 0 15.5f
+cva valid 0 33.5f
 .control
 set num_threads=1
 * every vector made here, before the first analysis, so that it stays in the

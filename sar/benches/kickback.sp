@@ -46,10 +46,11 @@ vctl ctl 0 pwl(0 {vdd} 0.25n {vdd} 0.3n 0)
 ssp xp sp ctl 0 sampler
 ssn xn sn ctl 0 sampler
 .model sampler sw vt=0.6 vh=0.05 ron=10 roff=1e16
-* the SAR control's inputs as load (as in the offset bench)
-cop outp 0 5f
-con outn 0 5f
-cva valid 0 10f
+* the SAR control's inputs as load: what its netlist presents on outp and
+* outn (ten flop D pins) and on valid (doc/sar_control.md, finding C4)
+cop outp 0 15.5f
+con outn 0 15.5f
+cva valid 0 33.5f
 .control
 set num_threads=1
 * every vector made here, before the first analysis, so that it stays in the

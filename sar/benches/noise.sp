@@ -36,9 +36,11 @@ vd inp cm dc 0 ac 1
 vn inn cm 0
 vclk clk 0 dc 0 pulse(0 {vdd} 0.5n 50p 50p 5n 10n)
 xdut inp inn clk outp outn valid ibias vdd vss comparator
-cop outp 0 5f
-con outn 0 5f
-cva valid 0 10f
+* the SAR control's inputs as load: what its netlist presents on outp and
+* outn (ten flop D pins) and on valid (doc/sar_control.md, finding C4)
+cop outp 0 15.5f
+con outn 0 15.5f
+cva valid 0 33.5f
 * part 3's forcing, through resistors that part 3 sets to 1 mohm
 vlcm lcm 0 dc 0.2
 vlon lon lcm dc 0

@@ -11,6 +11,8 @@
 *   load_gds_us     one load (MA1 of cmp_pre_load), its channel conductance
 *   pre_cgdol_ff, pre_cgd_ff   one input device's gate-drain overlap and intrinsic
 *                   gate-drain capacitance (the kickback's path from on, op to the inputs)
+*   pre_cgs_ff      one input device's intrinsic gate-source capacitance (the
+*                   channel charge that steering moves, doc/sar_core.md)
 *   a1, f3_mhz      the differential gain at 1 kHz and its -3 dB frequency (.ac)
 * and with clk high, the latch's inputs held at the preamplifier's output common
 * mode at 0.6 V input and la, lb held at 0 V (the noise bench's evaluation bias):
@@ -76,6 +78,8 @@ foreach cmv 0.3 0.6
   echo "pre_cgdol_ff_$tag = $&x"
   let x = @n.xdut.xin.xma1.nsg13_lv_pmos[cgd] * 1e15
   echo "pre_cgd_ff_$tag = $&x"
+  let x = @n.xdut.xin.xma1.nsg13_lv_pmos[cgs] * 1e15
+  echo "pre_cgs_ff_$tag = $&x"
   ac dec 20 1k 100g
   let g = mag(v(xdut.op) - v(xdut.on))
   let a1 = g[0]

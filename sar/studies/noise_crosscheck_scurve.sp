@@ -35,9 +35,11 @@ voff inp nz dc {vin}
 vn inn cm 0
 vclk clk 0 pulse(0 {vdd} 1.013n 50p 50p 2.4n 5n)
 xdut inp inn clk outp outn valid ibias vdd vss comparator
-cop outp 0 5f
-con outn 0 5f
-cva valid 0 10f
+* the SAR control's inputs as load: what its netlist presents on outp and
+* outn (ten flop D pins) and on valid (doc/sar_control.md, finding C4)
+cop outp 0 15.5f
+con outn 0 15.5f
+cva valid 0 33.5f
 .control
 set num_threads=1
 let cycles = 200

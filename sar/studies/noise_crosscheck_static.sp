@@ -59,9 +59,11 @@ vn inn cm 0
 * low in the operating point, .ac and .noise
 vclk clk 0 dc 0 pulse(0 {vdd} 0.51n 50p 50p 5n 10)
 xdut inp inn clk outp outn valid ibias vdd vss comparator
-cop outp 0 5f
-con outn 0 5f
-cva valid 0 10f
+* the SAR control's inputs as load: what its netlist presents on outp and
+* outn (ten flop D pins) and on valid (doc/sar_control.md, finding C4)
+cop outp 0 15.5f
+con outn 0 15.5f
+cva valid 0 33.5f
 .control
 set num_threads=1
 * every vector made here, before the first analysis, so that it stays in the

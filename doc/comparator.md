@@ -266,6 +266,14 @@ ended SIGNOFF OPEN (lock n/a in a clone; drc, lvs, pex pass for all 8 listed
 cells; faults 5 of 5 caught, latch_finger among them; the spec rows of the
 blocks not built yet stay open on signoff/pending); the 214 tests passed.
 
+With the SAR control's loads on the outputs (15.5 fF on outp and outn,
+33.5 fF on valid, finding C4; issue 30), the sign-off of the clean-clone CI
+run at 9fc6c62 (its spec/table.md): every comparator row met at every
+corner, the worst of each at ss_cold: offset -6.86 mV (mean - 3 sigma; +6.44
+the greatest), offset_cm_delta -0.97 mV, noise 0.359 mV; kickback (stretch)
+0.166 LSB at ff_hot; decision time at 1 LSB (printed) 1.08 ns at tt, 0.87
+to 1.42 ns over the corners.
+
 ## Characterisation (findings O1, O2 and B1)
 
 The benches `decision` (sar/benches/decision.sp) and `kickback`
@@ -474,6 +482,61 @@ decides "below" there, its flip being at -0.189 mV. In the SAR the
 comparator fires every bit cycle, so the systematic offset of the carry
 budget (finding B1) should be read in periodic clocking; this was not done at
 the other corners (design review table, doc/design_review.rst, finding P1).
+
+## The sampled charge (finding Q1)
+
+The comparator's input pair sat on the top plates while they sampled, and
+its steered channel charge made the sampled charge depart from a line of the
+input (doc/sar_core.md, sections 'The comparator's input switches (finding
+Q1)' and 'The sampled charge (finding Q1)', which give the fix that was
+kept, the bench and its figures). The comparator cell itself is unchanged
+by that fix: its inputs are isolated and clamped in the core. The attempts,
+each a run of the sampled-charge bench (sar/benches/sampled_charge.py) at
+the uncommitted tree of issue 30 (on 323d5f0) on an experimental copy of the
+core's netlist (not kept), in LSB of 2 Vref / 1024. The comparator's part is
+the bench's departure less the switches' part; in attempts 2 to 8 it was
+read without the C_X scaling and the leak baseline of the final bench (a few
+hundredths of an LSB at tt; at ff_hot the leak made up most of the 0.18 of
+attempt 5, finding Q2 of the review table).
+
+| # | attempt | comparator's part | switches' part |
+|---|---|---|---|
+| 1 | the static pair on the plates (the core before issue 30; the kept case, tests/cases/sampled_charge_tt_static_pair.txt, a run of the committed bench) | 5.56 at tt (1.98 at code 256) | 0.78 at tt |
+| 2 | the pair's common source pulled to VSS by an NMOS while sampling, the tail left on | 8.08 at tt (4.20 at code 256) | 0.56 at tt |
+| 3 | as 2, with the tail cut by a PMOS while sampling (the trial of the third review that lost comparison 1) | 4.45 at tt | 3.08 at tt: the cut tail moved the plates before the step was read |
+| 4 | the inputs isolated by a 6 um transmission gate a side and clamped to VSS by 1 um NMOS, all on hold | 1.11 at tt: the input switches start to close while the clamps are still on | 0.80 at tt |
+| 5 | as 4, the clamps on sample | 0.064 at tt, 0.048 at ss_cold, 0.044 at ss_hot, 0.18 at ff_hot | 0.80, 0.70, 0.67, 0.90 |
+| 6 | as 5, the inputs pulled to VDD by PMOS on sample_b instead | 0.047 at tt, 0.67 at ff_hot | 0.78 at tt |
+| 7 | as 5, clamps of l = 1 um | 1.50 at ff_hot | 0.87 at ff_hot |
+| 8 | as 5, input switches of 2 um | 0.19 at ff_hot | 0.90 at ff_hot |
+
+Kept: attempt 5, with the clamps as an interdigitated pair and the
+bootstrapped sampling switches below. Its 0.18 LSB at ff_hot was mostly the
+bench's: the weights deck read a steady leak through the open input switch
+and the clamp as capacitance (finding Q2 of the review table), and with that
+leak taken out the comparator's part is under 0.1 LSB at every corner
+(doc/sampled_charge.md).
+
+The sampling switches' part, the same way (doc/sar_core.md, 'The sampling
+switches'):
+
+| # | attempt | switches' part |
+|---|---|---|
+| a | the 6 um / 6 um transmission gate (before issue 30) | 0.80 at tt, 0.68 at ss_cold, 0.65 at ss_hot, 0.89 at ff_hot |
+| b | as a, with half-size dummies on each plate turned on by hold after the switches open | 0.79 at tt; the whole departure 0.757 against 0.751 without: the dummies only move charge within the plate's own network, which the conversion sees whole |
+| c | a 3 um / 3 um gate | 0.41 at tt; it would need about 180 ns to settle at ss_cold, against the 120 ns sampling half |
+| d | as a, with 50 kohm in series with each gate (slow edges, an experiment only) | 0.47 at tt, the whole departure 0.61 |
+| e | 6 um NMOS, 3 um PMOS | 0.52 at tt |
+| f | as a, with a 3.2 fF MIM from each plate to a node that follows the own input while sampling and goes to VSS after, which takes out a charge in proportion to the input | 0.130 at tt, 0.068 at ss_cold, 0.107 at ss_hot, 0.237 at ff_hot: the gate's injection is not linear in the input |
+| g | a bootstrapped NMOS switch of 4 um, l = 0.13 / 0.2 / 0.3 / 0.45 um | 0.457 / 0.405 / 0.363 / 0.273 at tt |
+| h | bootstrapped, 1.5 um | 0.209 at tt |
+| i | bootstrapped, 1 um | 0.128 at tt, 0.132 at ss_cold, 0.137 at ss_hot, 0.149 at ff_hot |
+| j | bootstrapped, 0.5 um (kept) | 0.064 at tt, 0.081 at ss_cold, 0.081 at ss_hot, 0.094 at ff_hot; the plates settle to 0.0033 LSB at ss_cold |
+
+Attempts e to j were run with a copy of the bench that sampled one input
+before the eighteen and did not read it (the bootstrapped switch's capacitor
+charges only while Clk is low); the committed bench does the same (its
+warm-up window).
 
 ## Review findings
 
