@@ -434,8 +434,9 @@ def _check_device(d, known, fail):
     if not ng.isdigit() or int(ng) < 1:
         fail(f"device {d.name}: ng={ng!r} is not a whole number of at least 1")
     ng = int(ng)
-    if length < tech.MOS_L_MIN_NM:
-        fail(f"device {d.name}: l of {length} nm is under the kit's least gate length ({tech.MOS_L_MIN_NM} nm)")
+    least = tech.MOS_HV_L_MIN_NM if d.kind == "nmosHV" else tech.MOS_L_MIN_NM
+    if length < least:
+        fail(f"device {d.name}: l of {length} nm is under the kit's least gate length for {d.kind} ({least} nm)")
     if w % ng:
         fail(f"device {d.name}: w of {w} nm does not split into {ng} equal fingers")
     finger = w // ng

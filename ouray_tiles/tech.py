@@ -121,7 +121,9 @@ NWELL_TO_NACTIV = 310          # NW.d: NWell to N+Activ outside it
 # MOS devices of the kit: the least finger width and gate length (the PCell's
 # Wmin and Lmin), and the finger width below which it must be a multiple of
 # 10 nm to get contacts (signoff's note on the PCells).
-MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "nmosHV": "sg13_hv_nmos"}
+# the thick-oxide NMOS (the kit's nmosHV PCell): its least gate length
+MOS_HV_L_MIN_NM = 450
 MOS_FINGER_MIN_NM = 150
 MOS_L_MIN_NM = 130
 MOS_FINGER_FINE_BELOW_NM = 300
@@ -130,7 +132,8 @@ MIM_MODEL = "cap_cmim"
 MIM_SIDE_MIN_NM = 1140         # MIM.a
 MIM_AREA_MIN_NM2 = 1300000     # MIM.f
 
-TERMINALS = {"nmos": ("d", "g", "s", "b"), "pmos": ("d", "g", "s", "b"), "cmim": ("top", "bottom")}
+TERMINALS = {"nmos": ("d", "g", "s", "b"), "pmos": ("d", "g", "s", "b"), "nmosHV": ("d", "g", "s", "b"),
+             "cmim": ("top", "bottom")}
 
 
 class KitError(ValueError):

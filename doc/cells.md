@@ -437,11 +437,14 @@ grid step either side of the limit read 199.95 (pass) and 200.05 (fail on
 all seven metal levels). A shape added to the stored shapes of the kit's
 nmos cell, which the kit would redraw away, is seen by the run.
 
-For the core (issue 13): its top plates join a TopMetal1 sheet of some
-5,000 um2 a side to the comparator's input gates, 10 um2 a side, a ratio of
-about 500 on TopMetal1 alone, past Ant.b's 200. It passes only under Ant.e,
-with the sampling switches' diffusion on the same net; by the deck's
-reading above, that diode counts whichever level joins it.
+For the core (issue 13): before issue 30 its top plates would have joined a
+TopMetal1 sheet of some 5,000 um2 a side to the comparator's input gates,
+10 um2 a side, a ratio of about 500 on TopMetal1 alone, past Ant.b's 200,
+passing only under Ant.e with the sampling switches' diffusion on the same
+net. Since issue 30 the comparator's input gates are on gp and gn, behind
+the input switches, with the clamps' drains on the same nets, and the top
+plates carry diffusion (the sampling and input switches') and no gate; the
+core's own run, once it is laid out, is what judges it.
 
 ### Results of the listed cells
 
@@ -470,6 +473,9 @@ them; sar_core has no layout yet and was not run.
 | cdac9 | pass | 31 | none |
 | cdac10 | pass | 31 | none |
 | sample_switch | pass | 31 | none |
+
+input_clamp, listed since issue 30: pass, 31 rules run, no marker (`make
+check-layout` of `.ci/run` on a clean clone of 9fc6c62).
 
 ## Kit devices as the kit draws them (finding D3)
 
@@ -541,3 +547,6 @@ to its tags.
 | cdac9 | 708 | 7 | pass |
 | cdac10 | 1292 | 9 | pass |
 | sample_switch | 2 | 2 | pass |
+
+input_clamp, listed since issue 30: 4 kit devices in 2 variants compared,
+pass (`make check-layout` of `.ci/run` on a clean clone of 9fc6c62).
