@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 
 JOBS    ?= 4
 
-.PHONY: all build logic check-layout test signoff mc500 noise_crosscheck energy conv clean
+.PHONY: all build logic check-layout test signoff mc500 noise_crosscheck energy conv sampled_charge clean
 
 all: build check-layout signoff
 
@@ -68,6 +68,12 @@ energy: build
 conv: build
 	-$(SIGNOFF) sim signoff/sar_core.toml conv --schematic --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/conv
 	$(PYTHON) -m sar.studies.conv_report build/conv/spec "make conv (signoff sim of the conv bench on the schematic)"
+
+# the sampled-charge bench at every corner on the core's schematic (finding
+# Q1; not part of the sign-off, no row judges it): doc/sampled_charge.md
+sampled_charge: build
+	$(SIGNOFF) sim signoff/sar_core.toml sampled_charge --schematic --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/sampled_charge
+	$(PYTHON) -m sar.studies.sampled_charge_report build/sampled_charge/spec "make sampled_charge (signoff sim of the sampled-charge bench on the schematic)"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -135,6 +135,23 @@ def transitions(wp, wn, cxp, cxn, vref=VREF_V):
     return out
 
 
+def decisions(code, n):
+    """The decisions D1 .. DN of an N-bit code, D1 the most significant."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** n:
+        raise SwitchbackError(f"code {code!r} is not a whole number in 0 .. {2 ** n - 1}")
+    return [(code >> (n - k)) & 1 for k in range(1, n + 1)]
+
+
+def residue_v(vin, code, wp, wn, cxp, cxn, vref=VREF_V):
+    """V = V(X_p) - V(X_n) (V) once the N-1 switchings of the code's own
+    decisions have all been made, from a differential input vin: the
+    residue that the last comparison decides on."""
+    wp, wn, cxp, cxn, vref, n = _sides(wp, wn, cxp, cxn, vref)
+    v = _number(vin, "Vin")
+    d = decisions(code, n)
+    return v + math.fsum(_shift_v(k, d[k - 1], n, wp, wn, cxp, cxn, vref) for k in range(1, n))
+
+
 def code_centres(wp, wn, cxp, cxn, vref, codes):
     """{code: differential input (V) at the centre of the code} in the
     switchback conversion of these weights: halfway between the code's two

@@ -9,6 +9,7 @@ its hand value, -1 LSB at the carry (codes 511 and 512 lose their width when
 the MSB weighs what the bits below it weigh)."""
 
 import os
+import re
 import shutil
 import subprocess
 
@@ -238,3 +239,21 @@ def test_a_garbled_mos_line_fails(tmp_path):
 def test_the_command_without_its_cell_fails():
     with pytest.raises(lin.LinearityError, match="one argument"):
         lin.main([])
+
+
+def test_a_steady_leak_from_the_held_plate_is_not_read_as_capacitance(tmp_path):
+    """A plate of 2 pF with 1 Gohm to ground (0.6 nA at 0.6 V, as a switch
+    that is off leaks at the hot fast corner): C_X must read 2 pF. The leak
+    over the 19.5 ns window is 11.7 aC, which a 10 mV step would read as
+    1.17 fF more; the baseline run takes it out (and prints it)."""
+    (tmp_path / "h.spice").write_text("* no models\n")
+    (tmp_path / "n.spice").write_text("* nothing\n")
+    lines = ["cxp xp 0 2p", "rxp xp 0 1g", "cxn xn 0 2p", "rxn xn 0 1g"]
+    deck = lin.weights_deck("a leaky plate", str(tmp_path / "h.spice"), [str(tmp_path / "n.spice")], lines,
+                            {"p": "xp", "n": "xn"}, [], 1.2)
+    (tmp_path / "d.sp").write_text(deck)
+    log = lin.run_ngspice(str(tmp_path / "d.sp"))
+    _, _, cxp, cxn = lin.figures_of(log, [])
+    assert cxp == pytest.approx(2e-12, abs=0.05e-15) and cxn == pytest.approx(2e-12, abs=0.05e-15)
+    leak = [float(x) for x in re.findall(r"^leak_p_fc = (\S+)", log, re.M)]
+    assert leak and leak[0] == pytest.approx(-0.6e-9 * 19.5e-9 * 1e15, rel=0.02)

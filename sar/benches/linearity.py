@@ -14,7 +14,10 @@ source delivers from 0.5 ns to 20 ns, over Vref, is that bit's weight: the
 weakest device that lifts a plate (the MSB's PMOS, which only resets it
 while sampling) settles it to far below 1e-4 of its step in that time. With
 the top plate held, nothing that hangs on it can pose as a weight. A 10 mV
-step of the top-plate source with every bit held gives C_X. The weights go
+step of the top-plate source with every bit held gives C_X. The charge that
+each side's source delivers over the same window with nothing stepped (a
+steady leak through switches that are off; leak_p_fc, leak_n_fc) is taken
+from every step of that side. The weights go
 through the switchback conversion (sar/switchback.py) and DNL and INL by
 the end-point method.
 
@@ -109,8 +112,15 @@ def weights_deck(title, header, includes, lines, plates, bits, vref):
 
     def charge(s, scale):
         return [f"tran {T_STEP} {T_TO}", f"meas tran qa find v(q{s}) at={T_FROM}",
-                f"meas tran qb find v(q{s}) at={T_TO}", f"let w = (qb - qa) * {scale}"]
+                f"meas tran qb find v(q{s}) at={T_TO}", f"let w = (qb - qa - ($base_{s})) * {scale}"]
 
+    # the charge each holding source delivers over the same window with
+    # nothing stepped: a steady leak from the plate (through switches that
+    # are off) that would otherwise pass for capacitance, subtracted from
+    # every step of that side
+    for s in "pn":
+        # (a variable, which outlives the plot of the tran that set it)
+        out += [f"set base_{s} = 0"] + charge(s, "1") + [f"set base_{s} = $&w", f'echo "leak_{s}_fc = $&w"']
     for s in "pn":
         for k in bits:
             out += [f"alter @vd{s}{k}[pwl] = [ 0 {vref} 1n {vref} 1.1n 0 ]"] + charge(s, f"{1 / vref!r}") + \
@@ -143,14 +153,22 @@ def figures_of(log, bits):
     return wp, wn, got["cx_p_ff"], got["cx_n_ff"]
 
 
-def measure(cell, name):
-    """Write the deck as $SIGNOFF_DIR/NAME.sp, run ngspice on it (its log in
-    NAME.log) and return (wp, wn, cxp, cxn, vref): the weights and C_X (F) of
-    the cell in $SIGNOFF_NETLIST and Vref (V, $SIGNOFF_VDD)."""
+def signoff_env():
+    """What signoff sets for a command bench: {name: value} of
+    SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR and SIGNOFF_VDD, each one
+    set, or LinearityError naming those that are not."""
     env = {k: os.environ.get(k) for k in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD")}
     missing = [k for k, v in env.items() if not v]
     if missing:
         raise LinearityError(f"not set: {', '.join(missing)}")
+    return env
+
+
+def measure(cell, name):
+    """Write the deck as $SIGNOFF_DIR/NAME.sp, run ngspice on it (its log in
+    NAME.log) and return (wp, wn, cxp, cxn, vref): the weights and C_X (F) of
+    the cell in $SIGNOFF_NETLIST and Vref (V, $SIGNOFF_VDD)."""
+    env = signoff_env()
     vref = float(env["SIGNOFF_VDD"])
     ports = subckt_ports(env["SIGNOFF_NETLIST"], cell)
     bits = bits_of(ports)
