@@ -6,7 +6,8 @@ review included (B4, S1, S2, D1, R1, D2, and Q1, R2 and D3 of the third
 review), and for each finding of the
 project's own steps (T1, K1, N2, N3 and P1 in step 4; H1 and I1 in step 5;
 E1 in step 6; U1 in the repair of the kit-rule margins; C1 to C4 in step 7,
-the SAR control and the conv bench on the core's schematic). The full account of a finding, with its figures and the runs
+the SAR control and the conv bench on the core's schematic; Q2 and C5 in
+issue 30, the sampled charge). The full account of a finding, with its figures and the runs
 that made them, is in the document and section that its row cites.
 
 Severity: *high*, a row, a fault or a block would fail unseen; *medium*, a
@@ -282,14 +283,42 @@ views and datasheet).
        at tt, and codes 256 and 767 convert to 258 and 765 on the core's
        schematic (the third review; finding C1).
      - high
-     - None yet: a bench of the sampled charge in the core's own sampling
-       sequence (sampled_charge_lsb, at most 0.1 LSB; the sampling
-       switches' part at most 0.15 LSB) and the fix at the cause are issue
-       30, before the core's layout (step 7).
-     - Not built; the codes that show it are the conv bench's 256 and 767
-       (rows low_cm_256/schematic and low_cm_767/schematic, on
-       signoff/pending).
-     - open: issue 30.
+     - The comparator sees the plates through an input switch a side that is
+       open while sampling, its inputs clamped to VSS then; the switches
+       close after the sampling switches have opened, and the first
+       comparison waits for the preamplifier (the control's hold, hold_b
+       and clk_wait). The sampling switches, whose injection followed the
+       input by 0.65 to 0.90 LSB, are bootstrapped NMOS of 0.5 um. Core
+       document (doc/sar_core.md), sections 'The sampling switches', 'The
+       comparator's input switches (finding Q1)' and 'The sampled charge
+       (finding Q1)'; the attempts with their figures in the comparator
+       document (doc/comparator.md), section 'The sampled charge (finding
+       Q1)'. Open: the bootstrapped switch's gate stands up to 1.92 V above
+       the top plate for a few ns at the start of sampling, a thin-oxide
+       stress for the core's layout and reliability review.
+     - The sampled-charge bench (sar/benches/sampled_charge.py) at every
+       corner, ``make sampled_charge`` (doc/sampled_charge.md), and
+       ``test_the_core_holds_its_sampled_charge_to_a_line`` with the kept
+       case of the static pair,
+       ``test_the_static_input_pair_on_the_plates_reads_above_one_lsb`` and
+       ``test_the_charge_a_fully_steered_pair_moves_against_the_hand_value``
+       (tests/test_sampled_charge.py).
+     - covered on the core's schematic; on the extracted core with issue 13.
+   * - Q2
+     - The weights deck read a steady leak as capacitance: with the
+       comparator's inputs floating behind their open switches, 0.23 nA ran
+       from each held plate through two devices that are off at ff_hot, and
+       over the 19.5 ns window the 10 mV step read 0.45 fF more C_X, which
+       the sampled-charge bench showed as 0.16 LSB that followed the input
+       (issue 30).
+     - medium
+     - The weights deck runs each side once with nothing stepped and takes
+       that charge from every step of the side (leak_p_fc, leak_n_fc in its
+       log): sar/benches/linearity.py, used by the linearity, conv and
+       sampled-charge benches.
+     - ``test_a_steady_leak_from_the_held_plate_is_not_read_as_capacitance``
+       (tests/test_linearity.py): 2 pF with 1 Gohm to ground reads 2 pF.
+     - covered
    * - R2
      - The kit's antenna rules were run by nothing: the sign-off's drc
        checks the kit's rules "antennas aside", and the core will join a
@@ -442,20 +471,19 @@ views and datasheet).
        at the centres of the weights measured at 0.6 V: 258 and 765 at tt
        and ss_cold, 253 and 770 at ss_hot, 257 and 766 at ff_hot.
      - high
-     - None yet. The top plates at each comparison against the switchback
-       conversion of the run's own weights: the first switching moves the
-       differential 1.2 to 2.9 LSB from the model, as the comparator's PMOS
-       input pair (40 um / 0.25 um a side) turns on or off under the
-       falling plate and couples into both plates; the sampling switches'
-       charge injection leaves 0.4 to 0.6 LSB more differential; at ss_hot
-       the first step's error decays over several comparisons. Core
-       document (doc/sar_core.md), section 'Findings of the first runs';
-       generated tables in doc/conversions.md.
-     - conv bench, rows low_cm_256 and low_cm_767 on the schematic, in the
-       sign-off of the clean-clone CI run at 81e21ce (doc/conversions.md).
-     - open: rows low_cm_256/schematic and low_cm_767/schematic listed on
-       signoff/pending with the figures; the circuit is to be mended at the
-       cause in issue 14 (carry error budget).
+     - The causes, measured in issue 30: the comparator's steered input
+       pair on the sampled charge (finding Q1, about 2 LSB at those codes)
+       and the sampling switches' injection (0.4 to 0.6 LSB). Mended there
+       at the cause: the comparator's input switches and clamps and the
+       bootstrapped sampling switches (row Q1). Core document
+       (doc/sar_core.md), section 'The conversions'; generated tables in
+       doc/conversions.md.
+     - The conv bench at every corner on the schematic (runs of
+       doc/conversions.md at the tree of c28bbff: all eight codes convert
+       to themselves); rows low_cm_256/schematic and low_cm_767/schematic
+       in the sign-off of the CI run.
+     - covered on the schematic; the rows on the extracted core wait for
+       its layout (issue 13).
    * - C2
      - The conv transient at ngspice's default truncation tolerance was not
        converged: a 0.1 ns and a 0.05 ns largest step differed by 0.35 LSB
@@ -484,14 +512,33 @@ views and datasheet).
        ``test_an_eleventh_clkc_rise_fails`` (tests/test_conv.py); the conv
        bench at every corner in CI.
      - covered where the conv bench runs (the schematic, four corners).
+   * - C5
+     - The conv transient stopped at ss_cold on a time step too small (at
+       node ibias, 36 ns into conversion 8) on a netlist of issue 30 with
+       the comparator's input switches but the transmission-gate sampling
+       switches (not kept); the same deck ran through with ngspice's gear
+       integration and with rshunt = 1e12.
+     - medium
+     - None in the bench: the committed core ran through at every corner
+       with the bench's settings (trtol = 1, trapezoidal). A run that stops
+       fails the conv bench, and so the rows; a recurrence would show in
+       the sign-off.
+     - The conv bench at every corner in CI.
+     - watched, not designed out.
    * - C4
      - The control's thinnest timing margin: Valid must still be high when
        the settle wait starts (one clock-to-Q and one XOR after Valid
        rises), 0.225 ns at tt with the functional bench's comparator model.
+       The comparator's benches loaded its outputs with 5 fF and 10 fF,
+       against the 15.5 fF and 33.5 fF that the control presents.
      - medium
-     - None yet; a comparator that resets faster would let clkc rise
-       before the DAC has switched. SAR control document
-       (doc/sar_control.md), section on the margins.
-     - The conv bench's count of clkc rises at every corner (a glitch past
-       VDD/2 fails the run).
-     - watched, not designed out; margins at the other corners not measured.
+     - The margin: none yet; a comparator that resets faster would let clkc
+       rise before the DAC has switched. SAR control document
+       (doc/sar_control.md), section on the margins. The loads: the
+       comparator's benches carry 15.5 fF on outp and outn and 33.5 fF on
+       valid since issue 30 (sar/benches/offset.sp and the others).
+     - The margin: the conv bench's count of clkc rises at every corner (a
+       glitch past VDD/2 fails the run). The loads: the comparator's rows
+       in the sign-off of the clean-clone CI run at 9fc6c62, all met.
+     - the margin watched, not designed out, margins at the other corners
+       not measured; the loads covered.

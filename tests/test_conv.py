@@ -80,10 +80,11 @@ def test_printed_weights_that_are_missing_or_garbled_fail():
 # written waveforms
 
 def waves_of(conversions, period=conv.CLK_PERIOD_NS * 1e-9, vdd=VDD, dt=0.05e-9, charges=None, extra_clkc=0):
-    """Waveforms of len(conversions) conversions on the bench's Clk: each a
-    (code, bitcycles_s, valids, done) with Valid pulses evenly spread so that
-    the last rises bitcycles after the Clk fall; a last sampling half and a
-    last fall. charges: (qa, qr, ql) slopes in fC per ns (falling)."""
+    """Waveforms of len(conversions) conversions on the bench's Clk (low
+    for the warm-up half first): each a (code, bitcycles_s, valids, done)
+    with Valid pulses evenly spread so that the last rises bitcycles after
+    the Clk fall; a last sampling half and a last fall. charges: (qa, qr,
+    ql) slopes in fC per ns (falling)."""
     n = len(conversions)
     half = period / 2
     stop = conv.stop_ns(n) * 1e-9
@@ -91,9 +92,10 @@ def waves_of(conversions, period=conv.CLK_PERIOD_NS * 1e-9, vdd=VDD, dt=0.05e-9,
     w = {name: [] for name in ["time"] + conv.WAVES}
     slopes = charges or (1.0, 0.1, 0.2)
     for t in times:
-        i = int(t // period)
-        phase = t - i * period
-        clk = vdd if phase < half else 0.0
+        since_warmup = t - half
+        i = int(since_warmup // period) if since_warmup >= 0 else n
+        phase = since_warmup - i * period if since_warmup >= 0 else half
+        clk = vdd if since_warmup >= 0 and phase < half else 0.0
         w["time"].append(t)
         w["clk"].append(clk)
         w["sample"].append(clk)
@@ -250,22 +252,35 @@ def test_crossings_pick_the_edge_asked_for():
 
 
 def test_inputs_step_at_the_clk_rise_about_the_common_mode():
+    # Clk low first (the warm-up half): the second sampling half starts at 360 ns
     pts = conv.input_pwl([0.01, -0.02], +1).split()
     assert pts[:2] == ["0", repr(0.6 + 0.005)]
-    assert pts[2:] == ["240.0n", repr(0.6 + 0.005), repr(240.0 + conv.EDGE_NS) + "n", repr(0.6 - 0.01)]
+    assert pts[2:] == ["360.0n", repr(0.6 + 0.005), repr(360.0 + conv.EDGE_NS) + "n", repr(0.6 - 0.01)]
+    assert conv.first_fall_ns() == 240.0 and conv.stop_ns(2) == 240.0 + 2 * 240.0 + 1.0
+    # Clk high first, as the sampled-charge bench runs it
+    pts = conv.input_pwl([0.01, -0.02], +1, first_rise_ns=0.0).split()
+    assert pts[2] == "240.0n"
     low = conv.input_pwl([0.01, -0.02], -1).split()
     assert float(low[1]) == pytest.approx(0.595)
 
 
 def test_the_deck_drives_every_port_and_fails_on_an_unknown_or_missing_one():
-    core = ["vip", "vin", "sample", "sample_b", "clkc"] + conv.DRIVERS + \
+    core = ["vip", "vin", "sample", "sample_b", "hold", "hold_b", "clkc"] + conv.DRIVERS + \
         ["outp", "outn", "valid", "ibias", "vrefp", "vrefn", "VDD", "VSS"]
-    ctl = ["clk", "outp", "outn", "valid", "sample", "sample_b", "clkc"] + conv.DRIVERS + conv.CODE_BITS + \
-        ["done", "VDD", "VSS"]
+    ctl = ["clk", "outp", "outn", "valid", "sample", "sample_b", "hold", "hold_b", "clkc"] + conv.DRIVERS + \
+        conv.CODE_BITS + ["done", "VDD", "VSS"]
     files = {"stdcells": "cells.spice", "control": "control.spice"}
     text = conv.conv_deck("h.spice", "n.spice", files, core, ctl, VDD, [0.001, -0.001])
-    assert "xctl clk outp outn valid sample sample_b clkc" in text
+    assert "xctl clk outp outn valid sample sample_b hold hold_b clkc" in text
+    assert "xdut vip vin sample sample_b hold hold_b clkc" in text
+    # a core drawn before the comparator's input switches: neither port, neither driven
+    old = [p for p in core if p not in ("hold", "hold_b")]
+    assert "xdut vip vin sample sample_b clkc" in conv.conv_deck("h.spice", "n.spice", files, old, ctl, VDD, [0.001])
+    with pytest.raises(conv.ConvError, match="but not the other"):
+        conv.conv_deck("h.spice", "n.spice", files, [p for p in core if p != "hold_b"], ctl, VDD, [0.001])
     assert text.count("meas tran tval") == 2
+    # Clk low first (the warm-up half); Valid's rises counted from the Clk rise that ends it
+    assert f"pulse(0 {VDD!r} 120.0n" in text and text.count("td=120.0n") == 2
     assert "rise=20" in text and f"tran {conv.TRAN_STEP_NS!r}n {conv.stop_ns(2)!r}n 0 0.5n uic" in text
     assert "option trtol=1" in text
     with pytest.raises(conv.ConvError, match="nokit_port"):

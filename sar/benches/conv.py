@@ -13,7 +13,11 @@ switchback conversion of those weights (switchback.code_centres).
 Then one transient (conv.sp): the core, the SAR control's transistor netlist
 (build/logic/sar_control.spice, made by `make logic` from
 sar/logic/sar_control.v) on the kit's sg13g2_stdcell subcircuits, and a Clk
-of CLK_PERIOD_NS with 50 % duty, high first (Clk high samples). Conversion i
+of CLK_PERIOD_NS with 50 % duty (Clk high samples), low for its first half:
+a warm-up in which the bootstrapped sampling switches' capacitors charge,
+as they do in every conversion half, so that the first sampling is like
+every later one (the control runs from its power-up state then and is
+reset when Clk rises; nothing of that half is read). Conversion i
 samples the centre of CODES[i] (vip and vin about VCM_V) in its sampling half
 and converts in the low half that follows; the run ends just after the Clk
 fall that ends the sampling half after the last conversion. The bench's own
@@ -68,15 +72,18 @@ TRAN_MAX_NS = 0.5
 TRTOL = 1
 # the run starts from every node at 0 V (uic): ngspice's operating point of
 # the control's flops and the latch took minutes at ss_cold (gmin and source
-# stepping failed); the first sampling half, 120 ns with every flop in reset,
-# settles the circuit long before the first conversion
+# stepping failed); the warm-up half and the first sampling half, 120 ns
+# each, settle the circuit long before the first conversion
 READ_BEFORE_NS = 0.5          # the code is read this long before Clk rises again
 TIME_AGREE_NS = 0.002
 CONTROL = os.path.join("build", "logic", "sar_control.spice")
 STDCELLS = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 DRIVERS = [f"d{s}{k}" for s in "pn" for k in range(1, N_BITS)]
 CODE_BITS = [f"code{b}" for b in range(N_BITS - 1, -1, -1)]      # code9 (D1) .. code0 (D10)
-CORE_SIGNALS = ["vip", "vin", "sample", "sample_b", "clkc", "outp", "outn", "valid", "ibias"] + DRIVERS
+CORE_SIGNALS = ["vip", "vin", "sample", "sample_b", "hold", "hold_b", "clkc", "outp", "outn", "valid", "ibias"] + DRIVERS
+# the comparator's input switches' gates: a core drawn before them (finding
+# Q1) has neither port, and the benches then drive neither
+HOLD_PORTS = ("hold", "hold_b")
 WAVES = ["clk", "valid", "done", "clkc", "sample"] + CODE_BITS + ["qa", "qr", "ql", "xdut.xp", "xdut.xn"]
 
 
@@ -98,7 +105,9 @@ def paths():
 
 
 def first_fall_ns():
-    return CLK_PERIOD_NS / 2
+    """The Clk fall that ends the first conversion's sampling half: after
+    the warm-up half (Clk low first) and one sampling half."""
+    return CLK_PERIOD_NS
 
 
 def stop_ns(n_codes):
@@ -107,15 +116,27 @@ def stop_ns(n_codes):
     return first_fall_ns() + n_codes * CLK_PERIOD_NS + 1.0
 
 
-def input_pwl(centres, sign, vcm=VCM_V):
+def input_pwl(centres, sign, vcm=VCM_V, first_rise_ns=CLK_PERIOD_NS / 2):
     """The pwl points of vip (sign +1) or vin (-1): each conversion's centre
-    from the Clk rise that starts its sampling half; the last input is held."""
+    from the Clk rise that starts its sampling half (the first at
+    first_rise_ns); the last input is held."""
     values = [vcm + sign * v / 2 for v in centres]
     pts = [f"0 {values[0]!r}"]
     for i, (a, b) in enumerate(zip(values, values[1:]), 1):
-        t = i * CLK_PERIOD_NS
+        t = first_rise_ns + i * CLK_PERIOD_NS
         pts += [f"{t!r}n {a!r}", f"{t + EDGE_NS!r}n {b!r}"]
     return " ".join(pts)
+
+
+def core_nets(ports, nets):
+    """nets without hold and hold_b where the core has neither port; a core
+    with one of them and not the other fails."""
+    have = [p for p in HOLD_PORTS if p in ports]
+    if len(have) == 1:
+        raise ConvError(f"the core has port {have[0]} but not the other of {', '.join(HOLD_PORTS)}")
+    if have:
+        return dict(nets)
+    return {p: n for p, n in nets.items() if p not in HOLD_PORTS}
 
 
 def _instance(name, ports, nets, cell):
@@ -135,7 +156,9 @@ def conv_deck(header, netlist, files, core_ports, control_ports, vdd, centres, c
     n = len(centres)
     core = {p: p for p in CORE_SIGNALS}
     core.update({"vrefp": "vrefp", "vrefn": "0", "VDD": "vdd", "VSS": "0"})
-    ctl = {p: p for p in ["clk", "outp", "outn", "valid", "sample", "sample_b", "clkc", "done"] + DRIVERS + CODE_BITS}
+    core = core_nets(core_ports, core)
+    ctl = {p: p for p in ["clk", "outp", "outn", "valid", "sample", "sample_b", "hold", "hold_b", "clkc", "done"]
+           + DRIVERS + CODE_BITS}
     ctl.update({"VDD": "vddl", "VSS": "0"})
     half = CLK_PERIOD_NS / 2
     out = [f"* conv: {n} conversions of {cell} with the SAR control (written by sar/benches/conv.py)",
@@ -143,7 +166,8 @@ def conv_deck(header, netlist, files, core_ports, control_ports, vdd, centres, c
            f".include {files['control']}",
            f"vvdd vdd 0 {vdd!r}", f"vvddl vddl 0 {vdd!r}", f"vrefp vrefp 0 {vdd!r}",
            f"ibias ibias 0 {IBIAS_A!r}",
-           f"vclk clk 0 pulse({vdd!r} 0 {half!r}n {EDGE_NS!r}n {EDGE_NS!r}n {half - EDGE_NS!r}n {CLK_PERIOD_NS!r}n)",
+           "* Clk low first: a warm-up half in which the bootstrapped switches' capacitors charge",
+           f"vclk clk 0 pulse(0 {vdd!r} {half!r}n {EDGE_NS!r}n {EDGE_NS!r}n {half - EDGE_NS!r}n {CLK_PERIOD_NS!r}n)",
            f"vvip vip 0 pwl({input_pwl(centres, +1)})", f"vvin vin 0 pwl({input_pwl(centres, -1)})"]
     for q, src in (("qa", "vvdd"), ("qr", "vrefp"), ("ql", "vvddl")):
         out += [f"f{q} 0 {q} {src} 1e15", f"c{q} {q} 0 1", f".ic v({q})=0"]
@@ -153,8 +177,9 @@ def conv_deck(header, netlist, files, core_ports, control_ports, vdd, centres, c
     out += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option trtol={TRTOL}",
             f"tran {TRAN_STEP_NS!r}n {stop_ns(n)!r}n 0 {TRAN_MAX_NS!r}n uic"]
     for i in range(1, n + 1):
+        # Valid's rises counted from the Clk rise that ends the warm-up half
         out += [f"meas tran tclk{i} when v(clk)={mid!r} fall={i}",
-                f"meas tran tval{i} when v(valid)={mid!r} rise={N_BITS * i}",
+                f"meas tran tval{i} when v(valid)={mid!r} rise={N_BITS * i} td={half!r}n",
                 f"let d = (tval{i} - tclk{i}) * 1e9", f'echo "meas_bitcycles_{i}_ns = $&d"']
     out += ["wrdata conv.txt " + " ".join(f"v({w})" for w in WAVES), ".endc", ".end"]
     return "\n".join(out) + "\n"
@@ -299,31 +324,50 @@ def mean(results, key):
     return math.fsum(r[key] for r in results) / len(results)
 
 
-def main(argv):
-    if len(argv) != 1:
-        raise ConvError("give the cell, the bench's cell in signoff/sar_core.toml, as the one argument")
-    cell = argv[0]
-    env = {k: os.environ.get(k) for k in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD")}
-    missing = [k for k, v in env.items() if not v]
-    if missing:
-        raise ConvError(f"not set: {', '.join(missing)}")
-    files = paths()
-    vdd = float(env["SIGNOFF_VDD"])
-    core_ports = linearity.subckt_ports(env["SIGNOFF_NETLIST"], cell)
-    control_ports = linearity.subckt_ports(files["control"], "sar_control")
+def measure_weights(env, cell, core_ports, vdd, name, connected=False):
+    """The core's weights and C_X (F) as the charge into its top plates held
+    at 0.6 V, the sampling switches open and the comparator in reset (the
+    deck $SIGNOFF_DIR/NAME). The comparator's input switches are open
+    (hold high), as they are when the sampling switches open: C_X is then
+    the capacitance that holds the sampled charge, the one that the
+    switchback conversion of the input takes (doc/sar_core.md). connected:
+    the input switches closed instead, as while converting."""
     bits = list(range(1, N_BITS))
     held = {p: p for p in CORE_SIGNALS}
     held.update({"vip": "vcm", "vin": "vcm", "sample": "0", "sample_b": "vrefp", "clkc": "0",
+                 "hold": "0" if connected else "vrefp", "hold_b": "vrefp" if connected else "0",
                  "vrefp": "vrefp", "vrefn": "0", "VDD": "vrefp", "VSS": "0"})
     lines = [f"vrefp vrefp 0 {vdd!r}", f"vcm vcm 0 {VCM_V!r}", f"ibias ibias 0 {IBIAS_A!r}",
-             _instance("xdut", core_ports, held, cell)]
-    path = os.path.join(env["SIGNOFF_DIR"], "conv_weights.sp")
+             _instance("xdut", core_ports, core_nets(core_ports, held), cell)]
+    path = os.path.join(env["SIGNOFF_DIR"], name)
     with open(path, "w") as f:
         f.write(linearity.weights_deck(f"weights of {cell} as the charge into its held top plates",
                                        env["SIGNOFF_HEADER"], [env["SIGNOFF_NETLIST"]], lines,
                                        {"p": "xdut.xp", "n": "xdut.xn"}, bits, vdd))
-    wp, wn, cxp, cxn = linearity.figures_of(linearity.run_ngspice(path), bits)
+    return linearity.figures_of(linearity.run_ngspice(path), bits)
+
+
+def print_connected_cx(figures):
+    """C_X of both sides with the comparator's input switches closed, as
+    while converting (cx_conv_p_ff, cx_conv_n_ff): the plates' voltages
+    during the conversion are the model's scaled by cx / cx_conv."""
+    _, _, cxp, cxn = figures
+    print(f"cx_conv_p_ff = {cxp * 1e15:.9g}")
+    print(f"cx_conv_n_ff = {cxn * 1e15:.9g}")
+
+
+def main(argv):
+    if len(argv) != 1:
+        raise ConvError("give the cell, the bench's cell in signoff/sar_core.toml, as the one argument")
+    cell = argv[0]
+    env = linearity.signoff_env()
+    files = paths()
+    vdd = float(env["SIGNOFF_VDD"])
+    core_ports = linearity.subckt_ports(env["SIGNOFF_NETLIST"], cell)
+    control_ports = linearity.subckt_ports(files["control"], "sar_control")
+    wp, wn, cxp, cxn = measure_weights(env, cell, core_ports, vdd, "conv_weights.sp")
     linearity.print_weights(wp, wn, cxp, cxn)
+    print_connected_cx(measure_weights(env, cell, core_ports, vdd, "conv_weights_connected.sp", connected=True))
     print(f"vref_v = {vdd!r}")
     centres = switchback.code_centres(wp, wn, cxp, cxn, vdd, CODES)
     path = os.path.join(env["SIGNOFF_DIR"], "conv.sp")

@@ -37,7 +37,8 @@ class ReportError(RuntimeError):
 def corner_figures(spec_dir, corner):
     """The figures of the conv run at one corner, each one the table needs."""
     got = figures.read_figures(os.path.join(spec_dir, "conv", corner, "command.log"))
-    want = ["bitcycles_ns", "energy_pj", "energy_ref_pj", "energy_logic_pj", "vref_v", "cx_p_ff", "cx_n_ff"]
+    want = ["bitcycles_ns", "energy_pj", "energy_ref_pj", "energy_logic_pj", "vref_v", "cx_p_ff", "cx_n_ff",
+            "cx_conv_p_ff", "cx_conv_n_ff"]
     want += [f"w_{s}_{k}_ff" for s in "pn" for k in range(1, conv.N_BITS)]
     for c in conv.CODES:
         want += [f"vin_{c}_v", f"code_{c}", f"bitcycles_{c}_ns", f"energy_{c}_pj", f"energy_ref_{c}_pj"]
@@ -67,7 +68,7 @@ def table(corner, f):
 def comparison_errors(f, waves, code, vdd=1.2):
     """[(V at comparison k, the model's V at k)] (V) of one conversion: the
     differential of the top plates just before each clkc rise of its
-    conversion half, beside the switchback conversion of the run's own
+    conversion half, times cx_conv / cx, beside the switchback conversion of the run's own
     weights from the code's input (sar/switchback.py), decision by decision."""
     n = conv.N_BITS
     wp = [f[f"w_p_{k}_ff"] * 1e-15 for k in range(1, n)]
@@ -82,11 +83,14 @@ def comparison_errors(f, waves, code, vdd=1.2):
         raise ReportError(f"code {code}: clkc rises {len(rises)} times in its conversion half, not {n}")
     bits = [(code >> (n - k)) & 1 for k in range(1, n + 1)]
     v = f[f"vin_{code}_v"]
+    # while converting the plates carry the comparator's inputs too: their
+    # differential, referred to the sampled charge's capacitance
+    scale = (f["cx_conv_p_ff"] + f["cx_conv_n_ff"]) / (f["cx_p_ff"] + f["cx_n_ff"])
     out = []
     for k, r in enumerate(rises, 1):
         before = r - READ_BEFORE_S
         got = conv.value_at(t, waves["xdut.xp"], before) - conv.value_at(t, waves["xdut.xn"], before)
-        out.append((got, v))
+        out.append((got * scale, v))
         if k < n:
             v += switchback._shift_v(k, bits[k - 1], n, wp, wn, cxp, cxn, vdd)
     return out

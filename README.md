@@ -27,16 +27,20 @@ one of the CDAC:
                             model (doc/energy.md), the comparator input common mode over the
                             bit cycles (doc/cm_trajectory.md and its plot)
 
-and one of the core:
+and two of the core:
 
     make conv               the conv bench at every corner on the core's schematic: the eight
                             conversions and the top plates at each comparison
                             (doc/conversions.md), one conversion's waveforms (doc/sar_control.png)
+    make sampled_charge     the sampled-charge bench at every corner on the core's schematic: the
+                            charge the top plates hold when the sampling switches open, against
+                            the line of the weights, and the switches' part (doc/sampled_charge.md)
 
 `make` writes the SAR control's SPICE (`make logic`: build/logic/sar_control.spice
 from sar/logic/sar_control.v on the kit's sg13g2_stdcell subcircuits), draws
 every cell listed in `signoff/sar_core.toml` (the library's example cells and
-the core's blocks: the comparator, the CDACs, the sampling switch and
+the core's blocks: the comparator, the CDACs, the comparator's input switch
+(`sample_switch`) and its clamps (`input_clamp`) and
 `topplate_load`, one side's DAC top plate drawn with cap_array as the
 kickback bench's load until the core's layout exists) with
 `klayout -zz -r scripts/build.py` into `build/gds/CELL.gds` and
@@ -50,9 +54,10 @@ The command bench `conv` (sar/benches/conv.py) converts eight codes on the
 core with the control at transistor level, one transient a corner, each
 input at the centre of its code from the weights measured first on the same
 netlist: rows bitcycles, carry_510 .. carry_513, low_cm_256 and low_cm_767,
-and energy_pj printed. doc/sar_core.md gives the core's ports, the sampling
-switch's sizing (bench `sampling`, no row) and the method;
-doc/sar_control.md the control.
+and energy_pj printed. doc/sar_core.md gives the core's ports, the
+bootstrapped sampling switches and their sizing (bench `sampling`, no row),
+the comparator's input switches, the sampled charge (bench `sampled_charge`,
+no row; finding Q1) and the method; doc/sar_control.md the control.
 
 The layout check (`python3 -m ouray_tiles.layout_check`) reads the drawn GDS
 of every listed cell, not its record, and fails naming the cell and what is
@@ -173,15 +178,17 @@ that failed is listed in `signoff/pending`, the one list of unmet items;
     sar/                  the SAR core built with the library: comparator.py (cell comparator),
                           cdac.py (the CDAC cells cdac6 .. cdac10 and one side's array, cdac10_array),
                           topplate_load.py (the kickback bench's load),
-                          core.py (the core's record, sar_core, and its sampling switch),
+                          core.py (the core's record, sar_core: its bootstrapped sampling
+                          switches, the comparator's input switch and clamps),
                           logic/ (sar_control.v, the SAR control in sg13g2_stdcell cells; spice.py,
                           its SPICE; its Icarus testbench),
                           benches/ (offset.sp, noise.sp, decision.sp, kickback.sp: the sign-off's
                           benches of the comparator; linearity.py, the CDAC's command bench; conv.py, the core's
-                          conversions with the control), studies/ (comparator_op.sp, the opoint bench;
+                          conversions with the control; sampled_charge.py, the core's sampled charge), studies/ (comparator_op.sp, the opoint bench;
                           comparator_hand.py, the hand calculations of doc/comparator.md;
                           offset_step.sp; settling.sp, the CDAC's steps; sampling.sp, the core's sampling;
-                          conv_report.py, doc/conversions.md; noise_crosscheck*.sp and .py; mc500.py; decision_plot.py),
+                          conv_report.py, doc/conversions.md; sampled_charge_report.py,
+                          doc/sampled_charge.md; noise_crosscheck*.sp and .py; mc500.py; decision_plot.py),
                           switchback.py (the conversion from weights, DNL and INL),
                           figures.py (reads benches' figures), extracted.py (reads an extracted
                           netlist's capacitors, cap_cmim units and MOS devices, and the kit's cmim model)
