@@ -479,7 +479,7 @@ views and datasheet).
        (doc/sar_core.md), section 'The conversions'; generated tables in
        doc/conversions.md.
      - The conv bench at every corner on the schematic (runs of
-       doc/conversions.md at the tree of c28bbff: all eight codes convert
+       doc/conversions.md at the tree of 8e15066: all eight codes convert
        to themselves); rows low_cm_256/schematic and low_cm_767/schematic
        in the sign-off of the CI run.
      - covered on the schematic; the rows on the extracted core wait for
@@ -539,6 +539,6 @@ views and datasheet).
        valid since issue 30 (sar/benches/offset.sp and the others).
      - The margin: the conv bench's count of clkc rises at every corner (a
        glitch past VDD/2 fails the run). The loads: the comparator's rows
-       in the sign-off of the clean-clone CI run at 9fc6c62, all met.
+       in the sign-off of the clean-clone CI run at 8e15066, all met.
      - the margin watched, not designed out, margins at the other corners
        not measured; the loads covered.

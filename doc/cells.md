@@ -475,7 +475,7 @@ them; sar_core has no layout yet and was not run.
 | sample_switch | pass | 31 | none |
 
 input_clamp, listed since issue 30: pass, 31 rules run, no marker (`make
-check-layout` of `.ci/run` on a clean clone of 9fc6c62).
+check-layout` of `.ci/run` on a clean clone of 8e15066).
 
 ## Kit devices as the kit draws them (finding D3)
 
@@ -549,4 +549,4 @@ to its tags.
 | sample_switch | 2 | 2 | pass |
 
 input_clamp, listed since issue 30: 4 kit devices in 2 variants compared,
-pass (`make check-layout` of `.ci/run` on a clean clone of 9fc6c62).
+pass (`make check-layout` of `.ci/run` on a clean clone of 8e15066).

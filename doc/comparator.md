@@ -268,7 +268,7 @@ blocks not built yet stay open on signoff/pending); the 214 tests passed.
 
 With the SAR control's loads on the outputs (15.5 fF on outp and outn,
 33.5 fF on valid, finding C4; issue 30), the sign-off of the clean-clone CI
-run at 9fc6c62 (its spec/table.md): every comparator row met at every
+run at 8e15066 (its spec/table.md): every comparator row met at every
 corner, the worst of each at ss_cold: offset -6.86 mV (mean - 3 sigma; +6.44
 the greatest), offset_cm_delta -0.97 mV, noise 0.359 mV; kickback (stretch)
 0.166 LSB at ff_hot; decision time at 1 LSB (printed) 1.08 ns at tt, 0.87

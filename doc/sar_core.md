@@ -234,7 +234,7 @@ on them, to the sampled charge's capacitance): doc/conversions.md
 Since issue 30 (the comparator's input switches and the bootstrapped
 sampling switches), in the runs of doc/conversions.md (`signoff sim
 signoff/sar_core.toml conv --schematic` at each corner, at the tree of
-c28bbff): all eight codes, 510 .. 513, 256, 767, 384 and 639, convert to
+8e15066): all eight codes, 510 .. 513, 256, 767, 384 and 639, convert to
 themselves at every corner, and ten bit cycles take 30.8 ns (ff_hot) to
 42.1 ns (ss_hot) against the 100 ns limit; the first comparison's longer
 wait (the control's clk_wait) adds about 2 ns. Reading the top plates at
