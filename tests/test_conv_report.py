@@ -84,3 +84,11 @@ def test_plates_are_referred_to_the_sampled_charges_capacitance():
     f.update({"cx_conv_p_ff": f["cx_p_ff"], "cx_conv_n_ff": f["cx_n_ff"]})
     errs = [(a - b) / LSB for a, b in conv_report.comparison_errors(f, w, CODE)]
     assert abs(errs[0]) > 0.04 * abs(model[0]) / LSB
+
+
+def test_a_zero_connected_capacitance_fails():
+    f = figures_for()
+    f["cx_conv_n_ff"] = 0.0
+    w = waves_of([(CODE, 60e-9, 10, True)])
+    with pytest.raises(conv.ConvError, match="not a capacitance"):
+        conv_report.comparison_errors(f, w, CODE)

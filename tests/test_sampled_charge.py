@@ -12,7 +12,7 @@ import pytest
 
 from conftest import ROOT
 from sar import switchback
-from sar.benches import linearity
+from sar.benches import conv, linearity
 from sar.benches import sampled_charge as sc
 
 CASE = os.path.join(ROOT, "tests", "cases", "sampled_charge_tt_static_pair.txt")
@@ -114,9 +114,9 @@ def test_unequal_numbers_of_codes_and_figures_fail():
 
 @pytest.mark.parametrize("bad", [0.0, -1e-12, float("nan"), None])
 def test_a_garbled_capacitance_fails_the_residue_scale(bad):
-    with pytest.raises(sc.SampledChargeError, match="not a capacitance"):
-        sc.residue_scale(2e-12, 2e-12, bad, 2e-12)
-    assert sc.residue_scale(2e-12, 2e-12, 2.1e-12, 2.1e-12) == pytest.approx(1.05)
+    with pytest.raises(conv.ConvError, match="not a capacitance"):
+        conv.residue_scale(2e-12, 2e-12, bad, 2e-12)
+    assert conv.residue_scale(2e-12, 2e-12, 2.1e-12, 2.1e-12) == pytest.approx(1.05)
 
 
 @pytest.mark.parametrize("code", [0, 16, 256, 511, 512, 767, 1007, 1023])
@@ -151,7 +151,7 @@ def kept_case():
     centres = switchback.code_centres(wp, wn, cxp, cxn, 1.2, sc.CODES)
     measured = sc.read_log(text, len(sc.CODES))
     sc.check_switches_open(measured, 1.2)
-    scale = sc.residue_scale(cxp, cxn, *cx_conv)
+    scale = conv.residue_scale(cxp, cxn, *cx_conv)
     return sc.figures(sc.CODES, [centres[c] for c in sc.CODES], measured, wp, wn, cxp, cxn, 1.2, scale), cxp
 
 

@@ -8,7 +8,7 @@ import math
 import pytest
 
 from conftest import ROOT  # noqa: F401  (the project on sys.path)
-from sar.switchback import SwitchbackError, convert, dnl_inl, transitions
+from sar.switchback import SwitchbackError, convert, decisions, dnl_inl, transitions
 
 # a unit of 2^-48 F (3.55 fF): sums of unit multiples are exact in floating point
 C = 2.0 ** -48
@@ -252,3 +252,12 @@ def test_bad_input_or_reference_fails(vin, vref):
 def test_garbled_transition_list_fails(t):
     with pytest.raises(SwitchbackError):
         dnl_inl(t)
+
+
+def test_decisions_of_a_code_msb_first_and_garbled_codes_fail():
+    assert decisions(512, 10) == [1] + [0] * 9
+    assert decisions(1, 10) == [0] * 9 + [1]
+    assert decisions(767, 10) == [1, 0] + [1] * 8
+    for bad in (-1, 1024, 2.0, True, "5", None):
+        with pytest.raises(SwitchbackError, match="not a whole number"):
+            decisions(bad, 10)

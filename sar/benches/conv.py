@@ -356,6 +356,16 @@ def print_connected_cx(figures):
     print(f"cx_conv_n_ff = {cxn * 1e15:.9g}")
 
 
+def residue_scale(cxp, cxn, cx_conv_p, cx_conv_n):
+    """The residue read with the comparator's inputs on the plates, times
+    this, is on the sampled charge's scale (C_X with the input switches open,
+    cxp and cxn): the sum of the connected C_X over the sum of the open."""
+    for name, x in (("cx_p", cxp), ("cx_n", cxn), ("cx_conv_p", cx_conv_p), ("cx_conv_n", cx_conv_n)):
+        if not (isinstance(x, float) and math.isfinite(x) and x > 0):
+            raise ConvError(f"{name} is {x!r}, not a capacitance above zero")
+    return (cx_conv_p + cx_conv_n) / (cxp + cxn)
+
+
 def main(argv):
     if len(argv) != 1:
         raise ConvError("give the cell, the bench's cell in signoff/sar_core.toml, as the one argument")

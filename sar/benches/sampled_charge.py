@@ -241,16 +241,6 @@ def figures(codes, centres, measured, wp, wn, cxp, cxn, vref, scale):
     return rows, worst
 
 
-def residue_scale(cxp, cxn, cx_conv_p, cx_conv_n):
-    """The residue read with the comparator's inputs on the plates, times
-    this, is on the sampled charge's scale (C_X with the input switches open,
-    cxp and cxn): the sum of the connected C_X over the sum of the open."""
-    for name, x in (("cx_p", cxp), ("cx_n", cxn), ("cx_conv_p", cx_conv_p), ("cx_conv_n", cx_conv_n)):
-        if not (isinstance(x, float) and math.isfinite(x) and x > 0):
-            raise SampledChargeError(f"{name} is {x!r}, not a capacitance above zero")
-    return (cx_conv_p + cx_conv_n) / (cxp + cxn)
-
-
 def main(argv):
     if len(argv) != 1:
         raise SampledChargeError("give the cell, the bench's cell in signoff/sar_core.toml, as the one argument")
@@ -268,7 +258,7 @@ def main(argv):
     linearity.print_weights(wp, wn, cxp, cxn)
     connected = conv.measure_weights(env, cell, core_ports, vdd, "sampled_charge_connected.sp", connected=True)
     conv.print_connected_cx(connected)
-    scale = residue_scale(cxp, cxn, connected[2], connected[3])
+    scale = conv.residue_scale(cxp, cxn, connected[2], connected[3])
     print(f"vref_v = {vdd!r}")
     check_sweep(CODES)
     centres = switchback.code_centres(wp, wn, cxp, cxn, vdd, CODES)

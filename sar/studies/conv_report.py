@@ -81,11 +81,11 @@ def comparison_errors(f, waves, code, vdd=1.2):
     rises = [r for r in conv.crossings(t, waves["clkc"], vdd / 2, rising=True) if t0 < r < t1]
     if len(rises) != n:
         raise ReportError(f"code {code}: clkc rises {len(rises)} times in its conversion half, not {n}")
-    bits = [(code >> (n - k)) & 1 for k in range(1, n + 1)]
+    bits = switchback.decisions(code, n)
     v = f[f"vin_{code}_v"]
     # while converting the plates carry the comparator's inputs too: their
     # differential, referred to the sampled charge's capacitance
-    scale = (f["cx_conv_p_ff"] + f["cx_conv_n_ff"]) / (f["cx_p_ff"] + f["cx_n_ff"])
+    scale = conv.residue_scale(f["cx_p_ff"], f["cx_n_ff"], f["cx_conv_p_ff"], f["cx_conv_n_ff"])
     out = []
     for k, r in enumerate(rises, 1):
         before = r - READ_BEFORE_S

@@ -74,10 +74,12 @@ class ConversionsError(RuntimeError):
 
 
 def bits_of_code(code, n=N_BITS):
-    """The decisions D1 .. DN of a code, D1 the most significant."""
-    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** n:
-        raise ConversionsError(f"code {code!r} is not a whole number in 0 .. {2 ** n - 1}")
-    return [(code >> (n - k)) & 1 for k in range(1, n + 1)]
+    """The decisions D1 .. DN of a code, D1 the most significant
+    (switchback.decisions)."""
+    try:
+        return switchback.decisions(code, n)
+    except switchback.SwitchbackError as e:
+        raise ConversionsError(str(e)) from e
 
 
 def switch_times_ns(n=N_BITS):

@@ -217,10 +217,11 @@ def conversion(scheme, code, n, sides, sampling, vref=1, coupling=None):
     Vref^2 with unit capacitances and vref 1). coupling: between plates, as
     bit_coupling gives it."""
     n = _bits(n)
-    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** n:
-        raise EnergyError(f"code {code!r} outside 0 .. {2 ** n - 1}")
+    try:
+        d = conv.bits_of_code(code, n)
+    except conv.ConversionsError as e:
+        raise EnergyError(f"code {code!r} outside 0 .. {2 ** n - 1}") from e
     volts = {"vrefp": vref, "vrefn": 0 * vref, "vcm": vref / 2}
-    d = [(code >> (n - k)) & 1 for k in range(1, n + 1)]
     state = {s: list(sampling) for s in "pn"}
     moved = {"p": 0, "n": 0}
     energy = {"conv": {}, "reset": {}}
