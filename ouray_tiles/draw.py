@@ -151,7 +151,8 @@ def _boxes(cell, layout, layer):
 def mos_access(kind, w, l, ng):
     """Where a MOS PCell variant can be reached, read from its own shapes (nm,
     in the variant's frame): strips (Metal1 over source and drain, left to
-    right: source, drain, source ...), gates (GatPoly fingers), activ, bbox."""
+    right: source, drain, source ...), gates (GatPoly fingers), activ, bbox,
+    thick_ox (its ThickGateOx, a thick-oxide device's, else None)."""
     key = (kind, w, l, str(ng))
     if key not in _ACCESS:
         if not _SCRATCH:
@@ -166,8 +167,11 @@ def mos_access(kind, w, l, ng):
                             f"{len(gates)} gates and {len(activ)} Activ regions: the library expects "
                             f"{int(ng) + 1}, {ng} and 1")
         bb = cell.bbox()
+        # the thick-oxide device's ThickGateOx (nmosHV), which a guard ring keeps TGO.b from
+        tgo = _boxes(cell, layout, "ThickGateOx")
         _ACCESS[key] = {"strips": strips, "gates": gates, "activ": activ[0],
-                        "bbox": Box(bb.left, bb.bottom, bb.right, bb.top)}
+                        "bbox": Box(bb.left, bb.bottom, bb.right, bb.top),
+                        "thick_ox": tgo[0] if len(tgo) == 1 else None}
     return _ACCESS[key]
 
 

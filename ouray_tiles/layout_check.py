@@ -342,21 +342,28 @@ def check_rows(cell, R, owners, report, matched_keys=frozenset()):
 # 3. capacitor arrays
 
 def mim_arrays(R):
-    """MIM units (merged MIM polygons) grouped into arrays: units whose MIM
-    edges are closer than one unit side plus TM1.b belong to one array. (Two
-    TopMetal1 pads of TM1.a on units of different nets need TM1.b between
-    them, so the library's arrays leave gaps of at most that much.)"""
+    """MIM units (merged MIM polygons) grouped into arrays: units of one size
+    whose MIM edges are closer than one unit side plus TM1.b belong to one
+    array. (Two TopMetal1 pads of TM1.a on units of different nets need
+    TM1.b between them, so the library's arrays leave gaps of at most that
+    much; an array's units are all of one size, so a capacitor of another
+    size beside an array, such as a switch's boost capacitor, is not one of
+    its units.) A lone MIM, with no unit of its size within reach, is a
+    capacitor of its own, not an array, and has no dummy ring to check."""
     units = list(R["MIM"].merged().each())
-    if not units:
-        return []
-    side = max(max(u.bbox().width(), u.bbox().height()) for u in units)
-    reach = (side + tech.SPACE["TopMetal1"]) // 2
-    halos = db.Region()
+    by_size = {}
     for u in units:
-        halos.insert(u.bbox().enlarged(reach, reach))
+        by_size.setdefault((u.bbox().width(), u.bbox().height()), []).append(u)
     arrays = []
-    for halo in halos.merged().each():
-        arrays.append([u for u in units if halo.inside(u.bbox().center())])
+    for (w, h), group in sorted(by_size.items()):
+        reach = (max(w, h) + tech.SPACE["TopMetal1"]) // 2
+        halos = db.Region()
+        for u in group:
+            halos.insert(u.bbox().enlarged(reach, reach))
+        for halo in halos.merged().each():
+            members = [u for u in group if halo.inside(u.bbox().center())]
+            if len(members) > 1:
+                arrays.append(members)
     return arrays
 
 

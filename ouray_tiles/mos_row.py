@@ -55,6 +55,7 @@ class Row:
     gate_tracks: dict = field(default_factory=dict)
     sd_tracks: dict = field(default_factory=dict)
     devices: list = field(default_factory=list)
+    thick_ox: Box = None    # the ThickGateOx of a thick-oxide row (nmosHV), else None
 
 
 def gate_track_box(k, x1, x2):
@@ -175,6 +176,9 @@ def draw_row(cell, access, kind, finger_nm, l, units, gate_nets, sd_nets, bulk, 
         sd_vias[net].append((s.x1, s))
     row = Row(activ=bounding([place_box(a["activ"], "R0", x, -a["activ"].y2) for _, a, x in placed]),
               metal1=Box(0, 0, 0, 0), poly=bounding(poly))
+    tgo = [place_box(a["thick_ox"], "R0", x, -a["activ"].y2) for _, a, x in placed if a.get("thick_ox")]
+    if tgo:
+        row.thick_ox = bounding(tgo)
     half = VIA1 // 2
     for j, net in enumerate(sd_nets):
         track = sd_track_box(j, 0, 0)
@@ -232,23 +236,31 @@ def row_matched_sets(units):
 def ring_inner(row, kind):
     """The least box inside a guard ring around a row: Act.b and pSD.d (or
     pSD.d1 for the n+ ring beside a PMOS's pSD) at the sides, pSD.j (PFET:
-    pSD.i) above and below the gates, Gat.d from the poly, M1.b from Metal1."""
+    pSD.i) above and below the gates, Gat.d from the poly, M1.b from Metal1;
+    for a thick-oxide row (nmosHV) pSD.j1, and TGO.b from its ThickGateOx."""
     side = max(tech.SPACE["Activ"], tech.PSD_TO_NACTIV + tech.PSD_ENCLOSE_PTAP)
     if kind == "pmos":
         side = max(side, 180 + 30)   # the PCell's pSD reaches 180 nm past Activ; pSD.d1 30 nm
     ends = tech.PSD_TO_NGATE + tech.PSD_ENCLOSE_PTAP   # pSD.j (NMOS) / pSD.i + pSD.d1 (PMOS)
+    if kind == "nmosHV":
+        ends = tech.PSD_TO_NGATE_HV + tech.PSD_ENCLOSE_PTAP   # pSD.j1
     a, m, p = row.activ, row.metal1, row.poly
     x1 = min(a.x1 - side, m.x1 - tech.SPACE["Metal1"], p.x1 - tech.GATPOLY_TO_ACTIV)
     x2 = max(a.x2 + side, m.x2 + tech.SPACE["Metal1"], p.x2 + tech.GATPOLY_TO_ACTIV)
     y1 = min(a.y1 - ends, m.y1 - tech.SPACE["Metal1"], p.y1 - tech.GATPOLY_TO_ACTIV)
     y2 = max(a.y2 + ends, m.y2 + tech.SPACE["Metal1"], p.y2 + tech.GATPOLY_TO_ACTIV)
+    t = row.thick_ox
+    if t is not None:
+        # TGO.b: the ring's Activ, outside the thick oxide, starts at this box's edge
+        x1, y1 = min(x1, t.x1 - tech.TGO_TO_ACTIV), min(y1, t.y1 - tech.TGO_TO_ACTIV)
+        x2, y2 = max(x2, t.x2 + tech.TGO_TO_ACTIV), max(y2, t.y2 + tech.TGO_TO_ACTIV)
     g = tech.GRID_NM
     return Box((x1 // g) * g, (y1 // g) * g, -((-x2) // g) * g, -((-y2) // g) * g)
 
 
 def ringed_row(cell, access, kind, finger_nm, l, units, gate_nets, sd_nets, bulk, inner_x1=0, row_name=None,
                matched=None):
-    """draw_row inside its guard ring (p+ for NMOS, n+ in NWell for PMOS, on
+    """draw_row inside its guard ring (p+ for NMOS and nmosHV, n+ in NWell for PMOS, on
     the bulk net), placed so that the ring's hole starts at x = inner_x1.
     Returns (row, ring)."""
     trial = Cell("trial", ports=[])
@@ -256,7 +268,7 @@ def ringed_row(cell, access, kind, finger_nm, l, units, gate_nets, sd_nets, bulk
     x0 = inner_x1 + probe.activ.x1 - ring_inner(probe, kind).x1
     row = draw_row(cell, access, kind, finger_nm, l, units, gate_nets, sd_nets, bulk, x0=x0, row_name=row_name,
                    matched=matched)
-    ring = GuardRing("p" if kind == "nmos" else "n", ring_inner(row, kind), bulk)
+    ring = GuardRing("n" if kind == "pmos" else "p", ring_inner(row, kind), bulk)
     cell.rings.append(ring)
     return row, ring
 
@@ -280,7 +292,8 @@ def moved_row(row, dx, dy):
     return Row(activ=row.activ.moved(dx, dy), metal1=row.metal1.moved(dx, dy), poly=row.poly.moved(dx, dy),
                gate_tracks={n: b.moved(dx, dy) for n, b in row.gate_tracks.items()},
                sd_tracks={n: b.moved(dx, dy) for n, b in row.sd_tracks.items()},
-               devices=list(row.devices))
+               devices=list(row.devices),
+               thick_ox=None if row.thick_ox is None else row.thick_ox.moved(dx, dy))
 
 
 def widen_track(cell, track, net, x1, x2):

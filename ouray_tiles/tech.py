@@ -23,6 +23,7 @@ LAYERS = {
     "Metal3": (30, 0),
     "NWell": (31, 0),
     "MIM": (36, 0),
+    "ThickGateOx": (44, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Via4": (66, 0),
@@ -30,11 +31,13 @@ LAYERS = {
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
     "Vmim": (129, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
 }
 
 # Pin (datatype 2) and text (datatype 25) layers of the routing metals: Magic
 # reads a label on the pin layer as a port, KLayout's LVS reads the text layer.
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 PIN_LAYERS = {m: (LAYERS[m][0], 2) for m in METALS}
 TEXT_LAYERS = {m: (LAYERS[m][0], 25) for m in METALS}
 
@@ -55,7 +58,7 @@ PROP_PLACE = 104
 
 # Conducting layers a via stack may join, bottom to top, and the cut between
 # each layer and the next.
-STACK = ["Activ", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+STACK = ["Activ", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 CUT_ABOVE = {
     "Activ": "Cont",
     "GatPoly": "Cont",
@@ -64,6 +67,7 @@ CUT_ABOVE = {
     "Metal3": "Via3",
     "Metal4": "Via4",
     "Metal5": "TopVia1",
+    "TopMetal1": "TopVia2",
 }
 
 # Cuts: size (exact), space, and the space inside large arrays.
@@ -74,6 +78,7 @@ CUTS = {
     "Via3": {"size": 190, "space": 220, "array_space": 290, "array_min": 4},      # V3.a, V3.b, V3.b1
     "Via4": {"size": 190, "space": 220, "array_space": 290, "array_min": 4},      # V4.a, V4.b, V4.b1
     "TopVia1": {"size": 420, "space": 420, "array_space": 420, "array_min": 10**6},  # TV1.a, TV1.b
+    "TopVia2": {"size": 900, "space": 1060, "array_space": 1060, "array_min": 10**6},  # TV2.a, TV2.b
 }
 
 # Enclosure of a cut by the layer below and above it: (on all sides, endcap on
@@ -92,13 +97,17 @@ ENCLOSURE = {
     ("Metal5", "Via4"): (5, 50),      # M5.c, M5.c1
     ("Metal5", "TopVia1"): (100, 100),    # TV1.c
     ("TopMetal1", "TopVia1"): (420, 420),  # TV1.d
+    ("TopMetal1", "TopVia2"): (500, 500),  # TV2.c
+    ("TopMetal2", "TopVia2"): (500, 500),  # TV2.d
 }
 
 # Width, space and area (nm2) of the conducting layers.
 WIDTH = {"Activ": 150, "GatPoly": 130, "Metal1": 160, "Metal2": 200, "Metal3": 200,
-         "Metal4": 200, "Metal5": 200, "TopMetal1": 1640, "pSD": 310, "NWell": 620}   # Act.a Gat.a M1.a M2.a..M5.a TM1.a pSD.a NW.a
+         "Metal4": 200, "Metal5": 200, "TopMetal1": 1640, "TopMetal2": 2000, "pSD": 310,
+         "NWell": 620}   # Act.a Gat.a M1.a M2.a..M5.a TM1.a TM2.a pSD.a NW.a
 SPACE = {"Activ": 210, "GatPoly": 180, "Metal1": 180, "Metal2": 210, "Metal3": 210,
-         "Metal4": 210, "Metal5": 210, "TopMetal1": 1640, "pSD": 310, "NWell": 620}   # Act.b Gat.b M1.b M2.b..M5.b TM1.b pSD.b NW.b
+         "Metal4": 210, "Metal5": 210, "TopMetal1": 1640, "TopMetal2": 2000, "pSD": 310,
+         "NWell": 620}   # Act.b Gat.b M1.b M2.b..M5.b TM1.b TM2.b pSD.b NW.b
 AREA_NM2 = {"Activ": 122000, "GatPoly": 90000, "Metal1": 90000, "Metal2": 144000,
             "Metal3": 144000, "Metal4": 144000, "Metal5": 144000}                  # Act.d Gat.e M1.d M2.d..M5.d
 
@@ -117,6 +126,11 @@ NWELL_ENCLOSE_NTAP = 240       # NW.e: NWell over an NWell tie (N+Activ)
 NWELL_TO_PTAP = 240            # NW.f: NWell to a substrate tie (P+Activ)
 NWELL_ENCLOSE_PACTIV = 310     # NW.c: NWell over P+Activ
 NWELL_TO_NACTIV = 310          # NW.d: NWell to N+Activ outside it
+# the thick-oxide NMOS (nmosHV): its PCell draws its own ThickGateOx over
+# TGO.a and TGO.c; a guard ring (Activ outside the oxide) keeps TGO.b from
+# it, and the ring's pSD keeps pSD.j1 from its gates
+TGO_TO_ACTIV = 270             # TGO.b: ThickGateOx to Activ outside the thick oxide
+PSD_TO_NGATE_HV = 400          # pSD.j1: pSD to an NFET gate inside ThickGateOx
 
 # MOS devices of the kit: the least finger width and gate length (the PCell's
 # Wmin and Lmin), and the finger width below which it must be a multiple of

@@ -297,6 +297,24 @@ def test_array_whose_outer_units_share_a_top_plate_untied_fails(tmp_path):
     assert len(found) == 12 and all("is no dummy" in f for f in found), found
 
 
+
+@pytest.mark.parametrize("gap_nm", [2000, 4000])
+def test_a_larger_capacitor_beside_an_array_is_not_one_of_its_units(tmp_path, gap_nm):
+    """A switch's boost capacitor (one cmim of 11.5 um) gap_nm from the
+    array's last MIM: the array keeps its 4 x 4 grid and the lone capacitor
+    is no array; with it counted as a unit, the grid would lack units."""
+    path = array_case(tmp_path)
+    layout = db.Layout()
+    layout.read(path)
+    draw.ensure_pcell_library()
+    big = draw.pcell_variant(layout, "cmim", {"w": "11.5u", "l": "11.5u"})
+    cell = layout.cell("t")
+    mim = layout.layer(*tech.LAYERS["MIM"])
+    right = cell.bbox_per_layer(mim).right
+    cell.insert(db.CellInstArray(big.cell_index(), db.Trans(right + gap_nm, 0)))
+    report = layout_check.check_gds(write(layout, tmp_path, "t"), "t")
+    assert report.problems == [] and report.arrays == [(4, 4, 12)], report.problems[:3]
+
 # matched units
 
 def pair_rec(units=2):
