@@ -9,9 +9,10 @@ from sar.cdac import EXAMPLES as _CDAC
 from sar.comparator import EXAMPLES as _COMPARATOR
 from sar.core import EXAMPLES as _CORE
 from sar.core import SCHEMATIC_ONLY
+from sar.switches import EXAMPLES as _SWITCHES
 from sar.topplate_load import EXAMPLES as _TOPPLATE_LOAD
 
-BLOCKS = {**_COMPARATOR, **_TOPPLATE_LOAD, **_CDAC, **_CORE}
+BLOCKS = {**_COMPARATOR, **_TOPPLATE_LOAD, **_CDAC, **_CORE, **_SWITCHES}
 _twice = set(BLOCKS) & set(_CELL_EXAMPLES)
 if _twice:
     raise ValueError(f"a block and a library cell share the name(s) {sorted(_twice)}")
