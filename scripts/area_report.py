@@ -1,13 +1,18 @@
-"""Area of every cell listed in the sign-off, beside its bare devices.
+"""Area of every cell listed in the sign-off, beside its bare devices or its parts.
 
     python3 scripts/area_report.py      (from the project's root; writes build/area/cells.txt)
 
-For each cell of signoff/sar_core.toml: the array compiler's area of the cell
-(its drawn bounding box, placed alone), and the area of the same devices as
-bare kit PCells in one row, placed by the compiler with abutting bounding
-boxes: no guard rings, no wiring, no shared diffusion. That row is a
-bare-device lower bound, not a DRC-clean layout: it says how much of a cell
-goes to its rings and tracks.
+For each cell of signoff/sar_core.toml that has devices of its own: the
+array compiler's area of the cell (its drawn bounding box, placed alone),
+and the area of the same devices as bare kit PCells in one row, placed by
+the compiler with abutting bounding boxes: no guard rings, no wiring, no
+shared diffusion. That row is a bare-device lower bound, not a DRC-clean
+layout: it says how much of a cell goes to its rings and tracks.
+
+For each block (a cell made only of instances of other cells, such as the
+comparator, the CDACs and the core): its drawn area beside the sum of the
+drawn areas of its instances' cells, each counted once an instance, so that
+what the block's spacing and wiring add is seen.
 """
 
 import os
@@ -45,6 +50,34 @@ def cell_area(rec, measure):
 def bare_row_area(rec, measure):
     """The record's devices as bare PCells, one row, bounding boxes abutting."""
     return array.place(f"{rec.name}__bare", [bare_device_cells(rec)], pitch="packed", measure=measure)
+
+
+def parts_area_um2(rec, measure):
+    """[(instance, cell, area um2)] of a block's instances, each its cell's drawn bounding box."""
+    boxes = {}
+    out = []
+    for inst in rec.instances:
+        if inst.cell.name not in boxes:
+            boxes[inst.cell.name] = measure(inst.cell)
+        b = boxes[inst.cell.name]
+        out.append((inst.name, inst.cell.name, b.width * b.height / 1e6))
+    return out
+
+
+def block_table(blocks, run):
+    lines = [
+        "Blocks: the drawn area beside the sum of the drawn areas of the instances' cells",
+        f"run: python3 scripts/area_report.py at commit {run}",
+        "",
+        f"{'block':<30} {'instances':>9} {'drawn_um2':>10} {'parts_um2':>10} {'added_um2':>10} {'drawn/parts':>11}",
+    ]
+    for name, drawn, parts in blocks:
+        total = sum(a for _, _, a in parts)
+        lines.append(f"{name:<30} {len(parts):>9} {drawn.area_um2:>10.2f} {total:>10.2f} "
+                     f"{drawn.area_um2 - total:>10.2f} {drawn.area_um2 / total:>11.3f}")
+        for inst, cell, a in parts:
+            lines.append(f"  {inst:<28} {cell:<20} {a:>10.2f}")
+    return "\n".join(lines) + "\n"
 
 
 def commit():
@@ -92,13 +125,17 @@ def main():
     unknown = [c for c in cells if c not in EXAMPLES]
     if unknown:
         raise SystemExit(f"no generator for listed cell(s): {', '.join(unknown)}")
-    rows = []
+    rows, blocks = [], []
     for name in cells:
         rec = EXAMPLES[name]()
-        if not rec.devices:
-            raise SystemExit(f"cell {name} has no device of its own: its bare-device row would be empty")
-        rows.append((name, len(rec.devices), cell_area(rec, measure), bare_row_area(rec, measure)))
-    text = table(rows, commit())
+        if rec.devices:
+            rows.append((name, len(rec.devices), cell_area(rec, measure), bare_row_area(rec, measure)))
+        elif rec.instances:
+            blocks.append((name, cell_area(rec, measure), parts_area_um2(rec, measure)))
+        else:
+            raise SystemExit(f"cell {name} has neither devices nor instances: nothing to measure")
+    run = commit()
+    text = table(rows, run) + "\n" + block_table(blocks, run)
     path = os.path.join(os.environ.get("OURAY_BUILD", "build"), "area", "cells.txt")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as f:

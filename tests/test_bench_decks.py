@@ -8,8 +8,10 @@ decision.sp: the flip at both common modes, the longer sign and the slower
 common mode kept in both orders, the regeneration time constant, the window
 just inside and just past its edges, and comparators that decide the wrong
 way, never decide or leave the latch unprobed, which must give no figure.
-kickback.sp: the LSB and C_X from known capacitors, the kick and what is left
-of it against Q / C_X, the largest in both orders, and a load with no
+kickback.sp: on a stand-in core (ideal switches, plain capacitors, a
+behavioural driver for bit 4 and a behavioural comparator instance Xcmp):
+the LSB and C_X from known capacitors, the kick and what is left of it
+against Q / C_X, the largest in both orders, and an array with no
 capacitance to the bottom plates or a comparator without on and op, which
 must give no figure.
 """
@@ -143,18 +145,35 @@ def test_decision_without_a_regeneration_to_read_gives_no_tau(tmp_path, kwargs):
     assert not [n for n in found if n.startswith("regen_tau_")], (kwargs, found)
 
 
-# the kickback bench, on a stand-in load and comparator
+# the kickback bench, on a stand-in core
 
 KICK_STAND_IN = """
-* stand-ins written for the test: the load is {cb} fF from the top plate x to
-* the bottom plates b and {cs} fF to VSS; the comparator adds {cc} fF at each
-* input, on inp from a node kp that, in a clocked run only, steps by a volts
-* (per sign held from the clock's first rise and per common mode) from 0.6 ns,
-* putting q = cc a on inp, and falls by the fraction f of that step (fp, fn)
-* from 2 ns to the end, leaving cc a (1 - f); on and op follow the clock
-.subckt topplate_load x b VSS
-cb x b {cb}f
-cs x VSS {cs}f
+* stand-ins written for the test: a core whose top plate xp has {cb} fF of
+* array ({cb} x 8 / 512 of it on bit 4's bottom plate b4, which dp4 low lifts
+* to vrefp, the rest on VSS) and {cs} fF to VSS, xn the same with nothing
+* stepped; ideal sampling switches (sample high), input switches (hold_b
+* high) and clamps of gp and gn (sample high); the comparator Xcmp on gp and
+* gn adds {cc} fF at each input, on inp from a node kp that, in a clocked run
+* only, steps by a volts (per sign held from the clock's first rise and per
+* common mode) from 0.1 ns after the clock's rise at 40 ns, putting
+* q = cc a on inp, and falls by the fraction f of that step (fp, fn) from
+* 1.5 ns after it to the end, leaving cc a (1 - f); on and op follow the clock
+.subckt sar_core vip vin sample sample_b hold hold_b clkc dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9
++ dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 outp outn valid ibias vrefp vrefn VDD VSS
+ssp vip xp sample 0 ideal
+ssn vin xn sample 0 ideal
+sip xp gp hold_b 0 ideal
+sin xn gn hold_b 0 ideal
+scp gp VSS sample 0 ideal
+scn gn VSS sample 0 ideal
+.model ideal sw vt=0.6 vh=0.05 ron=10 roff=1e16
+cap xp VSS {cb_rest}f
+ca4 xp b4 {cb_4}f
+bb4 b4 0 v = v(dp4) > 0.6 ? v(vrefn) : v(vrefp)
+csp xp VSS {cs}f
+can xn VSS {cb}f
+csn xn VSS {cs}f
+Xcmp gp gn clkc outp outn valid ibias VDD VSS comparator
 .ends
 .subckt comparator inp inn clk outp outn valid ibias VDD VSS
 cki inp kp {cc}f
@@ -170,7 +189,7 @@ chs hs 0 0.1p
 bcm cm 0 v = (v(inp) + v(inn)) / 2
 bak ak 0 v = v(hs) > 0.5 ? (v(cm) < 0.45 ? {ap03} : {ap06}) : (v(cm) < 0.45 ? {an03} : {an06})
 bfk fk 0 v = v(hs) > 0.5 ? {fp} : {fn}
-bkp kp 0 v = (v(run) > 0.6) * v(ak) * (min(max((time - 0.6n) / 50p, 0), 1) - v(fk) * min(max((time - 2n) / 50p, 0), 1))
+bkp kp 0 v = (v(run) > 0.6) * v(ak) * (min(max((time - 40.1n) / 50p, 0), 1) - v(fk) * min(max((time - 41.5n) / 50p, 0), 1))
 bop {op} 0 v = 0.6 + 0.2 * v(clk) / 1.2
 bon {on} 0 v = 0.6 - 0.1 * v(clk) / 1.2
 bpo outp 0 v = 1.2 - v(clk) * (1 - v(hs))
@@ -189,7 +208,9 @@ KICKS = [
 
 
 def run_kickback(tmp_path, **kwargs):
-    return run_deck(tmp_path, "kickback", KICK_STAND_IN.format(**dict(KICKS[0], op="op", on="on") | kwargs))
+    p = dict(KICKS[0], op="op", on="on") | kwargs
+    p.update(cb_rest=p["cb"] * 504 / 512, cb_4=p["cb"] * 8 / 512)
+    return run_deck(tmp_path, "kickback", KICK_STAND_IN.format(**p))
 
 
 @pytest.mark.parametrize("kwargs", KICKS)
@@ -214,7 +235,7 @@ def test_kickback_kick_and_left_are_q_over_cx(tmp_path, kwargs):
             lefts.append(kicks[-1] * (1 - kwargs["f" + s]))
             assert found[f"kick_{cm}_s{s}_lsb"] == pytest.approx(kicks[-1], rel=2e-3), found
             assert found[f"left_{cm}_s{s}_lsb"] == pytest.approx(lefts[-1], rel=2e-3)
-            assert 0.15 <= found[f"kick_{cm}_s{s}_ns"] <= 1.5         # the step's top, 0.65 ns to 2 ns
+            assert 0.15 <= found[f"kick_{cm}_s{s}_ns"] <= 1.5         # the step's top, 0.15 ns to 1.5 ns
             assert found[f"op_{cm}_s{s}_mv"] == pytest.approx(200, abs=0.1)
             assert found[f"on_{cm}_s{s}_mv"] == pytest.approx(-100, abs=0.1)
     assert found["kick_lsb"] == pytest.approx(max(map(abs, kicks)), rel=2e-3)

@@ -291,6 +291,27 @@ def test_the_deck_drives_every_port_and_fails_on_an_unknown_or_missing_one():
         conv.conv_deck("h.spice", "n.spice", files, core, [p for p in ctl if p != "done"], VDD, [0.001])
 
 
+def test_the_codes_split_into_runs_in_order_and_each_code_is_found():
+    assert conv.parts() == [(510, 511), (512, 513), (256, 767), (384, 639)]
+    assert [c for part in conv.parts() for c in part] == list(conv.CODES)
+    assert conv.part_of(510) == (0, 0) and conv.part_of(767) == (2, 1) and conv.part_of(639) == (3, 1)
+    assert conv.parts(size=3) == [(510, 511, 512), (513, 256, 767), (384, 639)]
+    with pytest.raises(conv.ConvError, match="no run"):
+        conv.part_of(100)
+    with pytest.raises(conv.ConvError, match="at least one"):
+        conv.parts(size=0)
+
+
+def test_each_run_writes_its_own_waveforms():
+    core = ["vip", "vin", "sample", "sample_b", "hold", "hold_b", "clkc"] + conv.DRIVERS + \
+        ["outp", "outn", "valid", "ibias", "vrefp", "vrefn", "VDD", "VSS"]
+    ctl = ["clk", "outp", "outn", "valid", "sample", "sample_b", "hold", "hold_b", "clkc"] + conv.DRIVERS + \
+        conv.CODE_BITS + ["done", "VDD", "VSS"]
+    files = {"stdcells": "cells.spice", "control": "control.spice"}
+    text = conv.conv_deck("h.spice", "n.spice", files, core, ctl, VDD, [0.001], waves=conv.waves_name(2))
+    assert "wrdata conv_2.txt " in text and "wrdata conv.txt" not in text
+
+
 def test_the_mean_and_longest_of_nothing_fail():
     with pytest.raises(conv.ConvError):
         conv.longest([])

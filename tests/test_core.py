@@ -1,7 +1,9 @@
-"""The core's record (sar/core.py) and its sampling switch: the record's
-ports and nets, the schematic-only build of sar_core, the switch's
-on-resistance constant against ngspice, and the sampling bench's time
-constant at the slow cold corner against R_on C_X by hand."""
+"""The core's record (sar/core.py) and its layout: the record's ports and
+nets, the mirror symmetry of its floorplan, the layout's labelled ports
+against the record's, the library's layout check on both arrays (and on
+one dummy removed), the switches' on-resistance constants against ngspice,
+and the sampling bench's time constant at the slow cold corner against
+R_on C_X by hand."""
 
 import os
 import re
@@ -17,19 +19,18 @@ from sar import core, extracted, figures
 
 def test_the_record_joins_the_blocks_on_the_top_plates():
     rec = core.sar_core()
-    assert rec.ports == core.PORTS
+    assert rec.ports == core.PORTS and rec.devices == []
     nets = {i.name: i.nets for i in rec.instances}
-    dev = {d.name: d for d in rec.devices}
-    # the bootstrapped sampling switches: input to plate, gate on the boost node
-    for side, vin in (("P", "vip"), ("N", "vin")):
-        sw = dev[f"MSW{side}"]
-        assert (sw.kind, sw.nets["s"], sw.nets["d"]) == ("nmos", vin, "x" + side.lower())
-        assert sw.nets["g"] == f"bs{side.lower()}_g" and sw.params["w"] == core.BOOT_SWITCH_W
-        assert dev[f"CB{side}"].nets == {"top": f"bs{side.lower()}_ct", "bottom": f"bs{side.lower()}_cb"}
-        assert dev[f"M6B{side}"].nets["g"] == "sample" and dev[f"M8{side}"].nets["g"] == "sample_b"
-        assert dev[f"M7{side}"].kind == "nmosHV"
-    assert len(rec.devices) == 2 * (len(core.BOOT_DEVICES) + 1)
-    assert nets["dac"]["xp"] == "xp" and nets["dac"]["xn"] == "xn"
+    cells = {i.name: i.cell.name for i in rec.instances}
+    assert cells == {"side_p": "cdac10_side", "cmp": "comparator", "side_n": "cdac10_side", "clamp": "input_clamp",
+                     "isp": "sample_switch", "isn": "sample_switch", "bsp": "boot_switch", "bsn": "boot_switch"}
+    # the bootstrapped sampling switches: input to plate, on while sample is high
+    for side, vin in (("p", "vip"), ("n", "vin")):
+        assert (nets[f"bs{side}"]["a"], nets[f"bs{side}"]["b"]) == (vin, "x" + side)
+        assert (nets[f"bs{side}"]["clk"], nets[f"bs{side}"]["clkb"]) == ("sample", "sample_b")
+        assert nets[f"side_{side}"]["x"] == "x" + side
+        assert [nets[f"side_{side}"][f"d{k}"] for k in range(1, core.N_BITS)] == \
+            [f"d{side}{k}" for k in range(1, core.N_BITS)]
     assert nets["cmp"]["clk"] == "clkc"
     # the comparator on the plates through its input switches, closed by
     # hold_b (NMOS) and hold (PMOS), its inputs clamped on sample
@@ -40,12 +41,88 @@ def test_the_record_joins_the_blocks_on_the_top_plates():
     assert nets["clamp"]["g1"] == nets["clamp"]["g2"] == "sample" and nets["clamp"]["s"] == "VSS"
 
 
-def test_a_schematic_only_record_netlists_but_a_laid_out_one_needs_its_port_metal():
+def test_the_two_sides_are_mirror_images_about_the_comparator():
     rec = core.sar_core()
-    text = spice.netlist(rec, laid_out=False)
-    assert ".subckt sar_core " + " ".join(core.PORTS) in text
-    with pytest.raises(RecordError, match="is on no metal shape"):
-        spice.netlist(rec)
+    at = {i.name: i for i in rec.instances}
+    axis = at["cmp"].x
+    assert (at["side_p"].orient, at["side_n"].orient, at["cmp"].orient) == ("R0", "MY", "MX")
+    assert at["side_p"].x + at["side_n"].x == 2 * axis and at["side_p"].y == at["side_n"].y
+    for a, b in (("isp", "isn"), ("bsp", "bsn")):
+        assert (at[a].orient, at[b].orient) == ("R0", "MY")
+        assert at[a].x + at[b].x == 2 * axis and at[a].y == at[b].y
+
+
+@pytest.fixture(scope="module")
+def core_gds(tmp_path_factory):
+    from ouray_tiles import draw
+    path = str(tmp_path_factory.mktemp("core") / "sar_core.gds")
+    draw.write_gds(core.sar_core(), path)
+    return path
+
+
+def _labels(path, cell="sar_core"):
+    import klayout.db as db
+    from ouray_tiles import tech
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.cell(cell)
+    out = {}
+    for metal, spec in tech.TEXT_LAYERS.items():
+        index = layout.find_layer(*spec)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                out.setdefault(shape.text.string, []).append(metal)
+    return out
+
+
+def test_the_layouts_labelled_ports_are_the_records(core_gds):
+    labels = _labels(core_gds)
+    assert sorted(labels) == sorted(core.PORTS)
+    assert all(len(v) == 1 for v in labels.values()), {k: v for k, v in labels.items() if len(v) != 1}
+
+
+def test_a_label_list_missing_a_port_or_with_another_is_told_apart(core_gds):
+    """The comparison above against a list one port short and one with a
+    port more: both differ (the test's own reading of the labels is checked)."""
+    labels = sorted(_labels(core_gds))
+    assert labels != sorted(core.PORTS[:-1]) and labels != sorted(core.PORTS + ["xp"])
+
+
+def _without_one_dummy(path, out_path, mirrored):
+    """The core's GDS with one dummy (the first of the ring, CD0_0) taken out
+    of one side's array only: that side's cell tree copied and the copy's
+    dummy removed (both sides share one array cell)."""
+    import klayout.db as db
+    from ouray_tiles import tech
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.cell("sar_core")
+    side = [i for i in top.each_inst() if i.cell.name == "cdac10_side" and i.trans.is_mirror() == mirrored][0]
+    copy = layout.cell(layout.add_cell("cdac10_side_copy"))
+    copy.copy_tree(side.cell)
+    removed = 0
+    for cell in [copy] + [layout.cell(c) for c in copy.each_child_cell()]:
+        for inst in list(cell.each_inst()):
+            if inst.property(tech.PROP_UNIT) == "CD0_0":
+                inst.delete()
+                removed += 1
+    side.cell_index = copy.cell_index()
+    layout.write(out_path)
+    return removed
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_the_layout_check_reads_both_arrays_and_fails_on_one_dummy_removed(core_gds, tmp_path, mirrored):
+    from ouray_tiles import layout_check
+    report = layout_check.check_gds(core_gds, "sar_core")
+    assert report.problems == [], report.problems[:3]
+    assert sorted(report.arrays)[-2:] == [(34, 18, 100), (34, 18, 100)]
+    out = str(tmp_path / "sar_core.gds")
+    assert _without_one_dummy(core_gds, out, mirrored) == 1
+    found = layout_check.check_gds(out, "sar_core").problems
+    assert len(found) == 1 and "dummy" in found[0], found
 
 
 def test_switch_on_resistance_constants_match_ngspice(tmp_path):

@@ -1,12 +1,16 @@
 """The linearity command bench (sar/benches/linearity.py): its readers and
-deck on written inputs; the extracted netlist's MIM and MOS readers and the
-kit's cmim model (sar.extracted) on written and missing input; its weights on
-the extracted cdac10 at tt against a hand sum over the same netlist (the
-kit's cap_cmim model plus every extracted capacitor between the nets a bit's
-drivers drive and the top plate, less the one to the bit's input, which falls
-as the plates rise), to 1e-4 of the MSB weight (architecture section 5.2); and the fault msb_unit's DNL against
-its hand value, -1 LSB at the carry (codes 511 and 512 lose their width when
-the MSB weighs what the bits below it weigh)."""
+decks on written inputs, the CDAC's (cdac10) and the core's (sar_core: every
+control port held, the top plates its inner nets xdut.xp and xdut.xn, C_X
+once more with the input switches open); the extracted netlist's MIM and
+MOS readers and the kit's cmim model (sar.extracted) on written and missing
+input; the bench's weights on the core at tt against a hand sum over the
+same netlist, flattened where it is the schematic (the kit's cap_cmim model
+plus every extracted capacitor between the nets a bit's drivers drive and
+the top plate, less the one to the bit's input, which falls as the plates
+rise), to 1e-4 of the MSB weight (architecture section 5.2); and the fault
+msb_unit's DNL on the core against its hand value, -1 LSB at the carry
+(codes 511 and 512 lose their width when the MSB weighs what the bits below
+it weigh)."""
 
 import os
 import re
@@ -17,9 +21,10 @@ import pytest
 
 from conftest import ROOT
 from sar import extracted, figures, switchback
+from sar.benches import full_scale
 from sar.benches import linearity as lin
 
-CELL = "cdac10"
+CELL = "sar_core"
 MODELS = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", "models")
 TOL = 1e-4                  # of the MSB weight (architecture section 5.2)
 
@@ -109,14 +114,18 @@ def _bench(root=ROOT, rows_may_miss=False):
     return run, os.path.join(root, "build", "signoff", "sar_core.sim.linearity")
 
 
-def test_weights_match_the_hand_sum_to_1e4_of_the_msb():
+def test_weights_match_the_hand_sum_to_1e4_of_the_msb(tmp_path):
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set: the kit's cmim model cannot be read")
     run, base = _bench()
-    path = os.path.join(base, "netlists", f"{CELL}.spice")
-    bits = lin.bits_of(lin.subckt_ports(path, CELL))
-    mims, caps = extracted.read_mims(path, CELL), extracted.read_capacitors(path, CELL)
-    mos = extracted.read_mos(path, CELL)
+    # the netlist the command ran on, flattened where it is the schematic
+    ports, elements = full_scale.flatten(os.path.join(base, "spec", "linearity", "tt", "cells.spice"), CELL)
+    path = str(tmp_path / "flat.spice")
+    with open(path, "w") as f:
+        f.write(".subckt flat " + " ".join(ports) + "\n" + "".join(" ".join(w) + "\n" for w in elements) + ".ends\n")
+    bits = lin.cell_bits(ports)
+    mims, caps = extracted.read_mims(path, "flat"), extracted.read_capacitors(path, "flat")
+    mos = extracted.read_mos(path, "flat")
     model = extracted.cmim_model(MODELS)
     for s in "pn":
         hand = {}
@@ -257,3 +266,72 @@ def test_a_steady_leak_from_the_held_plate_is_not_read_as_capacitance(tmp_path):
     assert cxp == pytest.approx(2e-12, abs=0.05e-15) and cxn == pytest.approx(2e-12, abs=0.05e-15)
     leak = [float(x) for x in re.findall(r"^leak_p_fc = (\S+)", log, re.M)]
     assert leak and leak[0] == pytest.approx(-0.6e-9 * 19.5e-9 * 1e15, rel=0.02)
+
+
+# the core
+
+CORE_PORTS = ["vip", "vin", "sample", "sample_b", "hold", "hold_b", "clkc", "dp1", "dp2", "dn1", "dn2",
+              "outp", "outn", "valid", "ibias", "vrefp", "vrefn", "VDD", "VSS"]
+
+
+def test_the_core_is_told_from_the_cdac_and_a_mix_fails():
+    assert lin.is_core(CORE_PORTS) and not lin.is_core(PORTS)
+    assert lin.cell_bits(CORE_PORTS) == [1, 2] and lin.cell_bits(PORTS) == [1, 2]
+    with pytest.raises(lin.LinearityError, match="but not hold_b"):
+        lin.is_core([p for p in CORE_PORTS if p != "hold_b"])
+    with pytest.raises(lin.LinearityError, match="neither a driver input"):
+        lin.cell_bits(CORE_PORTS + ["spare"])
+    with pytest.raises(lin.LinearityError, match="lack vrefn"):
+        lin.cell_bits([p for p in CORE_PORTS if p != "vrefn"])
+
+
+def test_core_deck_holds_every_control_and_the_inner_plates():
+    text = lin.deck("h.spice", "n.spice", "core", CORE_PORTS, [1, 2], 1.2)
+    assert "xdut vcm vcm 0 vrefp hold hold_b 0 dp1 dp2 dn1 dn2 outp outn valid ibias vrefp 0 vrefp 0 core" in text
+    assert "vhold hold 0 0" in text and "vholdb hold_b 0 1.2" in text
+    assert "ibias ibias 0 7.5e-06" in text and "vcm vcm 0 0.6" in text
+    for s in "pn":
+        assert f"vx{s} xdut.x{s} 0 pwl(0 0.6 1n 0.6 1.1n 0.6)" in text
+        assert text.count(f'echo "cx_{s}_ff = $&w"') == 1 and text.count(f'echo "cx_open_{s}_ff = $&w"') == 1
+        assert text.count(f'echo "leak_cx_open_{s}_fc = $&w"') == 1
+    # the input switches open (hold high) only after every weight
+    assert text.index("alter vhold dc = 1.2") > text.rindex('echo "w_n_2_ff = $&w"')
+
+
+def test_a_core_with_a_port_the_bench_does_not_hold_fails():
+    with pytest.raises(lin.LinearityError, match="which the bench does not hold"):
+        lin.core_instance(CORE_PORTS + ["trim"], {p: p for p in CORE_PORTS}, "core")
+    with pytest.raises(lin.LinearityError, match="no port clkc"):
+        lin.core_instance([p for p in CORE_PORTS if p != "clkc"], {p: p for p in CORE_PORTS}, "core")
+
+
+def test_the_more_cx_are_read_and_a_missing_twice_garbled_or_zero_one_fails():
+    log = "cx_open_p_ff = 2105.1\ncx_open_n_ff = 2105.2\n"
+    assert lin.more_cx_of(log, "cx_open") == pytest.approx((2105.1e-15, 2105.2e-15))
+    with pytest.raises(lin.LinearityError, match="no cx_open_n_ff"):
+        lin.more_cx_of(log.replace("cx_open_n_ff", "cx_n_ff"), "cx_open")
+    with pytest.raises(lin.LinearityError, match="twice"):
+        lin.more_cx_of(log + "cx_open_p_ff = 2105\n", "cx_open")
+    with pytest.raises(lin.LinearityError, match="not a number"):
+        lin.more_cx_of(log.replace("2105.2", "21O5.2"), "cx_open")
+    with pytest.raises(lin.LinearityError, match="not a capacitance"):
+        lin.more_cx_of(log.replace("2105.2", "-1"), "cx_open")
+
+
+def test_a_second_state_reads_its_own_capacitance(tmp_path):
+    """A plate of 2 pF with 0.1 pF more through a switch that hold closes:
+    C_X 2.1 pF with hold low, as the core's deck holds it, and 2 pF once hold
+    rises (the extra C_X's lines)."""
+    (tmp_path / "h.spice").write_text("* no models\n")
+    (tmp_path / "n.spice").write_text("* nothing\n")
+    # the switch closes while hold_b (1.2 V - hold) is high, as the core's input switches
+    lines = ["vhold hold 0 0", "bhb hold_b 0 v = 1.2 - v(hold)", ".model closed sw vt=0.6 vh=0.05 ron=1 roff=1e16"]
+    for s in "pn":
+        lines += [f"cx{s} x{s} 0 2p", f"s{s} x{s} g{s} hold_b 0 closed", f"cg{s} g{s} 0 0.1p"]
+    deck = lin.weights_deck("a plate with a switched part", str(tmp_path / "h.spice"), [str(tmp_path / "n.spice")],
+                            lines, {"p": "xp", "n": "xn"}, [], 1.2, more_cx=[("cx_open", ["alter vhold dc = 1.2"])])
+    (tmp_path / "d.sp").write_text(deck)
+    log = lin.run_ngspice(str(tmp_path / "d.sp"))
+    _, _, cxp, cxn = lin.figures_of(log, [])
+    assert cxp == pytest.approx(2.1e-12, rel=1e-4) and cxn == pytest.approx(2.1e-12, rel=1e-4)
+    assert lin.more_cx_of(log, "cx_open") == pytest.approx((2e-12, 2e-12), rel=1e-4)

@@ -10,22 +10,25 @@ sampling switches open and the comparator in reset, each driver input stepped
 alone. The input at the centre of each code of CODES is taken from the
 switchback conversion of those weights (switchback.code_centres).
 
-Then one transient (conv.sp): the core, the SAR control's transistor netlist
+Then the transients, the codes split over runs of PART_CODES each (conv_K.sp,
+K = 0, 1, ..., run at once, one ngspice thread each: a run of all eight
+codes on the extracted core takes over ten minutes, architecture section
+6). Each is: the core, the SAR control's transistor netlist
 (build/logic/sar_control.spice, made by `make logic` from
 sar/logic/sar_control.v) on the kit's sg13g2_stdcell subcircuits, and a Clk
 of CLK_PERIOD_NS with 50 % duty (Clk high samples), low for its first half:
 a warm-up in which the bootstrapped sampling switches' capacitors charge,
 as they do in every conversion half, so that the first sampling is like
 every later one (the control runs from its power-up state then and is
-reset when Clk rises; nothing of that half is read). Conversion i
-samples the centre of CODES[i] (vip and vin about VCM_V) in its sampling half
+reset when Clk rises; nothing of that half is read). Conversion i of a run
+samples the centre of its i-th code (vip and vin about VCM_V) in its sampling half
 and converts in the low half that follows; the run ends just after the Clk
 fall that ends the sampling half after the last conversion. The bench's own
 elements are ideal: the supplies (the core's VDD, the control's VDD apart,
 vrefp; vrefn and VSS are ground), the inputs, Clk and the comparator's bias
 sink (IBIAS_A).
 
-From the waveforms (wrdata, conv.txt): each conversion's code, read from the
+From the waveforms (wrdata, conv_K.txt): each conversion's code, read from the
 control's code9 .. code0 just before Clk rises again, with done high there;
 the number of Valid rises and of clkc rises in its low half (ten each, or
 the run fails: an eleventh clkc rise is a glitch of the control); the time
@@ -51,11 +54,13 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from sar import switchback
 from sar.benches import linearity
 
 CODES = (510, 511, 512, 513, 256, 767, 384, 639)
+PART_CODES = 2                 # codes a run: four runs at once, one thread each
 N_BITS = 10
 VCM_V = 0.6
 CLK_PERIOD_NS = 240.0          # a conversion half of 120 ns: bit cycles past the 100 ns limit are still read
@@ -89,6 +94,26 @@ WAVES = ["clk", "valid", "done", "clkc", "sample"] + CODE_BITS + ["qa", "qr", "q
 
 class ConvError(RuntimeError):
     """A run that cannot give the conversions' figures."""
+
+
+def parts(codes=CODES, size=PART_CODES):
+    """The codes split into runs of size, in order: [(codes of run 0), ...]."""
+    if size < 1:
+        raise ConvError(f"a run must hold at least one code, not {size}")
+    return [tuple(codes[i:i + size]) for i in range(0, len(codes), size)]
+
+
+def part_of(code, codes=CODES, size=PART_CODES):
+    """(run, place in the run) of a code."""
+    for k, part in enumerate(parts(codes, size)):
+        if code in part:
+            return k, part.index(code)
+    raise ConvError(f"code {code} is in no run")
+
+
+def waves_name(k):
+    """The waveform file of run k."""
+    return f"conv_{k}.txt"
 
 
 def paths():
@@ -151,8 +176,10 @@ def _instance(name, ports, nets, cell):
     return f"{name} {' '.join(nets[p] for p in ports)} {cell}"
 
 
-def conv_deck(header, netlist, files, core_ports, control_ports, vdd, centres, cell="sar_core"):
-    """The deck of the conversions: centres a list of inputs (V), one a conversion."""
+def conv_deck(header, netlist, files, core_ports, control_ports, vdd, centres, cell="sar_core",
+              waves="conv.txt"):
+    """The deck of the conversions: centres a list of inputs (V), one a
+    conversion; the waveforms written to the file waves."""
     n = len(centres)
     core = {p: p for p in CORE_SIGNALS}
     core.update({"vrefp": "vrefp", "vrefn": "0", "VDD": "vdd", "VSS": "0"})
@@ -181,7 +208,7 @@ def conv_deck(header, netlist, files, core_ports, control_ports, vdd, centres, c
         out += [f"meas tran tclk{i} when v(clk)={mid!r} fall={i}",
                 f"meas tran tval{i} when v(valid)={mid!r} rise={N_BITS * i} td={half!r}n",
                 f"let d = (tval{i} - tclk{i}) * 1e9", f'echo "meas_bitcycles_{i}_ns = $&d"']
-    out += ["wrdata conv.txt " + " ".join(f"v({w})" for w in WAVES), ".endc", ".end"]
+    out += [f"wrdata {waves} " + " ".join(f"v({w})" for w in WAVES), ".endc", ".end"]
     return "\n".join(out) + "\n"
 
 
@@ -380,14 +407,21 @@ def main(argv):
     print_connected_cx(measure_weights(env, cell, core_ports, vdd, "conv_weights_connected.sp", connected=True))
     print(f"vref_v = {vdd!r}")
     centres = switchback.code_centres(wp, wn, cxp, cxn, vdd, CODES)
-    path = os.path.join(env["SIGNOFF_DIR"], "conv.sp")
-    with open(path, "w") as f:
-        f.write(conv_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], files, core_ports, control_ports, vdd,
-                          [centres[c] for c in CODES], cell))
-    log = linearity.run_ngspice(path)
-    waves = read_waves(os.path.join(env["SIGNOFF_DIR"], "conv.txt"), stop_ns(len(CODES)))
-    results = conversions(waves, CODES, vdd, vdd)
-    agree([r["bitcycles_ns"] for r in results], meas_of(log, len(CODES)))
+    runs = []
+    for k, part in enumerate(parts()):
+        path = os.path.join(env["SIGNOFF_DIR"], f"conv_{k}.sp")
+        with open(path, "w") as f:
+            f.write(conv_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], files, core_ports, control_ports, vdd,
+                              [centres[c] for c in part], cell, waves_name(k)))
+        runs.append(path)
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        logs = list(pool.map(linearity.run_ngspice, runs))
+    results = []
+    for k, (part, log) in enumerate(zip(parts(), logs)):
+        waves = read_waves(os.path.join(env["SIGNOFF_DIR"], waves_name(k)), stop_ns(len(part)))
+        got = conversions(waves, part, vdd, vdd)
+        agree([r["bitcycles_ns"] for r in got], meas_of(log, len(part)))
+        results += got
     for c, r in zip(CODES, results):
         print(f"vin_{c}_v = {centres[c]!r}")
         print(f"code_{c} = {r['code']}")

@@ -39,6 +39,14 @@ HOLD_V = 0.6
 CX_STEP_V = 0.01
 T_FROM, T_TO, T_STEP = "0.5n", "20n", "50p"
 FIXED = ("xp", "xn", "vrefp", "vrefn", "VDD", "VSS")
+# the core's ports besides the CDAC's: its inputs, the sampling switches'
+# gates (sample, sample_b), the comparator's input switches' gates (hold,
+# hold_b), the comparator's clock, outputs and bias (sar/core.py)
+CORE_CONTROLS = ("vip", "vin", "sample", "sample_b", "hold", "hold_b", "clkc", "outp", "outn", "valid", "ibias")
+# the top plates of the core: nets of its top level, so they keep these names
+# in the flat extracted netlist (xdut.xp there as in the schematic)
+CORE_PLATES = {"p": "xdut.xp", "n": "xdut.xn"}
+CORE_FIXED = ("vrefp", "vrefn", "VDD", "VSS")
 _INPUT = re.compile(r"^d([pn])([1-9][0-9]*)$")
 
 
@@ -63,19 +71,19 @@ def subckt_ports(netlist, cell):
     raise LinearityError(f"{netlist}: no subcircuit {cell}")
 
 
-def bits_of(ports):
+def bits_of(ports, fixed=FIXED, others=()):
     """The bits 1 .. N-1 whose inputs dp<k> and dn<k> are ports; every port
-    of FIXED must be there, and nothing else."""
-    missing = [p for p in FIXED if p not in ports]
+    of fixed must be there, and nothing else but the ports others."""
+    missing = [p for p in fixed if p not in ports]
     if missing:
         raise LinearityError(f"the ports {ports} lack {', '.join(missing)}")
     bits = {"p": set(), "n": set()}
     for p in ports:
-        if p in FIXED:
+        if p in fixed or p in others:
             continue
         m = _INPUT.match(p)
         if not m:
-            raise LinearityError(f"port {p} is neither a driver input nor one of {', '.join(FIXED)}")
+            raise LinearityError(f"port {p} is neither a driver input nor one of {', '.join(tuple(fixed) + tuple(others))}")
         bits[m.group(1)].add(int(m.group(2)))
     want = list(range(1, max(bits["p"] | bits["n"] | {0}) + 1))
     if not want or sorted(bits["p"]) != want or sorted(bits["n"]) != want:
@@ -83,15 +91,64 @@ def bits_of(ports):
     return want
 
 
+def is_core(ports):
+    """True where the ports are the core's (every one of CORE_CONTROLS; its
+    top plates are inner nets), False where they hold none of CORE_CONTROLS
+    (the CDAC alone); a port list with some of them fails."""
+    have = [p for p in CORE_CONTROLS if p in ports]
+    if have and len(have) != len(CORE_CONTROLS):
+        lack = [p for p in CORE_CONTROLS if p not in ports]
+        raise LinearityError(f"the ports {ports} hold {', '.join(have)} but not {', '.join(lack)}: "
+                             "neither the CDAC nor the core")
+    return bool(have)
+
+
 def deck(header, netlist, cell, ports, bits, vref):
     """The ngspice deck: the cell once, every port held, one step a run."""
+    if is_core(ports):
+        return core_deck(header, netlist, cell, ports, bits, vref)
     supply = {"xp": "xp", "xn": "xn", "vrefp": "vrefp", "vrefn": "0", "VDD": "vrefp", "VSS": "0"}
     dut = f"xdut {' '.join(supply.get(p, p) for p in ports)} {cell}"
     return weights_deck(f"weights of {cell} as the charge into its held top plates", header, [netlist],
                         [f"vrefp vrefp 0 {vref}", dut], {"p": "xp", "n": "xn"}, bits, vref)
 
 
-def weights_deck(title, header, includes, lines, plates, bits, vref):
+def core_instance(ports, nets, cell):
+    """The core's instance line, every port on the net that nets names;
+    a port that nets does not name, or a net for a port the cell lacks, fails."""
+    extra = [p for p in ports if p not in nets]
+    if extra:
+        raise LinearityError(f"{cell} has port(s) {', '.join(extra)}, which the bench does not hold")
+    lacking = [p for p in nets if p not in ports]
+    if lacking:
+        raise LinearityError(f"{cell} has no port {', '.join(lacking)}, which the bench holds")
+    return f"xdut {' '.join(nets[p] for p in ports)} {cell}"
+
+
+def core_deck(header, netlist, cell, ports, bits, vref):
+    """The weights of the core (sar/core.py): its top plates xp and xn, inner
+    nets, held as the CDAC's ports are; the sampling switches open (sample
+    low, sample_b high), the inputs at VCM; the comparator's input switches
+    closed as in a conversion (hold low, hold_b high) and the comparator in
+    reset (clkc low) with its bias sink as the conv bench feeds it; the
+    outputs left to the comparator. After the weights, C_X once more with
+    the input switches open (hold high, hold_b low), as while sampling:
+    cx_open_p_ff and cx_open_n_ff, the capacitance that holds the sampled
+    charge."""
+    from sar.benches import conv          # conv imports this module
+    nets = {p: p for p in ports if _INPUT.match(p)}
+    nets.update({"vip": "vcm", "vin": "vcm", "sample": "0", "sample_b": "vrefp", "hold": "hold", "hold_b": "hold_b",
+                 "clkc": "0", "outp": "outp", "outn": "outn", "valid": "valid", "ibias": "ibias",
+                 "vrefp": "vrefp", "vrefn": "0", "VDD": "vrefp", "VSS": "0"})
+    lines = [f"vrefp vrefp 0 {vref!r}", f"vcm vcm 0 {conv.VCM_V!r}", f"ibias ibias 0 {conv.IBIAS_A!r}",
+             "* the comparator's input switches: closed (hold low), then open for cx_open",
+             "vhold hold 0 0", f"vholdb hold_b 0 {vref!r}", core_instance(ports, nets, cell)]
+    opened = ("cx_open", [f"alter vhold dc = {vref!r}", "alter vholdb dc = 0"])
+    return weights_deck(f"weights of {cell} as the charge into its held top plates", header, [netlist], lines,
+                        CORE_PLATES, bits, vref, more_cx=[opened])
+
+
+def weights_deck(title, header, includes, lines, plates, bits, vref, more_cx=()):
     """A deck that measures the weights: lines (the device under test and
     its fixed sources) with the top-plate nodes plates {"p": node, "n":
     node} held at HOLD_V and driver inputs d<s><k> (k in bits) stepped one a
@@ -100,7 +157,11 @@ def weights_deck(title, header, includes, lines, plates, bits, vref):
     source's current (x 1e15) into a 1 F capacitor, so its voltage is the
     charge in fC, stepped with the same integration as the array's capacitors
     (a meas integ over the saved points missed 1e-2 fF of a 4.4 fF step where
-    the drivers' edges are fast)."""
+    the drivers' edges are fast).
+
+    more_cx: (name, alter lines) pairs; after the weights, each pair's lines
+    set another state of the cell (a switch's gate, say) and C_X is measured
+    again there, its leak with it, printed as NAME_p_ff and NAME_n_ff."""
     out = [f"* linearity: {title} (written by sar/benches/linearity.py)", f".include {header}"]
     out += [f".include {path}" for path in includes] + list(lines)
     for s in "pn":
@@ -128,6 +189,13 @@ def weights_deck(title, header, includes, lines, plates, bits, vref):
         out += [f"alter @vx{s}[pwl] = [ 0 {HOLD_V} 1n {HOLD_V} 1.1n {HOLD_V + CX_STEP_V} ]"] + \
             charge(s, f"{-1 / CX_STEP_V!r}") + \
             [f'echo "cx_{s}_ff = $&w"', f"alter @vx{s}[pwl] = [ 0 {HOLD_V} 1n {HOLD_V} 1.1n {HOLD_V} ]"]
+    for name, alters in more_cx:
+        out += list(alters)
+        for s in "pn":
+            out += [f"set base_{s} = 0"] + charge(s, "1") + [f"set base_{s} = $&w", f'echo "leak_{name}_{s}_fc = $&w"']
+            out += [f"alter @vx{s}[pwl] = [ 0 {HOLD_V} 1n {HOLD_V} 1.1n {HOLD_V + CX_STEP_V} ]"] + \
+                charge(s, f"{-1 / CX_STEP_V!r}") + \
+                [f'echo "{name}_{s}_ff = $&w"', f"alter @vx{s}[pwl] = [ 0 {HOLD_V} 1n {HOLD_V} 1.1n {HOLD_V} ]"]
     out += [".endc", ".end"]
     return "\n".join(out) + "\n"
 
@@ -164,19 +232,58 @@ def signoff_env():
     return env
 
 
-def measure(cell, name):
+def cell_bits(ports):
+    """The bits of a cell's ports, the CDAC's or the core's."""
+    if is_core(ports):
+        return bits_of(ports, CORE_FIXED, CORE_CONTROLS)
+    return bits_of(ports)
+
+
+def measure_all(cell, name):
     """Write the deck as $SIGNOFF_DIR/NAME.sp, run ngspice on it (its log in
-    NAME.log) and return (wp, wn, cxp, cxn, vref): the weights and C_X (F) of
-    the cell in $SIGNOFF_NETLIST and Vref (V, $SIGNOFF_VDD)."""
+    NAME.log) and return {wp, wn, cxp, cxn, vref, and for the core
+    cx_open_p, cx_open_n}: the weights and C_X (F) of the cell in
+    $SIGNOFF_NETLIST and Vref (V, $SIGNOFF_VDD)."""
     env = signoff_env()
     vref = float(env["SIGNOFF_VDD"])
     ports = subckt_ports(env["SIGNOFF_NETLIST"], cell)
-    bits = bits_of(ports)
+    bits = cell_bits(ports)
     path = os.path.join(env["SIGNOFF_DIR"], name + ".sp")
     with open(path, "w") as f:
         f.write(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], cell, ports, bits, vref))
-    wp, wn, cxp, cxn = figures_of(run_ngspice(path), bits)
-    return wp, wn, cxp, cxn, vref
+    log = run_ngspice(path)
+    wp, wn, cxp, cxn = figures_of(log, bits)
+    out = {"wp": wp, "wn": wn, "cxp": cxp, "cxn": cxn, "vref": vref, "core": is_core(ports)}
+    if out["core"]:
+        out["cx_open_p"], out["cx_open_n"] = more_cx_of(log, "cx_open")
+    return out
+
+
+def measure(cell, name):
+    """(wp, wn, cxp, cxn, vref) of measure_all."""
+    m = measure_all(cell, name)
+    return m["wp"], m["wn"], m["cxp"], m["cxn"], m["vref"]
+
+
+def more_cx_of(log, name):
+    """(p, n): C_X (F) that the deck printed as NAME_p_ff and NAME_n_ff, each
+    once and a number above zero."""
+    got = {}
+    for line in log.splitlines():
+        m = re.match(rf"^{re.escape(name)}_([pn])_ff = (\S+)\s*$", line)
+        if m:
+            if m.group(1) in got:
+                raise LinearityError(f"{name}_{m.group(1)}_ff printed twice")
+            try:
+                got[m.group(1)] = float(m.group(2)) * 1e-15
+            except ValueError:
+                raise LinearityError(f"{name}_{m.group(1)}_ff = {m.group(2)!r} is not a number") from None
+    for s in "pn":
+        if s not in got:
+            raise LinearityError(f"the deck printed no {name}_{s}_ff")
+        if not got[s] > 0:
+            raise LinearityError(f"{name}_{s}_ff = {got[s] * 1e15!r}: not a capacitance above zero")
+    return got["p"], got["n"]
 
 
 def run_ngspice(path):
@@ -203,8 +310,12 @@ def print_weights(wp, wn, cxp, cxn):
 def main(argv):
     if len(argv) != 1:
         raise LinearityError("give the cell, the bench's cell in signoff/sar_core.toml, as the one argument")
-    wp, wn, cxp, cxn, vref = measure(argv[0], "linearity")
+    m = measure_all(argv[0], "linearity")
+    wp, wn, cxp, cxn, vref = m["wp"], m["wn"], m["cxp"], m["cxn"], m["vref"]
     print_weights(wp, wn, cxp, cxn)
+    if m["core"]:
+        print(f"cx_open_p_ff = {m['cx_open_p'] * 1e15:.9g}")
+        print(f"cx_open_n_ff = {m['cx_open_n'] * 1e15:.9g}")
     res = switchback.dnl_inl(switchback.transitions(wp, wn, cxp, cxn, vref))
     for k in ("dnl_max", "dnl_min", "inl_max", "inl_min"):
         print(f"{k}_lsb = {res[k + '_lsb']:.6g}")

@@ -1,12 +1,17 @@
-"""loop: the behavioural switchback SAR loop on the CDAC's extracted weights,
+"""loop: the behavioural switchback SAR loop on the CDAC's measured weights,
 with a coherently sampled FFT (the sign-off's command bench for the row sndr;
-architecture section 5.1, findings O4 and B3).
+architecture section 5.1, findings O1, O4 and B3).
 
     command = "python3 -m sar.benches.loop CELL"   (signoff runs it once a corner)
 
 The weights and C_X are measured as the linearity bench measures them (the
 same deck, sar/benches/linearity.py, on $SIGNOFF_NETLIST at this corner).
-The input range is the one those weights give: the transitions of the
+On the core (sar_core) the C_X the loop takes is the one with the
+comparator's input switches open (cx_open_p_ff, cx_open_n_ff), the
+capacitance that holds the sampled charge: it sets the input range and the
+kT/C (the input switches close after the sampling switches open, and the
+charge they share with the comparator's inputs is the same for every input;
+sar/benches/conv.py takes the same C_X for its code centres). The input range is the one those weights give: the transitions of the
 switchback conversion (sar/switchback.py) with one end-point LSB added at
 each end, [T(1) - LSB, T(M) + LSB]; with ideal weights that is -Vref ..
 +Vref. Full scale is the largest sine about zero that fits in it, the
@@ -18,16 +23,23 @@ window).
 Two noises are drawn, with the fixed seed SEED: the sampled kT/C of each top
 plate at this corner's temperature, sqrt(k T (1/C_Xp + 1/C_Xn)) differential,
 added to each sample; and the comparator's input-referred noise, drawn anew
-at every comparison. Until the core exists the cell is the CDAC alone and
-the comparator noise is a stand-in: the largest that the specification
-allows (the row noise's max, read from signoff/sar_core.limits.toml), printed
-as a stand-in.
+at every comparison. On the core that noise is measured at this corner on
+the comparator inside the same netlist by the noise bench's deck
+(sar/benches/comparator_noise.py, from sar/benches/noise.sp): the larger
+common mode's total of the preamplifier's noise and the latch's referred
+through the preamplifier's gain. On the CDAC alone (cdac10), which holds no
+comparator, it is a stand-in: the largest that the specification allows
+(the row noise's max, read from signoff/sar_core.limits.toml), printed as a
+stand-in.
 
 Prints sndr_db, enob, sfdr_db, the amplitude (amplitude_v, peak
 differential; amplitude_dbfs), full_scale_v, range_lo_v, range_hi_v, the
-noises used (ktc_noise_uv, comparator_noise_mv), cycles, points and seed,
-then the weights. A sample beyond the range is an error, never a clipped
-code; so is a missing or garbled input, or a failed simulation (exit 1).
+noises used (ktc_noise_uv, comparator_noise_mv) and, on the core, how the
+comparator's was measured (comparator_FIGURE for each figure of the noise
+deck: comparator_noise_pre_mv, comparator_noise_latch_mv, comparator_gain,
+and the same at each common mode), cycles, points and seed, then the
+weights. A sample beyond the range is an error, never a clipped code; so is
+a missing or garbled input, or a failed simulation (exit 1).
 """
 
 import math
@@ -38,7 +50,7 @@ import tomllib
 import numpy as np
 
 from sar import switchback
-from sar.benches import linearity
+from sar.benches import comparator_noise, linearity
 
 POINTS = 4096
 CYCLES = 1021               # prime: 4096 distinct phases
@@ -176,22 +188,43 @@ def main(argv):
     temp = os.environ.get("SIGNOFF_TEMP")
     if not temp:
         raise LoopError("not set: SIGNOFF_TEMP")
-    comparator_noise = specified_noise_v()
-    wp, wn, cxp, cxn, vref = linearity.measure(argv[0], "loop")
-    res = run(wp, wn, cxp, cxn, vref, float(temp), comparator_noise)
-    print(f"comparator noise: {comparator_noise * 1e3:g} mV rms, a stand-in (the specification's largest, "
-          f"row noise): the cell {argv[0]} holds no comparator")
+    m = linearity.measure_all(argv[0], "loop")
+    wp, wn, vref = m["wp"], m["wn"], m["vref"]
+    if m["core"]:
+        cxp, cxn = m["cx_open_p"], m["cx_open_n"]
+        noise = comparator_noise.measure(argv[0], "loop_noise")
+        comparator_noise_v = noise["noise_mv"] * 1e-3
+        print(f"comparator noise: {noise['noise_mv']:g} mV rms, measured on the comparator inside {argv[0]} "
+              f"by the noise bench's deck (loop_noise.sp): the larger common mode's preamplifier noise "
+              f"{noise['noise_pre_mv']:g} mV and latch noise {noise['noise_latch_mv']:g} mV over the gain "
+              f"{noise['gain']:g}")
+    else:
+        cxp, cxn = m["cxp"], m["cxn"]
+        noise = {}
+        comparator_noise_v = specified_noise_v()
+        print(f"comparator noise: {comparator_noise_v * 1e3:g} mV rms, a stand-in (the specification's largest, "
+              f"row noise): the cell {argv[0]} holds no comparator")
+    res = run(wp, wn, cxp, cxn, vref, float(temp), comparator_noise_v)
     for k in ("sndr_db", "enob", "sfdr_db", "amplitude_v", "amplitude_dbfs", "full_scale_v", "range_lo_v",
               "range_hi_v", "ktc_noise_uv", "comparator_noise_mv"):
         print(f"{k} = {res[k]:.6g}")
+    for k, v in noise.items():
+        if k != "noise_mv":                 # comparator_noise_mv, printed above
+            print(f"comparator_{k} = {v:.6g}")
     for k in ("cycles", "points", "seed"):
         print(f"{k} = {res[k]}")
-    linearity.print_weights(wp, wn, cxp, cxn)
+    # the names the linearity bench prints: cx_p_ff with the input switches
+    # closed, cx_open_p_ff open (the one the loop takes on the core)
+    linearity.print_weights(wp, wn, m["cxp"], m["cxn"])
+    if m["core"]:
+        print(f"cx_open_p_ff = {cxp * 1e15:.9g}")
+        print(f"cx_open_n_ff = {cxn * 1e15:.9g}")
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (LoopError, linearity.LinearityError, switchback.SwitchbackError, OSError, ValueError) as e:
+    except (LoopError, linearity.LinearityError, comparator_noise.NoiseError, switchback.SwitchbackError,
+            OSError, ValueError) as e:
         print(f"loop: {e}", file=sys.stderr)
         sys.exit(1)

@@ -6,8 +6,9 @@ and the waveforms of one conversion as a plot.
 SPEC_DIR is the spec folder of a sign-off run (build/signoff/sar_core/spec
 after `signoff run`, or the --out folder of `signoff sim ... conv` plus
 /spec), holding conv/CORNER/command.log for each corner of CORNERS and
-conv/tt/conv.txt (the waveforms); RUN names that run in the documents (for
-example "the clean-clone CI run at 1a2b3c4"). Writes doc/conversions.md (a
+conv/CORNER/conv_K.txt (the waveforms of each of the bench's runs); RUN
+names that run in the documents (for example "the clean-clone CI run at
+1a2b3c4"). Writes doc/conversions.md (a
 table a corner: each code's input, the code it converted to, its bit cycles
 and energies) and doc/sar_control.png (the conversion of code 256 at tt:
 Clk, clkc, Valid, done and the two top plates), and keeps the tt run's
@@ -74,7 +75,7 @@ def comparison_errors(f, waves, code, vdd=1.2):
     wp = [f[f"w_p_{k}_ff"] * 1e-15 for k in range(1, n)]
     wn = [f[f"w_n_{k}_ff"] * 1e-15 for k in range(1, n)]
     cxp, cxn = f["cx_p_ff"] * 1e-15, f["cx_n_ff"] * 1e-15
-    i = conv.CODES.index(code)
+    i = conv.part_of(code)[1]
     t0 = (conv.first_fall_ns() + i * conv.CLK_PERIOD_NS) * 1e-9
     t1 = t0 + conv.CLK_PERIOD_NS / 2 * 1e-9
     t = waves["time"]
@@ -96,15 +97,21 @@ def comparison_errors(f, waves, code, vdd=1.2):
     return out
 
 
+def waves_of(spec_dir, corner, code):
+    """The waveforms of the bench's run that converted code (conv_K.txt of its corner)."""
+    k, _ = conv.part_of(code)
+    part = conv.parts()[k]
+    return conv.read_waves(os.path.join(spec_dir, "conv", corner, conv.waves_name(k)), conv.stop_ns(len(part)))
+
+
 def error_table(spec_dir, corner):
     """The differential at each comparison against the model, at one corner, in LSB."""
     f = corner_figures(spec_dir, corner)
-    waves = conv.read_waves(os.path.join(spec_dir, "conv", corner, "conv.txt"), conv.stop_ns(len(conv.CODES)))
     lsb = 2 * f["vref_v"] / 1024
     head = "| code | " + " | ".join(f"{k}" for k in range(1, conv.N_BITS + 1)) + " |"
     lines = [f"### {corner}", "", head, "|---" * (conv.N_BITS + 1) + "|"]
     for code in ERROR_CODES:
-        errs = [(a - b) / lsb for a, b in comparison_errors(f, waves, code)]
+        errs = [(a - b) / lsb for a, b in comparison_errors(f, waves_of(spec_dir, corner, code), code)]
         lines.append(f"| {code} | " + " | ".join(f"{e:+.2f}" for e in errs) + " |")
     return lines + [""]
 
@@ -142,8 +149,8 @@ def plot(spec_dir, out, code=PLOT_CODE):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     f = corner_figures(spec_dir, "tt")
-    waves = conv.read_waves(os.path.join(spec_dir, "conv", "tt", "conv.txt"), conv.stop_ns(len(conv.CODES)))
-    i = conv.CODES.index(code)
+    waves = waves_of(spec_dir, "tt", code)
+    i = conv.part_of(code)[1]
     t0 = (conv.first_fall_ns() + i * conv.CLK_PERIOD_NS) * 1e-9
     t1 = t0 + (f[f"bitcycles_{code}_ns"] + 5) * 1e-9
     keep = [k for k, t in enumerate(waves["time"]) if t0 - 2e-9 <= t <= t1]

@@ -1,12 +1,14 @@
 # The SAR core
 
 The analog core of the 10-bit switchback SAR ADC (sar/core.py, cell
-`sar_core`): both CDACs of cdac10 with their drivers, a bootstrapped sampling
-switch a side, the comparator's input switches and clamps, and the
-comparator, and how its conversions are run at transistor level with the
-SAR control (doc/sar_control.md). Until its layout is drawn the core
-is a schematic only: the sign-off lists it with `layout = ""` and holds the
-schematic to the rows through the items ROW/schematic.
+`sar_core`): both sides of the 10-bit CDAC with their drivers, a
+bootstrapped sampling switch a side (sar/switches.py, cell `boot_switch`),
+the comparator's input switches and clamps, and the comparator, laid out
+whole (section 'The layout'), and how its conversions are run at transistor
+level with the SAR control (doc/sar_control.md). Since issue 13 the
+sign-off lists the core with its layout, so every bench on `sar_core` runs
+on the core's extracted netlist (Magic, parasitics "c"); the figures below
+that name a run on the schematic are from before.
 
 ## Ports
 
@@ -25,16 +27,55 @@ In the record's order (sar/core.PORTS):
 | vrefp, vrefn | in | the references of the bottom-plate drivers (the benches tie them to VDD and VSS) |
 | VDD, VSS | supply | 1.2 V and ground |
 
-Inside: the top plates xp and xn, the comparator's inputs gp and gn,
-instance `dac` (cdac10), the bootstrapped switches' devices (MSWP, CBP, ...
-for side p; bsp_g, bsp_ct, bsp_cb, bsp_n1 and bsp_m their nodes), `isp`
-and `isn` (sample_switch, the comparator's input switches), `clamp`
-(input_clamp) and `cmp` (comparator).
+Inside: the top plates xp and xn, the comparator's inputs gp and gn, and
+the instances `side_p` and `side_n` (cdac10_side: one side's array over its
+driver bank), `bsp` and `bsn` (boot_switch), `isp` and `isn`
+(sample_switch, the comparator's input switches), `clamp` (input_clamp)
+and `cmp` (comparator). In the extracted netlist, which is flat, an inner
+net keeps its schematic name with the instance's SPICE name before it
+(xcmp_on is the comparator's on, xbsp_g the P sampling switch's gate); the
+bit groups' bottom-plate nets, which no label names in the top cell, get
+Magic's names.
+
+## The layout
+
+The floorplan of architecture section 3.3, drawn by sar/core.py:
+
+- The array compiler (ouray_tiles.array.place) places one row of three
+  sites: the P side of the CDAC (cdac10_side, its 16 x 32 array in a
+  one-unit dummy ring over its driver bank), the comparator (turned MX, so
+  that its input pair sits near the switches above it) in the centre lane,
+  and the N side mirrored (MY). The lane is as tall as a side and as wide
+  as the comparator's channel, a sampling switch and 2 um of margin either
+  side of the comparator's axis, so the two arrays are mirror images about
+  the comparator, and the bit drivers lie along the arrays' outer (bottom)
+  edges.
+- In the lane beside the comparator, above the references' crossing: the
+  two bootstrapped sampling switches, P left, N its mirror image right.
+  Above the comparator: the clamps (input_clamp, on the axis), then the
+  two input switches, P left, N its mirror image right.
+- Each top plate is one TopMetal1 sheet inside its array's dummy ring. It
+  leaves the array on TopMetal2 (a 2 um strap over the ring) to a stack
+  down to Metal3 on its sampling switch's b, and from there on Metal3 up
+  the lane and Metal4 across to its input switch's a. TopMetal2 is new to
+  the library (ouray_tiles/tech.py: TV2.a .. TV2.d, TM2.a, TM2.b).
+- The two driver banks' references (vrefn, vrefp on Metal2) and rings
+  (VSS, VDD on Metal1) cross the lane on Metal4 at the banks' height, over
+  the comparator, which uses no Metal4; the comparator's VDD and VSS trunks
+  land on them and carry the supplies up the lane to the switches.
+- gp and gn run from the clamps' drains and the input switches' b to the
+  comparator's input trunks on Metal4 lines of one length a side (from the
+  same x), 210 nm apart (M4.b), and Metal3 risers of like length.
+- Ports are labelled on metal in the top cell: the references and supplies
+  on their Metal4 crossings at the axis, the driver inputs on the banks'
+  Metal4 buses, vip and vin on the sampling switches' a trunks, sample and
+  sample_b on their Metal4 lines across the lane, hold and hold_b above the
+  input switches, and the comparator's ports on its own trunks.
 
 ## The sampling switches
 
-Each side's sampling switch is bootstrapped (issue 30; sar/core.py,
-BOOT_DEVICES): an NMOS of 0.5 um / 0.13 um whose gate, while sample is
+Each side's sampling switch is bootstrapped (issue 30; sar/switches.py,
+BOOT_DEVICES; drawn as the cell boot_switch in issue 13): an NMOS of 0.5 um / 0.13 um whose gate, while sample is
 high, is the top plate of a boost capacitor (cap_cmim, 11.5 um a side, about
 200 fF) whose bottom plate is on the input. While sample is low the
 capacitor charges to the supply (M1 and M3) and M7 and M8 hold the gate at
@@ -60,13 +101,14 @@ boost capacitor's top plate and the NWell of M3 and M4 reach 2.32 V; M7
 (thick oxide) sees 2.1 V from drain to source; and the switch's gate stands
 up to 1.92 V above the top plate for a few ns at the start of sampling,
 while the plate still holds the last conversion's value. The last is a
-stress on the thin oxide that this issue does not resolve: it is written
-down here and in the review table (row Q1) for the core's layout and its
-reliability review.
+stress on the thin oxide that neither issue 30 nor the core's layout (issue
+13) resolves: the layout draws the switch as designed, and the stress stays
+open in the review table (row Q1) for a reliability review; no run of it
+on the extracted core has been made.
 
 Hand sizing: one 1 um NMOS finger with its gate a full supply above its
 source measures 810 ohm at the slow corner, -40 C, both sides at 0.6 V
-(tests/cases/boot_ron.sp; sar/core.BOOT_RON_OHM_UM, held to ngspice within
+(tests/cases/boot_ron.sp; sar/switches.BOOT_RON_OHM_UM, held to ngspice within
 2 % by tests/test_core.py). With 0.5 um, 1.62 kohm into 512 MIM units of
 1.6 um at cap wcs and -40 C: tau = 3.72 ns by hand. The boost capacitor
 shares its charge with the gate's node, so the gate stands about 1.13 V
