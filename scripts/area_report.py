@@ -32,11 +32,20 @@ EXAMPLES = dict(GENERATORS)
 from ouray_tiles.record import Cell, Device  # noqa: E402
 
 
+def all_devices(rec):
+    """The record's devices and those of the records it instances, each once an instance."""
+    out = list(rec.devices)
+    for inst in rec.instances:
+        out += all_devices(inst.cell)
+    return out
+
+
 def bare_device_cells(rec):
-    """Each device of a record (dummies too) alone in a record of its own, at the origin, R0."""
+    """Each device of a record and of its instances (dummies too) alone in a
+    record of its own, at the origin, R0."""
     out = []
-    for d in rec.devices:
-        bare = Cell(f"{rec.name}__{d.name}", ports=[], nets=sorted(set(d.nets.values())))
+    for k, d in enumerate(all_devices(rec)):
+        bare = Cell(f"{rec.name}__{k}_{d.name}", ports=[], nets=sorted(set(d.nets.values())))
         bare.devices.append(Device(d.name, d.kind, dict(d.params), dict(d.nets), dummy=d.dummy))
         out.append(bare)
     return out
@@ -129,7 +138,7 @@ def main():
     for name in cells:
         rec = EXAMPLES[name]()
         if rec.devices:
-            rows.append((name, len(rec.devices), cell_area(rec, measure), bare_row_area(rec, measure)))
+            rows.append((name, len(all_devices(rec)), cell_area(rec, measure), bare_row_area(rec, measure)))
         elif rec.instances:
             blocks.append((name, cell_area(rec, measure), parts_area_um2(rec, measure)))
         else:

@@ -8,11 +8,10 @@ probes' names chosen from written netlists, hierarchical and flat, and a
 netlist that holds neither, both or too few, which must fail; the deck made
 from noise.sp; its figures' reader. The hand value of the full scale
 (sar/benches/full_scale.py) on written netlists. On the kit's models, at tt
-on the core's schematic: the comparator noise the loop measures against the
-noise bench's own figure for the lone comparator (within 3 %: the same
-devices), and the loop's full scale against the hand value from the
-capacitors of the netlist the loop ran on (within 1 %). The run on the
-extracted core is the sign-off's (row sndr)."""
+on the extracted core: the comparator noise the loop measures against the
+noise bench's own figure for the lone extracted comparator (within 3 %: the
+same devices and wiring), and the loop's full scale against the hand value
+from the capacitors of the extracted netlist the loop ran on (within 1 %)."""
 
 import math
 import os
@@ -354,18 +353,18 @@ def test_hand_full_scale_of_a_missing_or_garbled_netlist_fails(tmp_path, monkeyp
         full_scale.hand_full_scale(_netlist(tmp_path, SMALL.replace("XC0 x b1", "XC0 VSS b1")), "core", 1.2, "nokit")
 
 
-# on the kit's models, at tt on the core's schematic
+# on the kit's models, at tt on the extracted core
 
 @pytest.fixture(scope="module")
 def loop_tt():
-    run = figures.sim("loop", "tt", schematic=True, log_name="command.log")[0]
+    run = figures.sim("loop", "tt", log_name="command.log")[0]
     base = os.path.join(ROOT, "build", "signoff", "sar_core.sim.loop", "spec", "loop", "tt")
     return run, os.path.join(base, "cells.spice")
 
 
 def test_comparator_noise_in_the_core_matches_the_noise_bench(loop_tt):
     run, _ = loop_tt
-    lone = figures.sim("noise", "tt", schematic=True)[0]
+    lone = figures.sim("noise", "tt")[0]
     assert run["comparator_noise_mv"] == pytest.approx(lone["noise_mv"], rel=0.03), (run, lone)
     assert run["comparator_gain"] == pytest.approx(lone["gain"], rel=0.03)
 

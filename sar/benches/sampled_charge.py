@@ -3,7 +3,7 @@ sampling switches open, against the line that the conversion assumes
 (finding Q1; architecture sections 3.1 and 3.2). doc/sar_core.md gives the
 method and the figures.
 
-    signoff sim signoff/sar_core.toml sampled_charge --schematic --corner CORNER
+    signoff sim signoff/sar_core.toml sampled_charge --corner CORNER   (the extracted core; --schematic its schematic)
 
 First the weights and C_X of both sides, measured as the conv bench measures
 them (conv.measure_weights: the plates held at 0.6 V, the comparator's input

@@ -29,31 +29,30 @@ one of the CDAC:
 
 and two of the core:
 
-    make conv               the conv bench at every corner on the core's schematic: the eight
+    make conv               the conv bench at every corner on the extracted core: the eight
                             conversions and the top plates at each comparison
                             (doc/conversions.md), one conversion's waveforms (doc/sar_control.png)
-    make sampled_charge     the sampled-charge bench at every corner on the core's schematic: the
+    make sampled_charge     the sampled-charge bench at every corner on the extracted core: the
                             charge the top plates hold when the sampling switches open, against
                             the line of the weights, and the switches' part (doc/sampled_charge.md)
 
 `make` writes the SAR control's SPICE (`make logic`: build/logic/sar_control.spice
 from sar/logic/sar_control.v on the kit's sg13g2_stdcell subcircuits), draws
 every cell listed in `signoff/sar_core.toml` (the library's example cells and
-the core's blocks: the comparator, the CDACs, the comparator's input switch
-(`sample_switch`) and its clamps (`input_clamp`) and
-`topplate_load`, one side's DAC top plate drawn with cap_array as the
-kickback bench's load until the core's layout exists) with
-`klayout -zz -r scripts/build.py` into `build/gds/CELL.gds` and
-`build/spice/CELL.spice`, and writes `build/spice/sar_core.spice`, the core's
-schematic (sar/core.py; listed with `layout = ""` until its layout is drawn,
-so the sign-off holds the schematic to the rows), runs the library's layout
+the core's blocks: the comparator, the CDACs, the bootstrapped sampling
+switch (`boot_switch`), the comparator's input switch (`sample_switch`) and
+its clamps (`input_clamp`), `topplate_load` (one side's DAC top plate drawn
+with cap_array, the kickback bench's load before the core's layout) and the
+core itself, `sar_core`, laid out whole (sar/core.py; doc/sar_core.md,
+section 'The layout')) with `klayout -zz -r scripts/build.py` into
+`build/gds/CELL.gds` and `build/spice/CELL.spice`, runs the library's layout
 check, its kit-rule margins and the kit's antenna rules (`make
 check-layout`), then runs the whole sign-off. `.ci/run` installs what the project uses and runs `make test`.
 
 The command bench `conv` (sar/benches/conv.py) converts eight codes on the
-core with the control at transistor level, one transient a corner, each
-input at the centre of its code from the weights measured first on the same
-netlist: rows bitcycles, carry_510 .. carry_513, low_cm_256 and low_cm_767,
+core with the control at transistor level, in four runs of two conversions
+a corner (one thread each, run at once), each input at the centre of its
+code from the weights measured first on the same netlist: rows bitcycles, carry_510 .. carry_513, low_cm_256 and low_cm_767,
 and energy_pj printed. doc/sar_core.md gives the core's ports, the
 bootstrapped sampling switches and their sizing (bench `sampling`, no row),
 the comparator's input switches, the sampled charge (bench `sampled_charge`,
@@ -125,15 +124,15 @@ INL from capacitor weights.
 tapped at the bottom edge, a bank of bottom-plate drivers under it (the
 library's `inverter_bank`), the N side the mirror image of the P side; and
 `cdac10_array`, one side's array alone. The command bench `linearity`
-(sar/benches/linearity.py) takes the DNL and INL rows from cdac10's extracted
-weights, stepped through its own drivers; the fault `msb_unit` must break
-the DNL row. The command bench `loop` (sar/benches/loop.py) runs the
-behavioural switchback loop on the same weights, with kT/C of the corner and
-comparator noise, and takes the row sndr from a coherently sampled FFT (4096
-points, 1021 cycles) at -0.5 dBFS of the range those weights give; an input
-beyond that range is an error. Until the core exists the comparator noise
-is a stand-in, the specification's largest (0.6 mV rms), and the bench says
-so. doc/loop.md gives its figures. `signoff sim signoff/sar_core.toml settling --corner ss_hot`
+(sar/benches/linearity.py) takes the DNL and INL rows from the extracted
+core's weights, stepped through its own drivers with both top plates held;
+the fault `msb_unit` must break the DNL row. The command bench `loop`
+(sar/benches/loop.py) runs the behavioural switchback loop on the same
+weights, with kT/C of the corner and the comparator's noise measured at the
+corner on the comparator inside the same netlist (sar/benches/comparator_noise.py),
+and takes the row sndr from a coherently sampled FFT (4096 points, 1021
+cycles) at -0.5 dBFS of the range those weights give; an input beyond that
+range is an error. doc/loop.md gives its figures. `signoff sim signoff/sar_core.toml settling --corner ss_hot`
 runs sar/studies/settling.sp, each bit's step at the top plate 3 ns after
 its driver switches (no row judges it; doc/cdac.md).
 `python3 -m sar.studies.decision_plot build/signoff/sar_core/spec` draws
@@ -177,13 +176,15 @@ that failed is listed in `signoff/pending`, the one list of unmet items;
     ouray_tiles/cells/    one file per primitive cell, each with its example instance
     sar/                  the SAR core built with the library: comparator.py (cell comparator),
                           cdac.py (the CDAC cells cdac6 .. cdac10 and one side's array, cdac10_array),
-                          topplate_load.py (the kickback bench's load),
-                          core.py (the core's record, sar_core: its bootstrapped sampling
-                          switches, the comparator's input switch and clamps),
+                          topplate_load.py (one side's top plate on cap_array),
+                          switches.py (the bootstrapped sampling switch, cell boot_switch),
+                          core.py (the core, sar_core, and its layout: the comparator's
+                          input switch and clamps),
                           logic/ (sar_control.v, the SAR control in sg13g2_stdcell cells; spice.py,
                           its SPICE; its Icarus testbench),
                           benches/ (offset.sp, noise.sp, decision.sp, kickback.sp: the sign-off's
-                          benches of the comparator; linearity.py, the CDAC's command bench; conv.py, the core's
+                          benches of the comparator, kickback.sp on the core; linearity.py and loop.py,
+                          the core's command benches, with comparator_noise.py and full_scale.py; conv.py, the core's
                           conversions with the control; sampled_charge.py, the core's sampled charge), studies/ (comparator_op.sp, the opoint bench;
                           comparator_hand.py, the hand calculations of doc/comparator.md;
                           offset_step.sp; settling.sp, the CDAC's steps; sampling.sp, the core's sampling;
@@ -193,7 +194,7 @@ that failed is listed in `signoff/pending`, the one list of unmet items;
                           figures.py (reads benches' figures), extracted.py (reads an extracted
                           netlist's capacitors, cap_cmim units and MOS devices, and the kit's cmim model)
     scripts/build.py      draws every listed cell and writes its GDS and SPICE
-    scripts/area_report.py  each cell's footprint beside its bare PCells
+    scripts/area_report.py  each cell's footprint beside its bare PCells, each block's beside its parts
     signoff/              sar_core.toml, the locked sar_core.limits.toml, pending
     tests/                pytest; cases/ holds inputs written here, faults/ the
                           deliberate test bugs that the sign-off's faults apply
