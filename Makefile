@@ -76,7 +76,7 @@ sampled_charge: build
 	$(PYTHON) -m sar.studies.sampled_charge_report build/sampled_charge/spec "make sampled_charge (signoff sim of the sampled-charge bench on the extracted core)"
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q --durations=15 tests
 	$(MAKE) --no-print-directory all
 
 clean:

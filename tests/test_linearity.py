@@ -83,8 +83,12 @@ def test_deck_holds_the_cell_and_steps_each_input_once():
     for s in "pn":
         for k in (1, 2):
             assert text.count(f"alter @vd{s}{k}[pwl] = [ 0 1.2 1n 1.2 1.1n 0 ]") == 1
-        assert text.count(f'echo "cx_{s}_ff = $&w"') == 1
+        assert text.count(f'echo "cx_{s}_ff = $&w{s}"') == 1
         assert f"fq{s} 0 q{s} vx{s} 1e15" in text and f"cq{s} q{s} 0 1" in text
+    # one run a bit, both sides stepped in it; one run for the leaks, one a C_X
+    assert text.count("\ntran ") == 1 + 2 + 2
+    first = text.index("alter @vdp1[pwl] = [ 0 1.2 1n 1.2 1.1n 0 ]")
+    assert text.index("alter @vdn1[pwl] = [ 0 1.2 1n 1.2 1.1n 0 ]") < text.index("\ntran ", first)
 
 
 LOG = "w_p_1_ff = 4.37\nw_p_2_ff = 8.75\ncx_p_ff = 20\nw_n_1_ff = 4.37\nw_n_2_ff = 8.75\ncx_n_ff = 20\n"
@@ -253,8 +257,8 @@ def test_the_command_without_its_cell_fails():
 def test_a_steady_leak_from_the_held_plate_is_not_read_as_capacitance(tmp_path):
     """A plate of 2 pF with 1 Gohm to ground (0.6 nA at 0.6 V, as a switch
     that is off leaks at the hot fast corner): C_X must read 2 pF. The leak
-    over the 19.5 ns window is 11.7 aC, which a 10 mV step would read as
-    1.17 fF more; the baseline run takes it out (and prints it)."""
+    over the 9.5 ns window is 5.7 aC, which a 10 mV step would read as
+    0.57 fF more; the baseline run takes it out (and prints it)."""
     (tmp_path / "h.spice").write_text("* no models\n")
     (tmp_path / "n.spice").write_text("* nothing\n")
     lines = ["cxp xp 0 2p", "rxp xp 0 1g", "cxn xn 0 2p", "rxn xn 0 1g"]
@@ -265,7 +269,9 @@ def test_a_steady_leak_from_the_held_plate_is_not_read_as_capacitance(tmp_path):
     _, _, cxp, cxn = lin.figures_of(log, [])
     assert cxp == pytest.approx(2e-12, abs=0.05e-15) and cxn == pytest.approx(2e-12, abs=0.05e-15)
     leak = [float(x) for x in re.findall(r"^leak_p_fc = (\S+)", log, re.M)]
-    assert leak and leak[0] == pytest.approx(-0.6e-9 * 19.5e-9 * 1e15, rel=0.02)
+    window_s = float(lin.T_TO.rstrip("n")) * 1e-9 - float(lin.T_FROM.rstrip("n")) * 1e-9
+    assert window_s == pytest.approx(9.5e-9)
+    assert leak and leak[0] == pytest.approx(-0.6e-9 * window_s * 1e15, rel=0.02)
 
 
 # the core
@@ -292,10 +298,10 @@ def test_core_deck_holds_every_control_and_the_inner_plates():
     assert "ibias ibias 0 7.5e-06" in text and "vcm vcm 0 0.6" in text
     for s in "pn":
         assert f"vx{s} xdut.x{s} 0 pwl(0 0.6 1n 0.6 1.1n 0.6)" in text
-        assert text.count(f'echo "cx_{s}_ff = $&w"') == 1 and text.count(f'echo "cx_open_{s}_ff = $&w"') == 1
-        assert text.count(f'echo "leak_cx_open_{s}_fc = $&w"') == 1
+        assert text.count(f'echo "cx_{s}_ff = $&w{s}"') == 1 and text.count(f'echo "cx_open_{s}_ff = $&w{s}"') == 1
+        assert text.count(f'echo "leak_cx_open_{s}_fc = $&w{s}"') == 1
     # the input switches open (hold high) only after every weight
-    assert text.index("alter vhold dc = 1.2") > text.rindex('echo "w_n_2_ff = $&w"')
+    assert text.index("alter vhold dc = 1.2") > text.rindex('echo "w_n_2_ff = $&wn"')
 
 
 def test_a_core_with_a_port_the_bench_does_not_hold_fails():

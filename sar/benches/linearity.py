@@ -8,16 +8,19 @@ exists): ports xp, xn, dp1 .. dp(N-1), dn1 .. dn(N-1), vrefp, vrefn, VDD, VSS.
 Both top plates are held at 0.6 V by ideal sources; vrefp and VDD are at
 SIGNOFF_VDD (the references tied to the supplies), vrefn and VSS at 0 V.
 Every driver input starts high, so every bottom plate starts at vrefn. One
-bit of one side at a time has its input fall with a 100 ps ramp, so that
-its drivers lift its plates to vrefp, and the charge that side's top-plate
-source delivers from 0.5 ns to 20 ns, over Vref, is that bit's weight: the
-weakest device that lifts a plate (the MSB's PMOS, which only resets it
-while sampling) settles it to far below 1e-4 of its step in that time. With
-the top plate held, nothing that hangs on it can pose as a weight. A 10 mV
-step of the top-plate source with every bit held gives C_X. The charge that
-each side's source delivers over the same window with nothing stepped (a
-steady leak through switches that are off; leak_p_fc, leak_n_fc) is taken
-from every step of that side. The weights go
+bit at a time, on both sides at once, has its inputs fall with a 100 ps
+ramp, so that its drivers lift its plates to vrefp, and the charge each
+side's top-plate source delivers from 0.5 ns to 10 ns, over Vref, is that
+side's weight of the bit: each side's plate is held, so the other side's
+step cannot reach its source, and the weakest device that lifts a plate
+(the MSB's PMOS, which only resets it while sampling) settles it to far
+below 1e-4 of its step in that time (on the extracted core at ss_cold the
+weights read within 0.0003 fF of a 20 ns window's, doc/cdac.md). With the
+top plate held, nothing that hangs on it can pose as a weight. A 10 mV step
+of one top-plate source at a time, with every bit held, gives C_X. The
+charge that each side's source delivers over the same window with nothing
+stepped (a steady leak through switches that are off; leak_p_fc, leak_n_fc)
+is taken from every step of that side. The weights go
 through the switchback conversion (sar/switchback.py) and DNL and INL by
 the end-point method.
 
@@ -37,7 +40,7 @@ from sar import switchback
 
 HOLD_V = 0.6
 CX_STEP_V = 0.01
-T_FROM, T_TO, T_STEP = "0.5n", "20n", "50p"
+T_FROM, T_TO, T_STEP = "0.5n", "10n", "50p"
 FIXED = ("xp", "xn", "vrefp", "vrefn", "VDD", "VSS")
 # the core's ports besides the CDAC's: its inputs, the sampling switches'
 # gates (sample, sample_b), the comparator's input switches' gates (hold,
@@ -151,8 +154,8 @@ def core_deck(header, netlist, cell, ports, bits, vref):
 def weights_deck(title, header, includes, lines, plates, bits, vref, more_cx=()):
     """A deck that measures the weights: lines (the device under test and
     its fixed sources) with the top-plate nodes plates {"p": node, "n":
-    node} held at HOLD_V and driver inputs d<s><k> (k in bits) stepped one a
-    run from high to low. The charge each top-plate source delivers is
+    node} held at HOLD_V and driver inputs d<s><k> (k in bits) stepped from
+    high to low, one bit a run, on both sides at once. The charge each top-plate source delivers is
     integrated by the simulator itself: a current-controlled source copies the
     source's current (x 1e15) into a 1 F capacitor, so its voltage is the
     charge in fC, stepped with the same integration as the array's capacitors
@@ -169,33 +172,48 @@ def weights_deck(title, header, includes, lines, plates, bits, vref, more_cx=())
                 f"fq{s} 0 q{s} vx{s} 1e15", f"cq{s} q{s} 0 1", f".ic v(q{s})=0"]
         for k in bits:
             out.append(f"vd{s}{k} d{s}{k} 0 pwl(0 {vref} 1n {vref} 1.1n {vref})")
-    out += [".control", "set num_threads=1", "let w = 0"]
+    out += [".control", "set num_threads=1"]
 
-    def charge(s, scale):
-        return [f"tran {T_STEP} {T_TO}", f"meas tran qa find v(q{s}) at={T_FROM}",
-                f"meas tran qb find v(q{s}) at={T_TO}", f"let w = (qb - qa - ($base_{s})) * {scale}"]
+    def charges(scale, sides="pn"):
+        """One transient; w_p and w_n (fC times scale): the charge each side's
+        holding source delivered over the window, less that side's leak."""
+        lines = [f"tran {T_STEP} {T_TO}"]
+        for s in sides:
+            lines += [f"meas tran qa{s} find v(q{s}) at={T_FROM}", f"meas tran qb{s} find v(q{s}) at={T_TO}",
+                      f"let w{s} = (qb{s} - qa{s} - ($base_{s})) * {scale}"]
+        return lines
 
     # the charge each holding source delivers over the same window with
     # nothing stepped: a steady leak from the plate (through switches that
     # are off) that would otherwise pass for capacitance, subtracted from
-    # every step of that side
-    for s in "pn":
-        # (a variable, which outlives the plot of the tran that set it)
-        out += [f"set base_{s} = 0"] + charge(s, "1") + [f"set base_{s} = $&w", f'echo "leak_{s}_fc = $&w"']
-    for s in "pn":
-        for k in bits:
-            out += [f"alter @vd{s}{k}[pwl] = [ 0 {vref} 1n {vref} 1.1n 0 ]"] + charge(s, f"{1 / vref!r}") + \
-                   [f'echo "w_{s}_{k}_ff = $&w"', f"alter @vd{s}{k}[pwl] = [ 0 {vref} 1n {vref} 1.1n {vref} ]"]
-        out += [f"alter @vx{s}[pwl] = [ 0 {HOLD_V} 1n {HOLD_V} 1.1n {HOLD_V + CX_STEP_V} ]"] + \
-            charge(s, f"{-1 / CX_STEP_V!r}") + \
-            [f'echo "cx_{s}_ff = $&w"', f"alter @vx{s}[pwl] = [ 0 {HOLD_V} 1n {HOLD_V} 1.1n {HOLD_V} ]"]
-    for name, alters in more_cx:
-        out += list(alters)
+    # every step of that side (kept in variables, which outlive the plot of
+    # the tran that set them)
+    def leaks(name):
+        lines = ["set base_p = 0", "set base_n = 0"] + charges("1")
         for s in "pn":
-            out += [f"set base_{s} = 0"] + charge(s, "1") + [f"set base_{s} = $&w", f'echo "leak_{name}_{s}_fc = $&w"']
-            out += [f"alter @vx{s}[pwl] = [ 0 {HOLD_V} 1n {HOLD_V} 1.1n {HOLD_V + CX_STEP_V} ]"] + \
-                charge(s, f"{-1 / CX_STEP_V!r}") + \
-                [f'echo "{name}_{s}_ff = $&w"', f"alter @vx{s}[pwl] = [ 0 {HOLD_V} 1n {HOLD_V} 1.1n {HOLD_V} ]"]
+            lines += [f"set base_{s} = $&w{s}", f'echo "{name}_{s}_fc = $&w{s}"']
+        return lines
+
+    def cx_steps(name):
+        # one plate at a time: a step of both would hide what couples the two
+        lines = []
+        for s in "pn":
+            lines += [f"alter @vx{s}[pwl] = [ 0 {HOLD_V} 1n {HOLD_V} 1.1n {HOLD_V + CX_STEP_V} ]"] + \
+                charges(f"{-1 / CX_STEP_V!r}", s) + \
+                [f'echo "{name}_{s}_ff = $&w{s}"', f"alter @vx{s}[pwl] = [ 0 {HOLD_V} 1n {HOLD_V} 1.1n {HOLD_V} ]"]
+        return lines
+
+    out += leaks("leak")
+    # bit k of both sides in one run: each side's charge is read at its own
+    # held plate, which the other side's step cannot move
+    for k in bits:
+        out += [f"alter @vd{s}{k}[pwl] = [ 0 {vref} 1n {vref} 1.1n 0 ]" for s in "pn"]
+        out += charges(f"{1 / vref!r}")
+        out += [f'echo "w_{s}_{k}_ff = $&w{s}"' for s in "pn"]
+        out += [f"alter @vd{s}{k}[pwl] = [ 0 {vref} 1n {vref} 1.1n {vref} ]" for s in "pn"]
+    out += cx_steps("cx")
+    for name, alters in more_cx:
+        out += list(alters) + leaks(f"leak_{name}") + cx_steps(name)
     out += [".endc", ".end"]
     return "\n".join(out) + "\n"
 
