@@ -20,7 +20,13 @@ from ouray_tiles.mos_row import Row, Unit, draw_row, moved_row, ring_inner, ring
 from ouray_tiles.record import Box, Cell, GuardRing, MatchedSet, si_to_nm
 
 GATE_NETS = ["g1", "g2"]
-SD_NETS = ["d1", "d2", "s"]
+# the Metal2 tracks below the row, outward: the common source first, between
+# the drains and the gates above, then d2 and d1, so that each gate's track
+# lies as far from its own drain's track as the other gate's from its own
+# (g1 on track 0 above, d1 on track 2 below; g2 on track 1, d2 on track 1):
+# a comparator's inputs then carry equal coupling to their own outputs
+# (finding K1; doc/comparator.md)
+SD_NETS = ["s", "d2", "d1"]
 M3_PITCH = tech.WIDTH["Metal3"] + tech.SPACE["Metal3"]     # M3.a + M3.b
 VIA2 = tech.CUTS["Via2"]["size"]
 M2_VIA2_END = tech.ENCLOSURE[("Metal2", "Via2")][1]       # V2.c1 on the track's axis

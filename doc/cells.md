@@ -48,6 +48,42 @@ where the rows above read the same figures.
 The example instances are built by `example()` (or `EXAMPLES`) in each cell's
 file under `ouray_tiles/cells/`.
 
+## The core and its sampling switch (issue 13)
+
+Run: `.ci/run` on a clean clone of commit b671e79 (empty HOME; 714 tests
+passed and one listed miss; `signoff run` whole: drc, lvs and pex pass for
+all 21 listed cells, faults 9 of 9 caught, SIGNOFF OPEN with the conv rows
+of signoff/pending). Figures from that run's report.json.
+
+| cell | what is drawn | area_um2 | wiring_fF | drc | lvs |
+|---|---|---|---|---|---|
+| boot_switch | the bootstrapped sampling switch: six device rows in five guard rings, stacked and joined by Metal3 trunks, the boost capacitor (11.5 um MIM) over the lower rows (sar/switches.py; doc/sar_core.md) | 249.38 | 43.65 | pass | pass, 24 devices, 6 ports |
+| sar_core | the analog core: both CDAC sides, the comparator in a centre lane with the two sampling switches beside it and the clamps and input switches above it, top plates out on TopMetal2 (sar/core.py; doc/sar_core.md, section 'The layout') | 17691.23 | 2538.96 | pass | pass, 1410 devices, 33 ports |
+
+The core's footprint beside its parts' (`python3 scripts/area_report.py`
+at commit a5712c3; each part is its cell's drawn bounding box, counted once
+an instance):
+
+| part | cell | um2 |
+|---|---|---|
+| side_p, side_n | cdac10_side (one side's array over its driver bank) | 2 x 6778.08 |
+| cmp | comparator | 1320.08 |
+| bsp, bsn | boot_switch | 2 x 249.38 |
+| isp, isn | sample_switch | 2 x 25.67 |
+| clamp | input_clamp | 13.01 |
+| sum of the parts | | 15439.34 |
+| sar_core as drawn | | 17691.23 |
+
+The tile adds 2251.89 um2 (14.6 %) to its parts: the centre lane, as tall
+as a side (65.73 um) and 62.91 um wide, holds 1,883 um2 of cells, and the
+rest of it is the spacing the lane keeps (2 um to each array, the
+comparator's channel beside the switches) and the room of its wiring.
+cdac10 alone (both sides 2.4 um apart) is 13713.91 um2, 1.2 % over its two
+sides. The row sar_core.area (at most 40,000 um2) is met, and the stretch
+row (20,000 um2) too. In boot_switch the boost capacitor lies over the
+rows: its 24 devices as bare PCells in one row would take 666.50 um2
+(drawn / bare 0.37, the same report).
+
 ## Beside the same devices as plain PCells
 
 Run: `python3 scripts/area_report.py` in the same clean clone of commit
@@ -406,9 +442,8 @@ report and fails on any marker, naming the cell, the rule and the place; a
 missing GDS, runner or report, a report that cannot be parsed, is for
 another cell or lacks one of the 31 categories, a runner that exits
 non-zero with no marker, and a run past its time-out each fail as a check
-that cannot run. The core (sar_core) is listed with no layout yet, so it is
-named as not checked; it is run like any other cell as soon as it is listed
-with one (issue 13).
+that cannot run. Since issue 13 the core (sar_core) is listed with its
+layout and is run like any other cell.
 
 What the kit's deck judges, read from its text and tried on drawn cases
 (tests/test_antenna.py):
@@ -443,15 +478,18 @@ TopMetal1 sheet of some 5,000 um2 a side to the comparator's input gates,
 passing only under Ant.e with the sampling switches' diffusion on the same
 net. Since issue 30 the comparator's input gates are on gp and gn, behind
 the input switches, with the clamps' drains on the same nets, and the top
-plates carry diffusion (the sampling and input switches') and no gate; the
-core's own run, once it is laid out, is what judges it.
+plates carry diffusion (the sampling and input switches') and no gate. The
+core's own run (issue 13, `.ci/run` on a clean clone of b671e79): all 31
+rules run, no marker.
 
 ### Results of the listed cells
 
 From `.ci/run` on a clean clone of commit 4025985 (empty HOME), its `make
 check-layout`: 18 listed cells, each with all 31 of the deck's rules run and
 no marker. Four cells hold no MOS gate, so the rules had no net to judge in
-them; sar_core has no layout yet and was not run.
+them; sar_core had no layout then and was not run. In `.ci/run` on a clean
+clone of b671e79, 21 cells (these, boot_switch and sar_core): all pass, no
+marker.
 
 | cell | result | rules run | markers |
 |---|---|---|---|
