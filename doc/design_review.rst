@@ -7,7 +7,8 @@ review), and for each finding of the
 project's own steps (T1, K1, N2, N3 and P1 in step 4; H1 and I1 in step 5;
 E1 in step 6; U1 in the repair of the kit-rule margins; C1 to C4 in step 7,
 the SAR control and the conv bench on the core's schematic; Q2 and C5 in
-issue 30, the sampled charge). The full account of a finding, with its figures and the runs
+issue 30, the sampled charge; G1, K2, X1, X2 and E2 in issue 13, the core
+laid out whole). The full account of a finding, with its figures and the runs
 that made them, is in the document and section that its row cites.
 
 Severity: *high*, a row, a fault or a block would fail unseen; *medium*, a
@@ -85,8 +86,13 @@ views and datasheet).
        ``test_the_range_shrinks_with_top_plate_parasitic`` and two more
        (tests/test_loop.py); row sndr 58.79 to 58.81 dB, ``signoff sim ...
        loop`` at 21b6c53.
-     - covered on cdac10 with a stand-in comparator noise of 0.6 mV; with
-       the core's comparator in the same netlist: step 7.
+     - covered: since issue 13 the loop runs on the extracted core with the
+       comparator's noise measured at each corner on the comparator inside
+       the same netlist (sar/benches/comparator_noise.py), on the C_X that
+       holds the sampled charge; row sndr 60.28 (ss_cold) to 60.76 dB in the CI run at
+       789804a; ``test_full_scale_against_the_netlists_capacitors`` and
+       ``test_comparator_noise_in_the_core_matches_the_noise_bench``
+       (tests/test_loop.py) on the extracted core.
    * - O5
      - The energy comparison had no time window: a whole-period integral
        reads about three times the paper's sum (the plan's design review).
@@ -174,8 +180,11 @@ views and datasheet).
        (tests/test_characterisation.py); study ``settling`` in the clone of
        the CI run at 952be42.
      - offset not met at ss_hot (-0.41 mV, CI run at d21fd1c); kickback and
-       CDAC settling within budget (stand-in load, ideal edges); in the core
-       and the total: step 7.
+       CDAC settling within budget (stand-in load, ideal edges). Since issue
+       13 the kickback bench runs on the core's own top plates: row
+       kickback 0.167 to 0.212 LSB (at most 0.5), what is left at the next
+       decision under 0.0006 LSB, in the CI run at 789804a; the total on the extracted
+       core: issue 14.
    * - B2
      - The DNL budget sat at its limit and left out the array's edge effect
        (edge units 1.1 %, corners 2.3 % less fringe: the plan's design
@@ -303,7 +312,11 @@ views and datasheet).
        ``test_the_static_input_pair_on_the_plates_reads_above_one_lsb`` and
        ``test_the_charge_a_fully_steered_pair_moves_against_the_hand_value``
        (tests/test_sampled_charge.py).
-     - covered on the core's schematic; on the extracted core with issue 13.
+     - covered on the core's schematic; on the extracted core the bench
+       reads over both limits at every corner (``make sampled_charge`` at
+       789804a, doc/sampled_charge.md): open as finding X1. The
+       thin-oxide stress stays open; the layout (issue 13) draws the switch
+       as designed.
    * - Q2
      - The weights deck read a steady leak as capacitance: with the
        comparator's inputs floating behind their open switches, 0.23 nA ran
@@ -339,7 +352,9 @@ views and datasheet).
        each, no marker. The kit deck passes a gate whose only diode joins it
        above Metal1 (``test_diode_joined_only_through_metal2_passes_the_kits_deck``,
        kept as a case; doc/cells.md).
-     - covered for the listed layouts; the core's layout: issue 13.
+     - covered for the listed layouts, the core's included since issue 13
+       (``make check-layout`` in the CI run at b671e79: 21 cells, no
+       marker).
    * - D3
      - An edit inside a kit device was seen by no check: the third review's
        draws 9303 and 9312 removed one source/drain contact inside the PMOS
@@ -371,17 +386,23 @@ views and datasheet).
      - covered for the systematic offset; the offset rows keep 50 ps, their
        margins far above 0.2 mV.
    * - K1
-     - The extracted inputs couple unequally to the preamplifier's outputs,
-       so the latch's reset kicks the top plates differentially.
+     - The extracted inputs couple unequally to the preamplifier's outputs
+       (inp to on 2.585 fF, inn to op 0.69 fF), so the latch's reset kicked
+       the top plates differentially; in the core, with the input switches
+       closed, the preamplifier's gain multiplies that coupling and the two
+       plates' C_X differed by 3.9 fF, which moved the switchback's first
+       step on one side only (dnl_min -0.296 LSB at ff_hot and
+       dnl_min_mismatch -0.491 LSB, CI run at b671e79).
      - medium
-     - None yet: the kick is within row kickback and the budget of B1; the
-       core's layout should equalise the couplings. Comparator document
-       (doc/comparator.md), section 'Kickback at the DAC top plate (finding
-       B1)'.
-     - Kickback bench, CI run at d21fd1c;
-       ``test_kickback_matches_the_charge_estimate``
-       (tests/test_characterisation.py).
-     - open: step 7.
+     - The common-centroid pair's source track now lies between its drain
+       tracks and its gate tracks (s, d2, d1 outward), so each gate's track
+       is as far from its own drain's as the other's: inp to on 0.714 fF,
+       inn to op 0.690 fF; the plates' C_X differ by 0.25 fF. CDAC
+       document (doc/cdac.md), section 'On the core (issue 13)'.
+     - ``signoff sim ... linearity --corner tt`` on a clone of 789804a
+       (dnl_min -0.050 LSB); the linearity rows in the CI run at 789804a.
+     - covered for the couplings to on and op; the source track's own
+       coupling is not equal (finding X2).
    * - N2
      - The ngspice here does not seed trnoise from .option seed, so a
        trnoise deck cannot keep its seeds fixed.
@@ -542,3 +563,75 @@ views and datasheet).
        in the sign-off of the clean-clone CI run at 8e15066, all met.
      - the margin watched, not designed out, margins at the other corners
        not measured; the loads covered.
+   * - G1
+     - The layout check grouped the bootstrapped switch's boost capacitor
+       (one 11.5 um MIM, 2 um from an array) with the array's 1.6 um units,
+       so the core's arrays read as grids with missing units and dummies
+       joined to inner plates (issue 13, its first run of the check on
+       the core).
+     - medium
+     - MIM units are grouped into arrays by size, and a lone MIM is no
+       array (ouray_tiles/layout_check.py, ``mim_arrays``).
+     - ``test_a_larger_capacitor_beside_an_array_is_not_one_of_its_units``
+       (tests/test_layout_check.py, failed before the change);
+       ``test_the_layout_check_reads_both_arrays_and_fails_on_one_dummy_removed``
+       (tests/test_core.py).
+     - covered
+   * - K2
+     - On the core's top plates, through the input switches, the kickback
+       bench's kick is larger (0.17 to 0.21 LSB against 0.13 to 0.16 on the
+       stand-in load), and the hand estimate from the input devices'
+       gate-drain charge and the wiring gives only 0.43 to 0.68 of it on
+       the schematic at tt (a run of the bench at the uncommitted tree of
+       issue 13, not kept) and 0.55 at CM 0.3 V on the extracted core (a
+       test run at the tree of b671e79); the test still misses in the CI
+       run at 789804a.
+     - low
+     - None: the kick is within row kickback (CI run at 789804a) and what
+       is left at the next decision within the budget of B1; the charge
+       the estimate misses is not found.
+     - ``test_kickback_matches_the_charge_estimate``
+       (tests/test_characterisation.py), kept as a listed miss (xfail).
+     - open (issue 14, the carry budget)
+   * - X1
+     - On the extracted core the sampled charge departs from the weights'
+       line by 0.45 to 0.56 LSB (the comparator's part) and 0.30 to 0.36
+       LSB (the switches') at the range's ends, nearly a line through the
+       middle (a gain of about 0.1 %); on the schematic 0.02 to 0.04 and
+       0.07 to 0.09 LSB. Codes 256 and 767 miss by one at tt (256), ss_hot
+       and ff_hot, and code 512 at ff_hot, where the schematic converted
+       all eight (issue 13).
+     - high
+     - None yet; the cause is not found. The top plate's coupling to the
+       sampling switch's gate was cut from 1.66 to 0.47 fF (the switch's
+       trunks reordered) and the sides' C_X made equal (K1); the couplings
+       that are left to nodes that swing with the input account for about
+       0.14 LSB at code 256 by hand. Core document (doc/sar_core.md),
+       sections 'The sampled charge (finding Q1)' and 'The conversions'.
+     - ``make sampled_charge`` and ``make conv`` at 789804a
+       (doc/sampled_charge.md, doc/conversions.md); rows carry_512,
+       low_cm_256 and low_cm_767 on signoff/pending with their figures.
+     - open (issue 14 mends it at the cause)
+   * - X2
+     - The core's layout leaves the comparator's two inputs unequal: gp
+       carries 24.6 fF of wiring, gn 22.7 fF; sample (the clamps' gates)
+       couples 0.85 fF to gp and 0.16 fF to gn, and the input pair's
+       source track 3.81 fF to inp and 0.49 fF to inn (``signoff extract``
+       of sar_core at 789804a). When the clamps open, sample's fall puts
+       about 0.8 fC more on gp than on gn, some 0.15 LSB of offset by hand.
+     - medium
+     - None yet: the comparator's systematic offset in the core is issue
+       14's carry budget (0.3 mV).
+     - The extraction named; no test.
+     - open (issue 14)
+   * - E2
+     - On the extracted core the references also charge the bottom plates'
+       wiring, which the switching-energy charge model leaves out: code
+       510's reference energy reads 3.95 pJ against the model's 2.69 pJ
+       (make conv at 789804a; 2.55 pJ on the schematic).
+     - low
+     - None yet: the energy windows on the extracted core are issue 14's.
+     - ``test_reference_energy_of_code_510_against_the_charge_model``
+       (tests/test_conv.py), kept as a listed miss (xfail) on the record
+       of the extracted core.
+     - open (issue 14)

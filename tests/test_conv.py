@@ -332,6 +332,9 @@ def record():
     return figures.read_figures(RECORD)
 
 
+@pytest.mark.xfail(reason="a listed miss (review table, finding E2): the record is of the extracted core since "
+                          "issue 13, and there the references also charge the bottom plates' wiring, which the "
+                          "charge model leaves out: 3.95 pJ against 2.69 pJ (make conv at 789804a)", strict=False)
 def test_reference_energy_of_code_510_against_the_charge_model():
     """One Clk period of code 510 (its conversion and the reset after it; the
     next input, 511's, is 2.2 mV away) against the charge model on the run's

@@ -38,9 +38,9 @@ class NoiseError(RuntimeError):
     """A comparator noise that cannot be measured or read."""
 
 
-def _subckts(netlist):
+def subckts(netlist):
     """{name: (ports, [element words])} of every .subckt in a SPICE file,
-    continuation lines joined."""
+    continuation lines joined (full_scale reads netlists with it too)."""
     if not os.path.isfile(netlist):
         raise NoiseError(f"{netlist}: no such netlist")
     joined = []
@@ -80,7 +80,7 @@ def probe_names(netlist, cell):
     comparator's instance in cell where the netlist holds one, else from the
     flat names xcmp_NET or cmp_NET. A netlist that holds neither, or both
     flat forms, fails naming what is missing."""
-    subs = _subckts(netlist)
+    subs = subckts(netlist)
     if cell not in subs:
         raise NoiseError(f"{netlist}: no subcircuit {cell}")
     ports, elements = subs[cell]

@@ -24,7 +24,7 @@ import sys
 import tempfile
 
 from sar import extracted
-from sar.benches import linearity
+from sar.benches import comparator_noise, linearity
 
 TOPS = {"p": "xp", "n": "xn"}
 RAILS = ("vrefp", "vrefn")
@@ -35,29 +35,11 @@ class FullScaleError(RuntimeError):
 
 
 def _subckts(netlist):
-    """{name: (ports, [words])} of a SPICE file, continuation lines joined."""
-    if not os.path.isfile(netlist):
-        raise FullScaleError(f"{netlist}: no such netlist")
-    joined = []
-    for line in open(netlist).read().splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    out, current = {}, None
-    for line in joined:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1:
-            current = words[1]
-            out[current] = ([w for w in words[2:] if "=" not in w], [])
-        elif head == ".ends":
-            current = None
-        elif current is not None:
-            out[current][1].append(words)
-    return out
+    """comparator_noise.subckts, its failure as this module's."""
+    try:
+        return comparator_noise.subckts(netlist)
+    except comparator_noise.NoiseError as e:
+        raise FullScaleError(str(e)) from None
 
 
 def flatten(netlist, cell):

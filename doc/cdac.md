@@ -151,8 +151,56 @@ bound 0.05 LSB of the hand value -1) and fails dnl_min in the sign-off's
 faults check.
 
 Before the drivers existed, the bench held one side's array (cdac10_array)
-twice, with ideal sources on the bit nets (array run). It moves to sar_core
-when the core exists (step 7).
+twice, with ideal sources on the bit nets (array run). The table above is
+cdac10's; since issue 13 the bench runs on sar_core (below).
+
+### On the core (issue 13)
+
+Since the core is laid out, the sign-off's linearity bench runs on the
+extracted sar_core: both top plates (inner nets xp and xn) held by ideal
+sources, the sampling switches open (sample low), the comparator's input
+switches closed as in a conversion (hold low), the comparator in reset
+(clkc low) with its bias fed, and the inputs at 0.6 V. After the weights,
+C_X once more with the input switches open (cx_open_p_ff, cx_open_n_ff:
+the capacitance that holds the sampled charge, which the loop takes).
+
+The deck (sar/benches/linearity.py, commit a5712c3) steps bit k of both
+sides in one transient, each side's charge read at its own held plate, and
+ends its window at 10 ns: on the extracted core at ss_cold the weights and
+DNL agree with the deck of one side a run and a 20 ns window to 0.0003 fF
+(w_p_1, 4.75645 against 4.75671 fF) and 0.0002 LSB (`signoff sim
+signoff/sar_core.toml linearity --corner ss_cold` in clones of 65d22cf,
+with and without the change), and the run takes 44 s against 123 s.
+
+The first run on the core (the CI run at b671e79) met every row, but with
+little room: dnl_min -0.296 LSB at ff_hot, dnl_min_mismatch -0.491 LSB at
+tt, against -0.041 and -0.335 on cdac10. The weights were cdac10's to five
+digits; what differed was C_X with the input switches closed, 2399.04 fF on
+the P side against 2395.16 fF on the N side at tt, where cdac10's two sides
+are equal. The switchback's first switching moves one side only, by its
+MSB's weight over that side's C_X, so a C_X that differs between the sides
+shows at the major carries (codes 255, 256 and 768). The 3.9 fF was the
+comparator's: its inp coupled 2.585 fF to on and inn 0.69 fF to op
+(finding K1), and the preamplifier's gain multiplies that coupling as the
+plate moves. With the pair's source track moved between its drains and
+its gates (commit 789804a, ouray_tiles/cells/diffpair_common_centroid.py)
+the couplings are 0.714 and 0.690 fF, the sides' C_X 2395.46 and 2395.21 fF,
+and dnl_min -0.050 LSB at tt (`signoff sim signoff/sar_core.toml linearity
+--corner tt` on a clone of 789804a). The rows of the CI run at 789804a:
+| row | limit | worst | where |
+|---|---|---|---|
+| dnl_max | at most 0.5 LSB | +0.0148 LSB | ff_hot (code 511) |
+| dnl_min | at least -0.5 LSB | -0.0544 LSB | ff_hot (code 255) |
+| inl_max | at most 1 LSB | +0.0609 LSB | ff_hot |
+| inl_min | at least -1 LSB | -0.0609 LSB | ff_hot |
+| dnl_max_mismatch | at most 0.5 LSB | +0.313 LSB | tt, mean + 3 sigma of 40 samples |
+| dnl_min_mismatch | at least -0.5 LSB | -0.306 LSB | tt, mean - 3 sigma of 40 samples |
+| inl_max_mismatch | at most 1 LSB | +0.283 LSB | tt, mean + 3 sigma of 40 samples |
+| inl_min_mismatch | at least -1 LSB | -0.278 LSB | tt, mean - 3 sigma of 40 samples |
+
+C_X at tt with the input switches closed 2395.46 fF (P) and 2395.21 fF
+(N), open 2293.93 and 2294.43 fF; the weights are cdac10's to five digits
+(w_p_9 1117.73 fF against 1117.70 fF).
 
 ## Position effects (the array alone)
 

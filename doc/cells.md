@@ -35,7 +35,7 @@ where the rows above read the same figures.
 | cell | what is drawn | area_um2 | wiring_fF | drc | lvs |
 |---|---|---|---|---|---|
 | comparator | PMOS-input preamplifier (current-source tail, triode loads), PMOS-input StrongARM latch, output inverters and valid NAND, one column of ringed rows (sar/comparator.py; doc/comparator.md) | 1320.08 | 153.05 | pass | pass |
-| topplate_load | one side's DAC top plate as the kickback bench's load until the core exists: cap_array of 16 x 32 units of 1.6 um, top plates joined (x), bottom plates on one net (b), dummy ring on VSS (sar/topplate_load.py) | 6502.50 | 327.97 | pass | pass |
+| topplate_load | one side's DAC top plate, the kickback bench's load until the core was laid out (issue 13): cap_array of 16 x 32 units of 1.6 um, top plates joined (x), bottom plates on one net (b), dummy ring on VSS (sar/topplate_load.py) | 6502.50 | 327.97 | pass | pass |
 | cap_array_common_top | library example: 4 x 4 cap_cmim units of 1.6 um under one TopMetal1 sheet (x), bottom-plate groups of 1, 1, 2, 4 and 8 units on Metal3 under a Metal4 shield, 3.04 um pitch, one-unit dummy ring (ouray_tiles/cells/cap_array_common_top.py) | 324.00 | 51.06 | pass | pass |
 | cdac10_array | one side of the 10-bit CDAC: 16 x 32 units on the common-centroid map (b9 .. b1 in halves, cs), common top plate x, dummy ring (sar/cdac.py; doc/cdac.md) | 5617.98 | 955.14 | pass | pass |
 | inverter_bank | library example: three single-finger inverters between rails lo and hi, two sharing input a (NMOS 0.6u and 1u, PMOS 0.6u and 2u), p+ ring under n+ ring, Metal3 lines, Metal4 input bus (ouray_tiles/cells/inverter_bank.py); 952be42 | 46.37 | 11.51 | pass | pass |

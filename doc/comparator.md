@@ -324,10 +324,35 @@ hand value against 195 ps (0.3 V) and 194 ps (0.6 V) from the bench
 
 ### Kickback at the DAC top plate (finding B1)
 
-The bench's load is `topplate_load` (sar/topplate_load.py): one side's top
+Since issue 13 the bench (sar/benches/kickback.sp) runs on the extracted
+core: the inputs sampled through the core's own bootstrapped switches
+(sample high from 0.1 to 20 ns), the input switches closed at 20.5 ns
+(hold low), the first clkc edge at 40 ns (after hold falls, the
+preamplifier's common source settles over about 15 ns and drags both
+plates by up to 1 mV), and the next at 46 ns; the LSB from the step of
+dp4 (8 units) and C_X from 10.1 fC put on the P plate. Every corner, from
+the sign-off of the clean-clone CI run at 789804a:
+
+| corner | LSB at 0.3 / 0.6 V (mV) | C_X at 0.3 / 0.6 V (fF) | kick_lsb (row: at most 0.5) | where: common mode, sign sampled, ns after the edge | kick_left_lsb (budget 0.1) |
+|---|---|---|---|---|---|
+| tt | 2.193 / 2.196 | 2435 / 2438 | 0.195 (-0.195) | 0.3 V, +0.5 LSB, 3.21 | 0.00010 |
+| ss_cold | 2.217 / 2.229 | 2685 / 2727 | 0.167 (-0.167) | 0.3 V, +0.5 LSB, 3.24 | 0.00011 |
+| ss_hot | 2.235 / 2.239 | 2869 / 2876 | 0.185 (-0.185) | 0.3 V, +0.5 LSB, 3.25 | 0.00057 |
+| ff_hot | 2.170 / 2.172 | 2219 / 2220 | 0.212 (-0.212) | 0.3 V, +0.5 LSB, 3.19 | 0.00027 |
+
+As on the stand-in load, the largest kick comes when clk falls and the
+latch resets, and what is left at the next decision is under 0.001 LSB.
+The kick is larger than on the stand-in (0.131 to 0.159 LSB), where the
+plates were sampled by ideal switches and had no input switch between them
+and the comparator.
+
+The hand estimate below no longer holds on the core: it gives 0.43 to 0.68
+of the kick there (finding K2), and its test is kept as a listed miss. The
+rest of this section is the comparator alone, before the core.
+
+Before issue 13 the bench's load was `topplate_load` (sar/topplate_load.py): one side's top
 plate as cap_array draws it, 16 x 32 units of 1.6 um with their bottom
-plates on one net held at VSS, 6,502.5 um2; the core's own DAC will replace
-it. Its top plates are sampled from ideal sources through ideal switches that
+plates on one net held at VSS, 6,502.5 um2. Its top plates are sampled from ideal sources through ideal switches that
 open before the clock. The bench measures the LSB (a 12 mV bottom-plate step)
 and C_X (10.1 fC put on one top plate) and reports the differential
 disturbance of the top plates in LSB over one bit cycle with +0.5 LSB and
@@ -462,8 +487,9 @@ checks the source's sizing only.
 
 The loop (doc/loop.md) does not use this source: it draws the comparator's
 input-referred noise as a Gaussian at each comparison with a fixed seed, at
-the specification's largest, 0.6 mV rms, a stand-in until the core (step 7)
-lets it measure its own comparator.
+the figure that the noise bench's deck gives for the comparator inside the
+core's netlist at the same corner (since issue 13; the specification's
+largest, 0.6 mV rms, stood in before).
 
 ### Periodic clocking shifts the threshold
 
@@ -601,10 +627,8 @@ run at 495d52e. The 10 ns cycle, sized at ss_cold, is the core's (step 7).
 ## Not done here
 
 - The systematic offset at ss_hot is over the carry budget (above).
-- The kickback bench's load is a stand-in for the core's DAC, and its inputs
-  are sampled by ideal switches; the kick at reset depends on the wiring
-  between the comparator's inputs and on and op, which the core's layout
-  sets.
+- The kickback bench runs on the core since issue 13; what it leaves at the
+  next decision, with the other parts of the carry budget, is issue 14's.
 - The input common mode at which the core will really work is set by the DAC
   and the sampling switches, which do not exist yet; the benches drive the
   inputs from ideal sources.

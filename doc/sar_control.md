@@ -290,8 +290,9 @@ times.
 
 ## Not covered
 
-- Mismatch and extraction: the conv bench runs on the core's schematic
-  until its layout exists (issue 13). The margins of the table above are of
+- Mismatch: the conv bench runs without it. Since issue 13 it runs on the
+  extracted core (the control itself is simulated from its stdcell
+  netlists, not laid out; doc/sar_core.md, 'The conversions'). The margins of the table above are of
   the functional bench's comparator model at tt; with the real comparator
   only the count of clkc and Valid rises is checked, at each corner.
 - The settle chain's length (six delay cells) is not yet judged against the

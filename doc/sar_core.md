@@ -206,6 +206,24 @@ the hand value would be off by a factor 2.2.
 
 The figures of the core as it now is, at every corner: doc/sampled_charge.md.
 
+On the extracted core (issue 13; `make sampled_charge` at commit 789804a,
+doc/sampled_charge.md) the bench reads over both limits at every corner:
+the comparator's part 0.451 (ss_hot) to 0.555 LSB (ff_hot), the switches'
+part 0.303 to 0.358 LSB, against 0.022 to 0.039 and 0.073 to 0.094 LSB on
+the schematic (make sampled_charge at 8e15066). Both parts run nearly on a
+line through the middle of the range, +0.43 / +0.32 LSB at code 16 and
+-0.49 / -0.33 LSB at code 1007 at tt: a gain of the sampled charge against
+the weights' line of about 0.1 %, not a bend. It is what moves codes 256
+and 767 in the conversions below (comparison 1 reads -0.80 and +0.46 LSB
+from the model there at tt). Its cause is not found (finding X1 of the
+review table, doc/design_review.rst); the extracted top plate's couplings
+to nodes that swing with the input when the sampling switches open (the
+switch's gate 0.47 fF, the boost capacitor's plates 0.46 and 0.35 fF, from
+`signoff extract` of sar_core at 789804a) account for about 0.14 LSB at
+code 256 by hand, not all of it. The test that holds the bench to its
+limits (`test_the_core_holds_its_sampled_charge_to_a_line`) still runs on
+the schematic.
+
 ## The conv bench
 
 `conv` (sar/benches/conv.py, a command bench on sar_core) gives the rows
@@ -227,13 +245,16 @@ energy_pj (the stretch row energy). One corner is one command:
    those weights (switchback.code_centres: halfway between the code's two
    transitions). With ideal weights the centre of code 512 is +0.5 LSB,
    1.171875 mV (tests/test_conv.py).
-3. One transient (conv.sp): the core, the control's transistor netlist
+3. The transients, the eight codes split over four runs of two (conv_0.sp
+   .. conv_3.sp, run at once, one ngspice thread each: on the extracted
+   core one run of all eight takes over 15 minutes, architecture section
+   6). Each is: the core, the control's transistor netlist
    (build/logic/sar_control.spice on the kit's sg13g2_stdcell subcircuits),
    a Clk of 240 ns with 50 % duty, low for its first half (a warm-up in
    which the bootstrapped switches' capacitors charge; the control runs from
-   its power-up state then, and nothing of it is read); conversion i samples
-   the centre of the i-th code of 510, 511, 512, 513, 256, 767, 384, 639 and
-   converts in the low half after it. The bench's own elements are ideal:
+   its power-up state then, and nothing of it is read); conversion i of a
+   run samples the centre of the run's i-th code (runs 510, 511; 512, 513;
+   256, 767; 384, 639) and converts in the low half after it. The bench's own elements are ideal:
    the supplies (the core's VDD and the control's apart), vrefp, the inputs
    about 0.6 V, Clk and the 7.5 uA bias sink. One thread; ngspice's
    truncation-error tolerance trtol = 1 (default 7), steps up to 0.5 ns;
@@ -267,11 +288,53 @@ on them, to the sampled charge's capacitance): doc/conversions.md
   switching moves, on the run's own weights, conversion and reset windows),
   and the core's supply against its static current by hand, 1.2 V x 67.5 uA
   (7.5 uA of reference and 60 uA of preamplifier tail) x 240 ns = 19.44 pJ
-  (tests/test_conv.py, on the committed record of a tt run).
+  (tests/test_conv.py, on the committed record of a tt run). Since the
+  record is of the extracted core (make conv at 789804a), the references'
+  share reads 3.95 pJ against the model's 2.69 pJ for code 510: the model
+  leaves out the bottom plates' wiring, which the references also charge.
+  That test is kept as a listed miss (finding E2); the core's supply reads
+  22.24 pJ against 19.44 pJ, within its 15 %.
 - Bit cycles: ngspice's meas against the waveform reading within 2 ps, in
   every run.
 
 ## The conversions
+
+### On the extracted core (issue 13)
+
+`make conv` at commit 789804a (doc/conversions.md, generated from it; the
+same figures as the sign-off of the clean-clone CI run at 789804a):
+
+| corner | codes that miss | bitcycles_ns | energy_pj |
+|---|---|---|---|
+| tt | 256 to 255 | 36.61 | 26.16 |
+| ss_cold | none | 40.35 | 25.58 |
+| ss_hot | 256 to 255, 767 to 768 | 45.95 | 26.13 |
+| ff_hot | 512 to 511, 256 to 255, 767 to 768 | 34.15 | 26.59 |
+
+Codes 510, 511, 513, 384 and 639 convert to themselves at every corner and
+ten bit cycles end within 46 ns against the 100 ns limit: rows carry_510,
+carry_511, carry_513 and bitcycles are met; carry_512, low_cm_256 and
+low_cm_767 stay on signoff/pending with these figures (issue 14 mends them
+at the cause). At codes 256 and 767 comparison 1 already reads 0.5 to 1.1
+LSB from the model (the sampled charge above, finding X1); at ss_hot and
+ff_hot the error after the MSB's step (comparison 2 of codes 510 and 513,
+-2.4 and +2.2 LSB at ss_hot) decays over several comparisons, and at ff_hot
+it carries code 512 across. make conv took 11 minutes for the four
+corners at -j 2, that is two corners, eight ngspice runs, at once.
+
+Two changes of issue 13 moved these figures. The top plate's riser ran
+beside the sampling switch's gate trunk inside the switch (xp to the gate
+1.66 fF in the extracted netlist); with the switch's trunks reordered (b
+beside the input a) it is 0.47 fF. And the comparator's inp coupled to on
+2.585 fF against 0.69 fF from inn to op (finding K1), which with the input
+switches closed made the two plates' C_X differ by 3.9 fF and moved the
+switchback's first step on one side only; with the pair's source track
+between its drains and gates they differ by 0.25 fF (doc/cdac.md, 'On the
+core'). Between the CI run at b671e79 (before the second change) and
+these runs, code 256 at tt went from 256 to 255 and at ss_cold from 257 to
+256; the other misses stayed.
+
+### On the schematic (issue 30)
 
 Since issue 30 (the comparator's input switches and the bootstrapped
 sampling switches), in the runs of doc/conversions.md (`signoff sim
