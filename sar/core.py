@@ -75,7 +75,9 @@ def input_clamp(name="input_clamp"):
 
 PAD_AREA_LAYERS = ("Metal2", "Metal3", "Metal4", "Metal5")
 PAD_LEN = 720                    # Mn.d: 0.144 um2 at 200 nm wide
-LANE_MARGIN_NM = 2000            # a sampling switch's outer edge to its array: TM1.b from the dummy ring's TopMetal1, with room
+# a sampling switch's outer edge to its array: TM1.b from the dummy ring's
+# TopMetal1, with room
+LANE_MARGIN_NM = 2000
 W3, W4 = 260, 300                # Metal3 and Metal4 wires
 TM2_W = 2000                     # TM2.a
 BOOT_Y_NM = 12000                # the sampling switches' bottom, above the rails' Metal4

@@ -86,7 +86,8 @@ def bits_of(ports, fixed=FIXED, others=()):
             continue
         m = _INPUT.match(p)
         if not m:
-            raise LinearityError(f"port {p} is neither a driver input nor one of {', '.join(tuple(fixed) + tuple(others))}")
+            known = ", ".join(tuple(fixed) + tuple(others))
+            raise LinearityError(f"port {p} is neither a driver input nor one of {known}")
         bits[m.group(1)].add(int(m.group(2)))
     want = list(range(1, max(bits["p"] | bits["n"] | {0}) + 1))
     if not want or sorted(bits["p"]) != want or sorted(bits["n"]) != want:

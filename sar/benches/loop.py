@@ -11,8 +11,9 @@ comparator's input switches open (cx_open_p_ff, cx_open_n_ff), the
 capacitance that holds the sampled charge: it sets the input range and the
 kT/C (the input switches close after the sampling switches open, and the
 charge they share with the comparator's inputs is the same for every input;
-sar/benches/conv.py takes the same C_X for its code centres). The input range is the one those weights give: the transitions of the
-switchback conversion (sar/switchback.py) with one end-point LSB added at
+sar/benches/conv.py takes the same C_X for its code centres). The input
+range is the one those weights give: the transitions of the switchback
+conversion (sar/switchback.py) with one end-point LSB added at
 each end, [T(1) - LSB, T(M) + LSB]; with ideal weights that is -Vref ..
 +Vref. Full scale is the largest sine about zero that fits in it, the
 smaller of its two ends' magnitudes. The input is a sine about zero at
